@@ -1,0 +1,45 @@
+# ember-margin jobs, run with make -j
+SHELL := /bin/bash
+export PDK := ihp-sg13g2
+TCLSH ?= tclsh
+EMBER := $(TCLSH) bin/ember
+
+CORNERS := tt ss ff sf fs
+BITCELLS := sram6t sram8t
+SOURCES := bin/ember $(wildcard tcl/ember/*.tcl) decks/bitcell.sp
+
+.PHONY: all deps bitcells test signoff pending clean
+
+all: bitcells
+
+deps:
+	bash tools/install_deps.sh
+
+# fresh bit-cell decks, one run folder each
+define bitcell_rule
+build/bitcell/$(1)/$(2)/fresh/samples.tsv: $(SOURCES) cells/$(2).sp | deps
+	$$(EMBER) bitcell -corner $(1) -cell $(2) -set fresh
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(BITCELLS),$(eval $(call bitcell_rule,$(corner),$(cell)))))
+
+BITCELL_SAMPLES := $(foreach corner,$(CORNERS),$(foreach cell,$(BITCELLS),build/bitcell/$(corner)/$(cell)/fresh/samples.tsv))
+
+bitcells: build/bitcell/fresh.tsv build/bitcell/decks.tsv
+
+build/bitcell/fresh.tsv: $(BITCELL_SAMPLES)
+	{ head -n 1 $<; for file in $^; do tail -n +2 $$file; done; } > $@
+
+build/bitcell/decks.tsv: $(BITCELL_SAMPLES)
+	{ head -n 1 $(dir $<)deck.tsv; for file in $^; do tail -n +2 $$(dirname $$file)/deck.tsv; done; } > $@
+
+test: | deps
+	$(TCLSH) tests/all.tcl
+
+signoff: bitcells
+	signoff run signoff/bitcells.toml
+
+pending:
+	$(EMBER) pending signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,13 @@
+* ember-margin bit-cell stability: @CELL@ at @CORNER@, shift set @SET@
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "templates.sp"
+.include "shifts.sp"
+.options reltol=1e-5 vntol=1e-8
+.param vsup=@VDD@ nsq=1 nsw=1 block=1
+
+@BENCH@
+.control
+@CONTROL@
+.endc
+.end

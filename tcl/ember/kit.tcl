@@ -1,0 +1,173 @@
+# Corners, model sections and the shipped Liberty headers of the kit
+
+namespace eval ::ember::kit {
+    variable name ihp-sg13g2
+
+    # corner -> process and the shipped Liberty whose header gives the nominal conditions
+    variable corners {
+        tt {process tt liberty sg13g2_stdcell_typ_1p20V_25C.lib}
+        ss {process ss liberty sg13g2_stdcell_slow_1p08V_125C.lib}
+        ff {process ff liberty sg13g2_stdcell_fast_1p32V_m40C.lib}
+        sf {process sf liberty sg13g2_stdcell_typ_1p20V_25C.lib}
+        fs {process fs liberty sg13g2_stdcell_typ_1p20V_25C.lib}
+    }
+
+    # the two supplies above nominal, as factors of it
+    variable supplyFactors {1.0 1.125 1.25}
+
+    variable headerFields {
+        nom_voltage nom_temperature time_unit voltage_unit capacitive_load_unit
+        input_threshold_pct_rise input_threshold_pct_fall
+        output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise
+        slew_lower_threshold_pct_fall slew_upper_threshold_pct_fall
+        slew_derate_from_library
+    }
+}
+
+proc ::ember::kit::root {{kit ""}} {
+    variable name
+    if {$kit eq ""} {
+        set kit $name
+    }
+    if {$kit ne $name} {
+        error "kit $kit is not supported: ember-margin runs on $name only"
+    }
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, so kit $kit cannot be found"
+    }
+    set path [file join $::env(PDK_ROOT) $kit]
+    if {![file isdirectory $path]} {
+        error "kit $kit is not installed under $::env(PDK_ROOT)"
+    }
+    return $path
+}
+
+# The kit's .spiceinit resolves its OSDI files through $PDK, which the default
+# environment points at another kit, so every ngspice run gets it set here.
+proc ::ember::kit::environment {} {
+    variable name
+    root
+    set ::env(PDK) $name
+    set ::env(OMP_NUM_THREADS) 1
+}
+
+proc ::ember::kit::spiceinit {} {
+    set path [file join [root] libs.tech ngspice .spiceinit]
+    if {![file readable $path]} {
+        error "the kit has no ngspice .spiceinit at $path"
+    }
+    return $path
+}
+
+proc ::ember::kit::modelLibrary {} {
+    set path [file join [root] libs.tech ngspice models cornerMOSlv.lib]
+    if {![file readable $path]} {
+        error "the kit has no cornerMOSlv.lib at $path"
+    }
+    return $path
+}
+
+proc ::ember::kit::corner {corner} {
+    variable corners
+    if {![dict exists $corners $corner]} {
+        error "unknown corner $corner: the corners are [join [dict keys $corners] {, }]"
+    }
+    return [dict get $corners $corner]
+}
+
+proc ::ember::kit::section {corner} {
+    set section mos_[dict get [corner $corner] process]
+    set text [readFile [modelLibrary]]
+    if {![regexp -nocase -line "^\\s*\\.lib\\s+$section\\s*$" $text]} {
+        error "cornerMOSlv.lib has no section $section for corner $corner"
+    }
+    return $section
+}
+
+proc ::ember::kit::libertyFile {corner} {
+    set file [dict get [corner $corner] liberty]
+    set path [file join [root] libs.ref sg13g2_stdcell lib $file]
+    if {![file readable $path]} {
+        error "the kit has no shipped Liberty $file for corner $corner"
+    }
+    return $path
+}
+
+proc ::ember::kit::header {corner} {
+    return [libertyHeader [libertyFile $corner]]
+}
+
+# Library-level attributes ahead of the first cell group
+proc ::ember::kit::libertyHeader {path} {
+    variable headerFields
+    if {![file readable $path]} {
+        error "Liberty file $path cannot be read"
+    }
+    set text [readFile $path]
+    set cut [string first "cell (" $text]
+    if {$cut > 0} {
+        set text [string range $text 0 $cut]
+    }
+    set fields {}
+    foreach field $headerFields {
+        if {[regexp -line "^\\s*$field\\s*:\\s*\"?(\[^;\"\]+)\"?\\s*;" $text -> value]} {
+            dict set fields $field [string trim $value]
+        } elseif {[regexp -line "^\\s*$field\\s*\\(\\s*(\[^)\]+)\\)\\s*;" $text -> value]} {
+            dict set fields $field [string map {" " ""} $value]
+        } else {
+            error "the Liberty header of [file tail $path] has no $field"
+        }
+    }
+    foreach field {nom_voltage nom_temperature} {
+        if {![::ember::isNumber [dict get $fields $field]]} {
+            error "$field in [file tail $path] is not a number: [dict get $fields $field]"
+        }
+    }
+    return $fields
+}
+
+proc ::ember::kit::nominalSupply {corner} {
+    return [dict get [header $corner] nom_voltage]
+}
+
+proc ::ember::kit::temperature {corner} {
+    return [dict get [header $corner] nom_temperature]
+}
+
+proc ::ember::kit::supplies {corner} {
+    variable supplyFactors
+    set nominal [nominalSupply $corner]
+    set result {}
+    foreach factor $supplyFactors {
+        lappend result [format %.4g [expr {$nominal * $factor}]]
+    }
+    return $result
+}
+
+# A configured supply must be the header's, to the millivolt
+proc ::ember::kit::checkSupply {corner vdd} {
+    set nominal [nominalSupply $corner]
+    if {![::ember::isNumber $vdd]} {
+        error "supply $vdd of corner $corner is not a number"
+    }
+    if {abs($vdd - $nominal) > 5e-4} {
+        error "corner $corner is configured at $vdd V, but its Liberty header gives nom_voltage $nominal V"
+    }
+    return $nominal
+}
+
+# Model lines for our own runs, equal in effect to signoff's header
+proc ::ember::kit::spiceHeader {corner} {
+    set lines [list "* models of corner $corner"]
+    lappend lines ".lib [modelLibrary] [section $corner]"
+    lappend lines ".temp [temperature $corner]"
+    return [join $lines \n]\n
+}
+
+proc ::ember::kit::readFile {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}

@@ -1,0 +1,189 @@
+# Subcircuit reading and gate-source templates
+
+namespace eval ::ember::netlist {}
+
+# Logical lines of a SPICE file, with continuations joined, comments dropped
+# and .include files read in place
+proc ::ember::netlist::lines {path {depth 0}} {
+    if {$depth > 8} {
+        error "includes nest too deep at $path"
+    }
+    if {![file readable $path]} {
+        error "netlist $path cannot be read"
+    }
+    set result {}
+    foreach raw [split [::ember::kit::readFile $path] \n] {
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        regsub {\s[$;].*$} $line "" line
+        if {[string index $line 0] eq "+"} {
+            if {![llength $result]} {
+                error "continuation line with nothing to continue in $path"
+            }
+            lset result end "[lindex $result end] [string range $line 1 end]"
+            continue
+        }
+        if {[regexp -nocase {^\.inc(lude)?\s+"?([^"]+)"?$} $line -> - file]} {
+            if {[file pathtype $file] ne "absolute"} {
+                set file [file join [file dirname $path] $file]
+            }
+            lappend result {*}[lines $file [expr {$depth + 1}]]
+            continue
+        }
+        lappend result $line
+    }
+    return $result
+}
+
+# Ports and devices of one subcircuit. A device is an X instance of a MOS
+# model (drain, gate, source, bulk); any other element is refused, because
+# a gate source could not be placed on it.
+proc ::ember::netlist::parse {path cell} {
+    set inside 0
+    set found 0
+    set ports {}
+    set devices {}
+    foreach line [lines $path] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+                set inside 1
+                set found 1
+                foreach word [lrange $words 2 end] {
+                    if {[string first = $word] >= 0} {
+                        break
+                    }
+                    lappend ports [string tolower $word]
+                }
+            }
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {[string index $keyword 0] ne "x"} {
+            error "subcircuit $cell has an element that is not a MOS instance: $line"
+        }
+        set nodes {}
+        set params {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} {
+                lappend params $word
+            } else {
+                lappend nodes [string tolower $word]
+            }
+        }
+        if {[llength $nodes] != 5} {
+            error "instance [lindex $words 0] of $cell does not have drain, gate, source, bulk and a model"
+        }
+        lassign $nodes drain gate source bulk model
+        lappend devices [dict create name [string tolower [lindex $words 0]] \
+            drain $drain gate $gate source $source bulk $bulk \
+            model $model params $params polarity [polarity $model]]
+    }
+    if {!$found} {
+        error "no subcircuit $cell in $path"
+    }
+    if {$inside} {
+        error "subcircuit $cell in $path has no .ends"
+    }
+    if {![llength $devices]} {
+        error "subcircuit $cell in $path has no devices"
+    }
+    return [dict create name [string tolower $cell] ports $ports devices $devices]
+}
+
+proc ::ember::netlist::polarity {model} {
+    set model [string tolower $model]
+    set isN [string match *nmos* $model]
+    set isP [string match *pmos* $model]
+    if {$isN == $isP} {
+        error "model $model is neither an NMOS nor a PMOS"
+    }
+    return [expr {$isN ? "n" : "p"}]
+}
+
+proc ::ember::netlist::parameter {device} {
+    return dvt_[regsub -all {[^a-z0-9_]} [dict get $device name] _]
+}
+
+proc ::ember::netlist::parameters {cell} {
+    set names {}
+    foreach device [dict get $cell devices] {
+        lappend names [parameter $device]
+    }
+    return $names
+}
+
+# A subcircuit in which each kept device sees its gate through a source of
+# value dvt_<instance>. The source is poled so that dvt > 0 raises the
+# threshold magnitude of either polarity.
+#   -name     name of the new subcircuit
+#   -ports    its ports (default: the cell's)
+#   -keep     devices to keep (default: all)
+#   -gates    map of device name to the net that its gate source starts from
+proc ::ember::netlist::template {cell args} {
+    set options [dict merge [dict create -name [dict get $cell name]_dvt \
+        -ports [dict get $cell ports] -keep {} -gates {}] $args]
+    set keep [dict get $options -keep]
+    set gates [dict get $options -gates]
+    set lines [list ".subckt [dict get $options -name] [join [dict get $options -ports]]"]
+    set kept 0
+    foreach device [dict get $cell devices] {
+        set name [dict get $device name]
+        if {[llength $keep] && $name ni $keep} {
+            continue
+        }
+        incr kept
+        set gate [dict get $device gate]
+        if {[dict exists $gates $name]} {
+            set gate [dict get $gates $name]
+        }
+        set inner g_$name
+        set value "{[parameter $device]}"
+        if {[dict get $device polarity] eq "n"} {
+            lappend lines "v$name $gate $inner dc $value"
+        } else {
+            lappend lines "v$name $inner $gate dc $value"
+        }
+        lappend lines [join [list $name [dict get $device drain] $inner \
+            [dict get $device source] [dict get $device bulk] \
+            [dict get $device model] {*}[dict get $device params]]]
+    }
+    if {$kept != ([llength $keep] ? [llength $keep] : [llength [dict get $cell devices]])} {
+        error "template [dict get $options -name] keeps devices that $cell lacks"
+    }
+    lappend lines ".ends [dict get $options -name]"
+    return [join $lines \n]\n
+}
+
+# .param lines for a shift set, in volts
+proc ::ember::netlist::shiftParams {cell shifts} {
+    set lines {}
+    foreach name [parameters $cell] {
+        set value 0
+        if {[dict exists $shifts $name]} {
+            set value [dict get $shifts $name]
+        }
+        if {![::ember::isNumber $value]} {
+            error "shift $name is not a number: $value"
+        }
+        lappend lines ".param $name=$value"
+    }
+    return [join $lines \n]\n
+}
+
+# Devices with a channel terminal on the given net
+proc ::ember::netlist::onNet {cell net} {
+    set names {}
+    foreach device [dict get $cell devices] {
+        if {[dict get $device drain] eq $net || [dict get $device source] eq $net} {
+            lappend names [dict get $device name]
+        }
+    }
+    return $names
+}

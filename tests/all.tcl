@@ -1,0 +1,61 @@
+# Runs every tests/*.test in this interpreter and ends with "N passed, N failed"
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] tcl]
+package require ember
+
+configure -verbose {error} -testdir $here
+
+# A fresh folder under build/tests for one test's files
+proc scratch {name} {
+    set dir [file join [file dirname $::here] build tests $name]
+    file delete -force $dir
+    file mkdir $dir
+    return $dir
+}
+
+proc writeText {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc ::tcltest::cleanupTestsHook {} {}
+set files [lsort [glob -directory $here *.test]]
+if {[llength $argv]} {
+    set chosen {}
+    foreach file $files {
+        foreach pattern $argv {
+            if {[string match $pattern [file tail $file]]} {
+                lappend chosen $file
+            }
+        }
+    }
+    set files $chosen
+}
+if {![llength $files]} {
+    puts "no test file matched"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+
+set crashed 0
+foreach file $files {
+    if {[catch {source $file} message]} {
+        puts "[file tail $file] did not run to its end: $message"
+        incr crashed
+    }
+}
+
+set passed $::tcltest::numTests(Passed)
+set failed [expr {$::tcltest::numTests(Failed) + $crashed}]
+set skipped $::tcltest::numTests(Skipped)
+if {$skipped} {
+    puts "skipped tests are not allowed: [array get ::tcltest::skippedBecause]"
+    incr failed $skipped
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed ? 1 : 0}]

@@ -1,0 +1,147 @@
+# Bit-cell decks, figures and the bench
+
+test bitcell-describe-1 {an unknown cell fails} -body {
+    ember::bitcell::describe sram10t
+} -returnCodes error -match glob -result "unknown bit cell sram10t*"
+
+test bitcell-describe-2 {a netlist without the cell fails} -body {
+    ember::bitcell::describe sram6t [file join $here .. cells sram8t.sp]
+} -returnCodes error -match glob -result "no subcircuit sram6t in *sram8t.sp"
+
+test bitcell-describe-3 {a port without a role fails} -body {
+    ember::bitcell::describe sram8t "" {bl WBL blb WBLB wl WWL vdd VDD vss VSS}
+} -returnCodes error -result "port rbl of bit cell sram8t has no role"
+
+test bitcell-describe-4 {a cell without storage nodes fails} -body {
+    ember::bitcell::describe pair [file join $here cases pair.sp] \
+        {bl DN blb DP wl GN rbl GP vdd VDD vss VSS}
+} -returnCodes error -result "bit cell pair has no storage node q"
+
+test bitcell-nets-1 {the conditions bias the ports of each cell} -body {
+    set six [ember::bitcell::describe sram6t]
+    set eight [ember::bitcell::describe sram8t]
+    list [ember::bitcell::nets $six hold] [ember::bitcell::nets $six [dict get $six read]] \
+        [ember::bitcell::nets $eight [dict get $eight read]] \
+        [ember::bitcell::nets $eight write {bl wbl blb wblb}]
+} -result {{vdd vdd 0 vdd 0} {vdd vdd vdd vdd 0} {vdd vdd 0 vdd vdd vdd 0} {wbl wblb vdd vdd 0 vdd 0}}
+
+test bitcell-templates-1 {noise sources reach the inverter gates only} -body {
+    set text [ember::bitcell::templates [ember::bitcell::describe sram8t]]
+    regexp {\.subckt sram8t_ns .*?\.ends sram8t_ns} $text noise
+    lsearch -all -inline -glob [split $noise \n] v*
+} -result {{vxpl g_xpl qbi dc {dvt_xpl}} {vxnl qbi g_xnl dc {dvt_xnl}} {vxal wwl g_xal dc {dvt_xal}} {vxpr g_xpr qi dc {dvt_xpr}} {vxnr qi g_xnr dc {dvt_xnr}} {vxar wwl g_xar dc {dvt_xar}} {vxrd qb g_xrd dc {dvt_xrd}} {vxra rwl g_xra dc {dvt_xra}}}
+
+test bitcell-templates-2 {each half holds the devices on its storage node} -body {
+    set text [ember::bitcell::templates [ember::bitcell::describe sram6t]]
+    regexp {\.subckt sram6t_half_qb .*?\.ends sram6t_half_qb} $text half
+    lsearch -all -inline -glob [split $half \n] {[vx]*}
+} -result {{vxpr g_xpr in dc {dvt_xpr}} {xpr qb g_xpr vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1} {vxnr in g_xnr dc {dvt_xnr}} {xnr qb g_xnr vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1} {vxar wl g_xar dc {dvt_xar}} {xar blb g_xar qb vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1}}
+
+# Results of one ideal deck, damaged one way at a time
+set idealCell [ember::bitcell::describe ideal_cell [file join $here cases ideal_cell.sp] \
+    {bl BL blb BLB wl WL vdd VDD vss VSS}]
+set idealDir [scratch bitcell_ideal]
+ember::bitcell::writeDeck [file join $idealDir deck] $idealCell tt \
+    [writeText [file join $idealDir header.sp] "* no models\n"] {1.2} ideal {}
+set idealResults [ember::spice::results [ember::spice::run [file join $idealDir deck] deck.sp]]
+
+proc damaged {name value} {
+    set results $::idealResults
+    if {$value eq "-"} {
+        dict unset results $name
+    } else {
+        dict set results $name $value
+    }
+    ember::bitcell::figures $results {1.2}
+}
+
+test bitcell-figures-1 {the undamaged results give figures and a point count} -body {
+    set figures [ember::bitcell::figures $idealResults {1.2}]
+    list [llength [dict get $figures rows]] [expr {[dict get $figures points] > 5000}]
+} -result {18 1}
+
+test bitcell-figures-2 {a missing result fails} -body {
+    damaged v0_ns_hold_q1_after -
+} -returnCodes error -result "the deck reported no v0_ns_hold_q1_after"
+
+test bitcell-figures-3 {a fine sweep that starts on the new state fails} -body {
+    damaged v0_ns_read_q0_start 0.5
+} -returnCodes error -match glob -result "sweep ns_read_q0 at 1.2 V does not run from the old state*"
+
+test bitcell-figures-4 {a sweep whose largest step is too small to be a flip fails} -body {
+    damaged v0_bl_wtp_q1_coarse_jump 0.29
+} -returnCodes error -match glob -result "*does not flip the cell*"
+
+test bitcell-figures-5 {a sweep with two equal largest steps fails} -body {
+    damaged v0_ns_hold_q0_count 2
+} -returnCodes error -match glob -result "*has 2 equal largest steps"
+
+test bitcell-figures-6 {a fine flip outside its coarse bracket fails} -body {
+    damaged v0_ns_hold_q1_before 0.6
+} -returnCodes error -match glob -result "*outside its coarse bracket"
+
+test bitcell-figures-7 {a butterfly that ends inside a lobe fails} -body {
+    damaged v0_sq_read_last 0.01
+} -returnCodes error -match glob -result "the read butterfly at 1.2 V does not end outside both lobes"
+
+test bitcell-figures-8 {a lobe that is gone above the flip fails} -body {
+    damaged v0_sq_write_q1_q1 0
+} -returnCodes error -match glob -result "the old lobe q1 has vanished 16 mV above*"
+
+test bitcell-figures-9 {a lobe still present below the flip fails} -body {
+    damaged v0_sq_wtp_q0_below 0.0001
+} -returnCodes error -match glob -result "the old lobe q0 is still present 16 mV below*"
+
+test bitcell-figures-10 {a window that cut into a lobe fails} -body {
+    damaged v0_sq_wtp_q1_window_faults 1
+} -returnCodes error -match glob -result "the lobe window q1*"
+
+test bitcell-figures-11 {a bisection left wider than 0.5 mV fails} -body {
+    damaged v0_sq_wtp_q1_hi [expr {[dict get $idealResults v0_sq_wtp_q1_lo] + 0.001}]
+} -returnCodes error -match glob -result "*did not close to 0.5 mV"
+
+test bitcell-figures-12 {lobes of one sign fail} -body {
+    damaged v0_sq_hold_q0 0.1
+} -returnCodes error -match glob -result "*one of each sign"
+
+test bitcell-gaps-1 {gaps are printed per supply, and per write direction} -body {
+    set figures [ember::bitcell::figures $idealResults {1.2}]
+    lmap gap [ember::bitcell::gaps [dict get $figures rows] {1.2}] {lindex $gap 1}
+} -result {read_snm_gap_mv hold_snm_gap_mv wtp_gap_mv wtp_gap_mv}
+
+test bitcell-bench-1 {the bench refuses to run outside signoff} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+} -body {
+    exec tclsh [file join $here .. bin ember] bench sram6t
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -match glob -result "*SIGNOFF_HEADER is not set*"
+
+test bitcell-bench-2 {the bench refuses a corner the kit lacks} -setup {
+    set dir [scratch bitcell_bench_nokit]
+    array set ::env [list SIGNOFF_HEADER [writeText $dir/header.spice "* none\n"] \
+        SIGNOFF_NETLIST [file join $here .. cells sram6t.sp] SIGNOFF_CORNER nokit \
+        SIGNOFF_PROCESS tt SIGNOFF_VDD 1.2 SIGNOFF_TEMP 25 SIGNOFF_DIR $dir]
+} -body {
+    exec tclsh [file join $here .. bin ember] bench sram6t
+} -cleanup {
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+} -returnCodes error -match glob -result "*unknown corner nokit*"
+
+test bitcell-bench-3 {the bench refuses a supply that is not the header's} -setup {
+    set dir [scratch bitcell_bench_supply]
+    array set ::env [list SIGNOFF_HEADER [writeText $dir/header.spice "* none\n"] \
+        SIGNOFF_NETLIST [file join $here .. cells sram6t.sp] SIGNOFF_CORNER ss \
+        SIGNOFF_PROCESS ss SIGNOFF_VDD 1.2 SIGNOFF_TEMP 125 SIGNOFF_DIR $dir]
+} -body {
+    exec tclsh [file join $here .. bin ember] bench sram6t
+} -cleanup {
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+} -returnCodes error -match glob -result "*nom_voltage 1.08 V*"

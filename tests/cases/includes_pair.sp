@@ -1,0 +1,2 @@
+* a netlist that reaches its cell through an include
+.include "pair.sp"

@@ -1,0 +1,89 @@
+# Subcircuit reading and gate-source templates
+
+test netlist-parse-1 {the 6T has six devices with their polarities} -body {
+    set cell [ember::netlist::parse [file join $here .. cells sram6t.sp] sram6t]
+    list [dict get $cell ports] [lmap device [dict get $cell devices] {
+        list [dict get $device name] [dict get $device polarity]}]
+} -result {{bl blb wl vdd vss} {{xpl p} {xnl n} {xal n} {xpr p} {xnr n} {xar n}}}
+
+test netlist-parse-2 {continuations, inline comments and includes are followed} -body {
+    set cell [ember::netlist::parse [file join $here cases includes_pair.sp] pair]
+    lmap device [dict get $cell devices] {dict get $device params}
+} -result {{w=1u l=0.13u ng=1 m=1} {w=1u l=0.13u ng=1 m=1}}
+
+test netlist-parse-3 {a netlist without the cell fails} -body {
+    ember::netlist::parse [file join $here cases pair.sp] sram6t
+} -returnCodes error -match glob -result "no subcircuit sram6t in *pair.sp"
+
+test netlist-parse-4 {a missing netlist fails} -body {
+    ember::netlist::parse [file join $here cases no_such.sp] pair
+} -returnCodes error -match glob -result "netlist * cannot be read"
+
+test netlist-parse-5 {an element other than a MOS instance fails} -body {
+    ember::netlist::parse [file join $here cases resistor_cell.sp] resistor_cell
+} -returnCodes error -match glob -result "*not a MOS instance: R1 A B 1k"
+
+test netlist-polarity-1 {polarity comes from the model name} -body {
+    list [ember::netlist::polarity sg13_lv_nmos] [ember::netlist::polarity SG13_LV_PMOS]
+} -result {n p}
+
+test netlist-polarity-2 {a model of neither polarity fails} -body {
+    ember::netlist::parse [file join $here cases odd_model_cell.sp] odd_model_cell
+} -returnCodes error -result "model sg13_lv_nfet is neither an NMOS nor a PMOS"
+
+test netlist-polarity-3 {a model naming both polarities fails} -body {
+    ember::netlist::polarity nmos_or_pmos
+} -returnCodes error -match glob -result "*neither an NMOS nor a PMOS"
+
+test netlist-template-1 {sources are poled by polarity} -body {
+    set cell [ember::netlist::parse [file join $here cases pair.sp] pair]
+    lsearch -all -inline -glob [split [ember::netlist::template $cell] \n] v*
+} -result {{vxmn gn g_xmn dc {dvt_xmn}} {vxmp g_xmp gp dc {dvt_xmp}}}
+
+test netlist-template-2 {a kept device that the cell lacks fails} -body {
+    set cell [ember::netlist::parse [file join $here cases pair.sp] pair]
+    ember::netlist::template $cell -keep {xmn xnone}
+} -returnCodes error -match glob -result "*keeps devices that*"
+
+test netlist-shifts-1 {shift parameters default to zero and must be numbers} -body {
+    set cell [ember::netlist::parse [file join $here cases pair.sp] pair]
+    list [ember::netlist::shiftParams $cell {dvt_xmp 0.0686}] \
+        [catch {ember::netlist::shiftParams $cell {dvt_xmn 33.75mV}} message] $message
+} -result {{.param dvt_xmn=0
+.param dvt_xmp=0.0686
+} 1 {shift dvt_xmn is not a number: 33.75mV}}
+
+# A positive dvt must lower the drive of either polarity: the NMOS current at
+# a gate of 0.6 V equals the unshifted current at 0.55 V, and the PMOS current
+# at a gate of 0.6 V equals the unshifted current at 0.65 V.
+proc pairCurrents {dvt} {
+    set cell [ember::netlist::parse [file join $::here cases pair.sp] pair]
+    set dir [ember::spice::prepare [scratch netlist_sign_[string map {. p} $dvt]]]
+    set lines [list "* gate-source sign" [ember::kit::spiceHeader tt] \
+        [ember::netlist::template $cell -name pair_dvt] \
+        [ember::netlist::shiftParams $cell [list dvt_xmn $dvt dvt_xmp $dvt]] \
+        ".param gn=0.6 gp=0.6" \
+        "vdd vdd 0 1.2" "vdn dn 0 1.2" "vdp dp 0 0" "vgn gn 0 {gn}" "vgp gp 0 {gp}" \
+        "x1 dn gn dp gp vdd 0 pair_dvt" \
+        ".control" "set noaskquit" "op" \
+        "let in = -i(vdn)" "let ip = i(vdp)" \
+        {echo "EMBER nmos_a $&in"} {echo "EMBER pmos_a $&ip"} \
+        "alterparam dvt_xmn=0" "alterparam dvt_xmp=0" \
+        "alterparam gn=[expr {0.6 - $dvt}]" "alterparam gp=[expr {0.6 + $dvt}]" "reset" "op" \
+        "let in = -i(vdn)" "let ip = i(vdp)" \
+        {echo "EMBER nmos_shifted_gate_a $&in"} {echo "EMBER pmos_shifted_gate_a $&ip"} \
+        {echo "EMBER done"} "quit" ".endc" ".end"]
+    ember::spice::writeFile [file join $dir sign.sp] [join $lines \n]\n
+    return [ember::spice::results [ember::spice::run $dir sign.sp]]
+}
+
+test netlist-sign-1 {a positive dvt equals moving the gate against the device} -body {
+    set shifted [pairCurrents 0.05]
+    set fresh [pairCurrents 0]
+    list \
+        [expr {abs([dict get $shifted nmos_a] / [dict get $shifted nmos_shifted_gate_a] - 1) < 1e-6}] \
+        [expr {abs([dict get $shifted pmos_a] / [dict get $shifted pmos_shifted_gate_a] - 1) < 1e-6}] \
+        [expr {[dict get $shifted nmos_a] < 0.8 * [dict get $fresh nmos_a]}] \
+        [expr {[dict get $shifted pmos_a] < 0.8 * [dict get $fresh pmos_a]}] \
+        [expr {[dict get $fresh pmos_a] > 0 && [dict get $fresh nmos_a] > 0}]
+} -result {1 1 1 1 1}

@@ -1,0 +1,70 @@
+# Deck runner and result reading
+
+proc runCase {name} {
+    set dir [ember::spice::prepare [scratch spice_$name]]
+    file copy -force [file join $::here cases deck_$name.sp] $dir
+    return [ember::spice::run $dir deck_$name.sp]
+}
+
+test spice-run-1 {a good deck runs and its result is read} -body {
+    ember::spice::results [runCase good]
+} -result {middle_v 0.6}
+
+test spice-run-2 {the run folder gets the kit's .spiceinit with one thread} -body {
+    set dir [ember::spice::prepare [scratch spice_init]]
+    set text [ember::kit::readFile [file join $dir .spiceinit]]
+    list [regexp {psp103.osdi} $text] [regexp -line {^set num_threads=1$} $text]
+} -result {1 1}
+
+test spice-run-3 {a deck with no DC solution fails} -body {
+    runCase no_convergence
+} -returnCodes error -match glob -result "ngspice reported a failure*"
+
+test spice-run-4 {a failed measure fails} -body {
+    runCase failed_measure
+} -returnCodes error -match glob -result "ngspice reported a failure*"
+
+test spice-run-5 {a result naming no vector fails} -body {
+    runCase missing_number
+} -returnCodes error -match glob -result "ngspice reported a failure*"
+
+test spice-run-6 {a deck that stops early fails} -body {
+    runCase unfinished
+} -returnCodes error -match glob -result "ngspice did not finish*"
+
+test spice-run-7 {a run folder without .spiceinit fails} -body {
+    set dir [scratch spice_bare]
+    file copy [file join $here cases deck_good.sp] $dir
+    ember::spice::run $dir deck_good.sp
+} -returnCodes error -match glob -result "*has no .spiceinit"
+
+test spice-run-8 {the runner sets PDK for the kit's .spiceinit} -setup {
+    set ::env(PDK) nokit
+} -body {
+    ember::spice::results [runCase good]
+    set ::env(PDK)
+} -result ihp-sg13g2
+
+test spice-results-1 {a result line that is not a number fails} -body {
+    ember::spice::results "EMBER level_v abc\nEMBER done"
+} -returnCodes error -result "unparsed result line: EMBER level_v abc"
+
+test spice-results-2 {a result line without a value fails} -body {
+    ember::spice::results "EMBER level_v"
+} -returnCodes error -result "unparsed result line: EMBER level_v"
+
+test spice-results-3 {a result reported twice fails} -body {
+    ember::spice::results "EMBER a 1\nEMBER a 2"
+} -returnCodes error -result "result a is reported twice"
+
+test spice-require-1 {a missing result fails} -body {
+    ember::spice::require {a 1} {a b}
+} -returnCodes error -result "the deck reported no b"
+
+test spice-fill-1 {a placeholder left unfilled fails} -body {
+    ember::spice::fill "* deck @CELL@\n@BENCH@" {@CELL@ sram6t}
+} -returnCodes error -result "deck template left @BENCH@ unfilled"
+
+test spice-template-1 {a missing template fails} -body {
+    ember::spice::template nothing.sp
+} -returnCodes error -result "no deck template nothing.sp in decks/"
