@@ -3,7 +3,7 @@
 .include "@NETLIST@"
 .include "templates.sp"
 .include "shifts.sp"
-.options reltol=1e-5 vntol=1e-8
+.options reltol=1e-4 vntol=1e-8
 .param vsup=@VDD@ nsq=1 nsw=1 block=1
 
 @BENCH@

@@ -145,3 +145,19 @@ test bitcell-bench-3 {the bench refuses a supply that is not the header's} -setu
         unset ::env($name)
     }
 } -returnCodes error -match glob -result "*nom_voltage 1.08 V*"
+
+test bitcell-figures-13 {a butterfly without a lobe for each state fails} -body {
+    damaged v0_sq_read_changes 1
+} -returnCodes error -result "the read butterfly at 1.2 V changes sign 1 times where a lobe for each state needs 3: one state has no margin"
+
+test bitcell-figures-14 {a flip that the old state survives fails} -body {
+    damaged v0_bl_wtp_q0_confirm -0.5
+} -returnCodes error -match glob -result "the old state still holds just past the flip bl_wtp_q0*"
+
+# Moving both right-hand trip points to 0.15 V, below the read level of
+# 0.2 V, leaves the state Q = 0 without a read margin.
+test bitcell-unstable-1 {a cell with no read margin for one state fails by name} -body {
+    set dir [scratch bitcell_unstable]
+    ember::bitcell::runSample [file join $dir deck] $idealCell tt \
+        [writeText [file join $dir header.sp] "* no models\n"] {1.2} unstable {dvt_xnr -0.3 dvt_xpr 0.3}
+} -returnCodes error -match glob -result "*one state has no margin"

@@ -87,3 +87,19 @@ test netlist-sign-1 {a positive dvt equals moving the gate against the device} -
         [expr {[dict get $shifted pmos_a] < 0.8 * [dict get $fresh pmos_a]}] \
         [expr {[dict get $fresh pmos_a] > 0 && [dict get $fresh nmos_a] > 0}]
 } -result {1 1 1 1 1}
+
+test netlist-shifts-2 {a shift naming no device fails, whatever its case} -body {
+    set cell [ember::netlist::parse [file join $here cases pair.sp] pair]
+    list [catch {ember::netlist::shiftParams $cell {dvt_XMP 0.05}} message] $message \
+        [catch {ember::netlist::shiftParams $cell {dvt_mp 0.05}} message] $message
+} -result {1 {shift dvt_XMP names no device of pair: its parameters are dvt_xmn, dvt_xmp} 1 {shift dvt_mp names no device of pair: its parameters are dvt_xmn, dvt_xmp}}
+
+test netlist-shifts-3 {a shift list of odd length fails} -body {
+    set cell [ember::netlist::parse [file join $here cases pair.sp] pair]
+    ember::netlist::shiftParams $cell {dvt_xmn 0.1 dvt_xmp}
+} -returnCodes error -match glob -result "shift set is not a list of parameter and value pairs*"
+
+test netlist-shifts-4 {a shift that is not finite fails} -body {
+    set cell [ember::netlist::parse [file join $here cases pair.sp] pair]
+    ember::netlist::shiftParams $cell {dvt_xmn nan}
+} -returnCodes error -result "shift dvt_xmn is not a number: nan"

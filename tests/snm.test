@@ -14,7 +14,7 @@ test snm-noise-1 {the smaller flip magnitude is the SNM, in either order} -body 
 
 test snm-noise-2 {flips that do not bracket zero fail} -body {
     ember::snm::noiseMargin 0.30 0.25
-} -returnCodes error -match glob -result "*do not bracket zero"
+} -returnCodes error -match glob -result "*do not bracket zero: one state has no margin"
 
 test snm-square-1 {the smaller lobe is the SNM, in either order} -body {
     list [ember::snm::squareMargin 0.30 -0.25] [ember::snm::squareMargin 0.25 -0.30]

@@ -49,6 +49,11 @@ test spice-results-1 {a result line that is not a number fails} -body {
     ember::spice::results "EMBER level_v abc\nEMBER done"
 } -returnCodes error -result "unparsed result line: EMBER level_v abc"
 
+test spice-results-4 {a result that is not finite fails} -body {
+    list [catch {ember::spice::results "EMBER level_v nan"} message] $message \
+        [catch {ember::spice::results "EMBER level_v -inf"} message] $message
+} -result {1 {unparsed result line: EMBER level_v nan} 1 {unparsed result line: EMBER level_v -inf}}
+
 test spice-results-2 {a result line without a value fails} -body {
     ember::spice::results "EMBER level_v"
 } -returnCodes error -result "unparsed result line: EMBER level_v"

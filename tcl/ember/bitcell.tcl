@@ -167,25 +167,29 @@ proc ::ember::bitcell::supplyControl {index vdd} {
     set span $::ember::snm::bisectionSpan
     set lines [list "* supply $vdd V" "alterparam vsup=$vdd"]
 
-    # noise source: up from -VDD holds Q = 1, down from +VDD holds Q = 0
+    # noise source: up from -VDD holds Q = 1, down from +VDD holds Q = 0,
+    # each with the nodeset of the state it holds
     foreach condition {hold read} prefix {nh nr} block {1 2} {
-        set name ${tag}_ns_$condition
-        lappend lines "alterparam block=$block" "alterparam nsq=1" "reset"
-        lappend lines {*}[::ember::snm::coarseSweep ${name}_q1_coarse vn vn -$vdd $vdd ${prefix}_q ${prefix}_qb]
-        lappend lines {*}[::ember::snm::coarseSweep ${name}_q0_coarse vn vn $vdd -$vdd ${prefix}_q ${prefix}_qb]
-        lappend lines {*}[::ember::snm::fineSweep ${name}_q1 ${name}_q1_coarse vn vn 0 ${prefix}_q ${prefix}_qb]
-        lappend lines "alterparam nsq=0" "reset"
-        lappend lines {*}[::ember::snm::fineSweep ${name}_q0 ${name}_q0_coarse vn vn 1 ${prefix}_q ${prefix}_qb]
+        foreach state {q1 q0} nodeset {1 0} from [list -$vdd $vdd] to [list $vdd -$vdd] down {0 1} {
+            set name ${tag}_ns_${condition}_$state
+            lappend lines "alterparam block=$block" "alterparam nsq=$nodeset" "reset"
+            lappend lines {*}[::ember::snm::coarseSweep ${name}_coarse vn vn $from $to ${prefix}_q ${prefix}_qb]
+            lappend lines {*}[::ember::snm::ifFlipped ${name}_coarse [concat \
+                [::ember::snm::fineSweep $name ${name}_coarse vn vn $down ${prefix}_q ${prefix}_qb] \
+                [::ember::snm::confirmFlip $name vn ${prefix}_q ${prefix}_qb]]]
+        }
     }
 
     # bit-line sweeps: BL writes Q from 1 to 0, BLB writes it from 0 to 1
     foreach state {q1 q0} nodeset {1 0} source {vwbl vwblb} sweepNode {wbl wblb} {
         set name ${tag}_bl_wtp_$state
         lappend lines "alterparam block=3" "alterparam nsw=$nodeset" "reset"
+        lappend lines "set ${name}_flipped = 0"
         lappend lines {*}[::ember::snm::coarseSweep ${name}_coarse $source $sweepNode $vdd -$vdd xw.q xw.qb]
-        lappend lines {*}[::ember::snm::fineSweep $name ${name}_coarse $source $sweepNode 1 xw.q xw.qb]
-        lappend lines "let flip = (\$${name}_before + \$${name}_after) / 2"
-        lappend lines "set $name = \"\$&flip\""
+        lappend lines {*}[::ember::snm::ifFlipped ${name}_coarse [concat \
+            [::ember::snm::fineSweep $name ${name}_coarse $source $sweepNode 1 xw.q xw.qb] \
+            [::ember::snm::confirmFlip $name $source xw.q xw.qb] \
+            [list "let flip = (\$${name}_before + \$${name}_after) / 2" "set $name = \"\$&flip\""]]]
     }
 
     # largest square of hold and read
@@ -197,13 +201,18 @@ proc ::ember::bitcell::supplyControl {index vdd} {
     # above the flip only places the window, so it runs at the coarser step.
     lappend lines "alterparam block=5" "reset"
     foreach state {q1 q0} old {1 0} source {vlwbl vlwblb} other {vlwblb vlwbl} {
-        lappend lines "alter $other dc = $vdd"
-        lappend lines "let anchor = \$${tag}_bl_wtp_$state + $span"
-        lappend lines "alter $source dc = \$&anchor"
-        lappend lines {*}[::ember::snm::squareSweep ${tag}_sq_write_$state $vdd \
+        set body [list "alter $other dc = $vdd"]
+        lappend body "let anchor = \$${tag}_bl_wtp_$state + $span"
+        lappend body "alter $source dc = \$&anchor"
+        lappend body {*}[::ember::snm::squareSweep ${tag}_sq_write_$state $vdd \
             [list [list ${tag}_sq_write_$state lw]] $::ember::snm::anchorStep]
-        lappend lines {*}[::ember::snm::lobeBisection ${tag}_sq_wtp_$state ${tag}_sq_write_$state lw \
-            $source ${tag}_bl_wtp_$state $old $vdd]
+        lappend body "if changes = 3"
+        foreach line [::ember::snm::lobeBisection ${tag}_sq_wtp_$state ${tag}_sq_write_$state lw \
+                $source ${tag}_bl_wtp_$state $old $vdd] {
+            lappend body "  $line"
+        }
+        lappend body "end"
+        lappend lines {*}[::ember::snm::ifFlipped ${tag}_bl_wtp_$state $body]
     }
     return $lines
 }
@@ -278,6 +287,7 @@ proc ::ember::bitcell::figures {results supplies} {
             if {[{*}$get sq_${condition}_first] <= 0 || [{*}$get sq_${condition}_last] >= 0} {
                 error "the $condition butterfly at $vdd V does not end outside both lobes"
             }
+            lobes $get sq_$condition "the $condition butterfly" $vdd
             set lobeQ1 [{*}$get sq_${condition}_q1]
             set lobeQ0 [{*}$get sq_${condition}_q0]
             lappend rows [list $vdd ${condition}_snm_q1 square $lobeQ1]
@@ -285,6 +295,7 @@ proc ::ember::bitcell::figures {results supplies} {
             lappend rows [list $vdd ${condition}_snm square [::ember::snm::squareMargin $lobeQ1 $lobeQ0]]
         }
         foreach state {q1 q0} {
+            lobes $get sq_write_$state "the write butterfly 16 mV above the flip $state" $vdd
             set anchorLobe [{*}$get sq_write_${state}_$state]
             if {($state eq "q1" && $anchorLobe <= 0) || ($state eq "q0" && $anchorLobe >= 0)} {
                 error "the old lobe $state has vanished 16 mV above the bit-line flip at $vdd V"
@@ -315,11 +326,11 @@ proc ::ember::bitcell::figures {results supplies} {
 proc ::ember::bitcell::flip {get name old vdd} {
     set sign [expr {$old ? 1 : -1}]
     foreach sweep [list ${name}_coarse $name] {
-        if {[{*}$get ${sweep}_count] != 1} {
-            error "sweep $sweep at $vdd V has [{*}$get ${sweep}_count] equal largest steps"
-        }
         if {[{*}$get ${sweep}_jump] < $vdd / 4.0} {
             error "sweep $sweep at $vdd V does not flip the cell: its largest step is [{*}$get ${sweep}_jump] V"
+        }
+        if {[{*}$get ${sweep}_count] != 1} {
+            error "sweep $sweep at $vdd V has [{*}$get ${sweep}_count] equal largest steps"
         }
         if {$sign * [{*}$get ${sweep}_start] <= 0 || $sign * [{*}$get ${sweep}_end] >= 0} {
             error "sweep $sweep at $vdd V does not run from the old state to the new one"
@@ -337,7 +348,18 @@ proc ::ember::bitcell::flip {get name old vdd} {
     if {abs(abs($after - $before) - $::ember::snm::fineStep) > 1e-6} {
         error "the fine flip $name at $vdd V is not bracketed to one fine step"
     }
+    if {$sign * [{*}$get ${name}_confirm] >= 0} {
+        error "the old state still holds just past the flip $name at $vdd V, so the sweep flipped early"
+    }
     return [expr {($before + $after) / 2.0}]
+}
+
+# A butterfly has a lobe for each state when d changes sign three times
+proc ::ember::bitcell::lobes {get name what vdd} {
+    set changes [{*}$get ${name}_changes]
+    if {$changes != 3} {
+        error "$what at $vdd V changes sign $changes times where a lobe for each state needs 3: one state has no margin"
+    }
 }
 
 proc ::ember::bitcell::value {rows vdd metric method} {

@@ -161,16 +161,26 @@ proc ::ember::netlist::template {cell args} {
     return [join $lines \n]\n
 }
 
-# .param lines for a shift set, in volts
+# .param lines for a shift set, in volts. A key that names no device of the
+# cell is refused, because its shift would silently not be applied.
 proc ::ember::netlist::shiftParams {cell shifts} {
-    set lines {}
-    foreach name [parameters $cell] {
-        set value 0
-        if {[dict exists $shifts $name]} {
-            set value [dict get $shifts $name]
+    if {[llength $shifts] % 2} {
+        error "shift set is not a list of parameter and value pairs: $shifts"
+    }
+    set names [parameters $cell]
+    dict for {name value} $shifts {
+        if {$name ni $names} {
+            error "shift $name names no device of [dict get $cell name]: its parameters are [join $names {, }]"
         }
         if {![::ember::isNumber $value]} {
             error "shift $name is not a number: $value"
+        }
+    }
+    set lines {}
+    foreach name $names {
+        set value 0
+        if {[dict exists $shifts $name]} {
+            set value [dict get $shifts $name]
         }
         lappend lines ".param $name=$value"
     }

@@ -35,7 +35,7 @@ proc ::ember::snm::gapMv {a b} {
 # Noise source: the state Q = 1 flips at +vn, the state Q = 0 at -vn
 proc ::ember::snm::noiseMargin {flipQ1 flipQ0} {
     if {$flipQ1 <= 0 || $flipQ0 >= 0} {
-        error "noise-source flips $flipQ1 and $flipQ0 V do not bracket zero"
+        error "noise-source flips $flipQ1 and $flipQ0 V do not bracket zero: one state has no margin"
     }
     return [smaller $flipQ1 [expr {-$flipQ0}]]
 }
@@ -78,7 +78,20 @@ proc ::ember::snm::flipSweep {tag source sweepNode from to step node other} {
     }
     lappend lines "set ${tag}_before = \"\$&before\""
     lappend lines "set ${tag}_after = \"\$&after\""
+    lappend lines "let flipped = (count = 1) & (jump > [fmt [expr {1.0 / 8}]] * abs(start - end))"
+    lappend lines "set ${tag}_flipped = \"\$&flipped\""
     return $lines
+}
+
+# Lines that run only when the sweep <tag> flipped the cell, so that a cell
+# without the state reaches Tcl's checks rather than a nutmeg error
+proc ::ember::snm::ifFlipped {tag lines} {
+    set result [list "if \$${tag}_flipped"]
+    foreach line $lines {
+        lappend result "  $line"
+    }
+    lappend result "end"
+    return $result
 }
 
 # Coarse sweep from one rail to the other, then the fine sweep over the
@@ -94,6 +107,16 @@ proc ::ember::snm::fineSweep {tag coarseTag source sweepNode down node other} {
     set step [expr {$down ? -$fineStep : $fineStep}]
     return [flipSweep $tag $source $sweepNode "\$${coarseTag}_before" "\$${coarseTag}_after" \
         $step $node $other]
+}
+
+# An operating point just past the flip, started from the old state's
+# nodeset. If the old state still holds there, a convergence aid threw the
+# sweep over early, and the flip is refused.
+proc ::ember::snm::confirmFlip {tag source node other} {
+    set lines [list "alter $source dc = \$${tag}_after" "op"]
+    lappend lines "let confirm = v($node) - v($other)"
+    lappend lines [echo ${tag}_confirm confirm]
+    return $lines
 }
 
 # Full butterfly sweep in the rotated frame. Each instance is given as
@@ -116,15 +139,22 @@ proc ::ember::snm::squareSweep {tag vdd instances {step ""}} {
         lappend lines "let first = $d\[0\]"
         lappend lines "let last = $d\[length($d)-1\]"
         lappend lines [echo ${prefix}_first first] [echo ${prefix}_last last]
-        lappend lines "meas dc ${prefix}_zf1 when $d=0 fall=1"
-        lappend lines "meas dc ${prefix}_zr1 when $d=0 rise=1"
-        lappend lines "meas dc ${prefix}_zf2 when $d=0 fall=2"
-        lappend lines "meas dc ${prefix}_q0 min $d from=\$&${prefix}_zf1 to=\$&${prefix}_zr1"
-        lappend lines "meas dc ${prefix}_q1 max $d from=\$&${prefix}_zr1 to=\$&${prefix}_zf2"
+        # a state without a lobe leaves fewer than three sign changes, and
+        # the lobes are measured only when all three are there
+        lappend lines "let positive = $d gt 0"
+        lappend lines "let changes = mean(abs(positive\[1,npts-1\] - positive\[0,npts-2\])) * (npts - 1)"
+        lappend lines [echo ${prefix}_changes changes]
+        lappend lines "if changes = 3"
+        lappend lines "  meas dc ${prefix}_zf1 when $d=0 fall=1"
+        lappend lines "  meas dc ${prefix}_zr1 when $d=0 rise=1"
+        lappend lines "  meas dc ${prefix}_zf2 when $d=0 fall=2"
+        lappend lines "  meas dc ${prefix}_q0 min $d from=\$&${prefix}_zf1 to=\$&${prefix}_zr1"
+        lappend lines "  meas dc ${prefix}_q1 max $d from=\$&${prefix}_zr1 to=\$&${prefix}_zf2"
         foreach name {zf1 zr1 zf2 q0 q1} {
-            lappend lines [echo ${prefix}_$name ${prefix}_$name]
-            lappend lines "set ${prefix}_$name = \"\$&${prefix}_$name\""
+            lappend lines "  [echo ${prefix}_$name ${prefix}_$name]"
+            lappend lines "  set ${prefix}_$name = \"\$&${prefix}_$name\""
         }
+        lappend lines "end"
     }
     return $lines
 }

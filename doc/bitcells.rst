@@ -1,0 +1,128 @@
+Bit-cell stability
+==================
+
+We measure read SNM, hold SNM and the write trip point (WTP) of each bit cell in two independent
+ways, and signoff holds the two to 10 mV of each other. One deck per sample holds every metric,
+both methods and the three supplies. Tcl writes it from ``decks/bitcell.sp``, ngspice runs it in
+batch mode, and the deck echoes ``EMBER name value`` lines that Tcl reads and checks.
+
+Cells
+-----
+
+========== ============================== ===================================================
+cell       ports                          devices
+========== ============================== ===================================================
+``sram6t`` BL BLB WL VDD VSS              pull-up, access and pull-down 0.15, 0.15, 0.45 um,
+                                          L 0.13 um (DS1, 1:1:3)
+``sram8t`` WBL WBLB WWL RBL RWL VDD VSS   the same core, a read driver gated by QB and a read
+                                          access device, both 0.45 um
+========== ============================== ===================================================
+
+The storage nodes are named Q and QB in every cell, because the benches open the loop there.
+Each gate goes through a source ``dvt_<instance>`` (NMOS V(g) - V(g_int) = dvt, PMOS
+V(g_int) - V(g) = dvt), so a positive dvt raises the threshold magnitude of either polarity.
+The fresh set has every dvt at zero.
+
+=========== ================= ==============================
+condition   word lines        bit lines
+=========== ================= ==============================
+hold        WL = 0            BL = BLB = VDD
+read (6T)   WL = VDD          BL = BLB = VDD
+read (8T)   WWL = 0, RWL = VDD WBL = WBLB = RBL = VDD
+write       WL = VDD          one bit line swept, the other at VDD
+=========== ================= ==============================
+
+Flip sweeps
+-----------
+
+Two VCVS of opposite sign sit in series with the inverter inputs, and a positive Vn pushes Q
+down. The sweep from -VDD to +VDD holds Q = 1 until it flips at +Vn, and the sweep back holds
+Q = 0 until -Vn. The SNM is the smaller magnitude. For the WTP, BL is swept from +VDD to -VDD
+with the cell holding Q = 1, and BLB the same way with the cell holding Q = 0. The WTP of each
+direction is the bit-line voltage at its flip, and the cell's WTP is the lower of the two.
+
+The flip is the largest step of V(Q) - V(QB) between neighbouring points, never a crossing of
+VDD/2. On the write sweep Q is pulled down along the old branch and can pass VDD/2 well before
+the cell flips. On the ideal test cell the VDD/2 crossing read 0.30 V where the cell flips at
+0.075 V. A 10 mV sweep over the whole range finds the step, and a 0.5 mV sweep from the step's
+first point, started from a ``.nodeset`` on the old state, finds it again. The figure is the
+middle of that fine step. Each sweep runs with the nodeset of the state it holds. An operating
+point just past the fine step, started from that nodeset, must land on the new state. If the
+old state still holds there, a convergence aid threw the sweep over early, and the deck fails.
+A step smaller than VDD/4, two equal largest steps, a sweep that does not run from the old state
+to the new one, or a fine step outside the coarse one is an error too. A state that never flips,
+or flips on the wrong side of zero, is reported as a state without margin.
+
+Largest square
+--------------
+
+Each half cell holds the devices with a channel on its storage node, and its inverter input is
+driven from outside. Rather than sweep the two transfer curves and rotate them afterwards, we
+close each half through a B-source so that u = (V(Q) - V(QB))/sqrt2 is the swept variable, and
+a third B-source gives d = (w_A - w_B)/sqrt2. Both curves then share the same u points, the
+side of the square on each diagonal is d itself, and ``.measure`` reads the lobes without any
+interpolation.
+
+u runs over +/-(VDD/sqrt2 + 50 mV) in 1 mV steps. Past the rails the extended curves part again,
+so d always runs + - + - from end to end. The lobe of Q = 0 is the negative part between the
+first fall and the first rise of d, and the lobe of Q = 1 the positive part between that rise and
+the second fall. The deck counts the sign changes first and measures the lobes only when there
+are three, so a cell that has lost a state's lobe is reported as such. Ends of the wrong sign
+are an error.
+
+For the WTP the bit-line half sees the swept bit line. A sweep at 2 mV steps with the bit line
+16 mV above the flip sweep's WTP must show the old lobe, and places a window 20 mV either side of
+it. Then the lobe must be gone 16 mV below, and six halvings in the window close on the bit-line
+voltage at which it vanishes, to 0.5 mV. A window whose ends have the wrong sign is an error.
+
+Solves
+------
+
+The benches sit in ``.if (block == N)`` groups that ``alterparam`` and ``reset`` switch, one
+group per solve. With the hold and read cells in one solve, the read cell's flip called up gmin
+stepping for the whole circuit and threw the hold cell over, which read its SNM as 255 mV
+against 480 mV. ngspice's default tolerances let the square of the ideal test cell come out
+0.8 mV large, so the deck sets ``reltol=1e-4`` and ``vntol=1e-8``. Tighter settings cost time
+and changed nothing that the tests can see.
+
+The runner fails a deck on an ngspice error, a failed measure, a singular matrix, failed source
+stepping, a result that is missing or not a number, and a deck that does not reach its last
+line. A failed gmin stepping alone is allowed, because ngspice goes on to source stepping and
+reports that too. ngspice writes its notes to stderr, which goes to its own file so that they
+cannot break into the result lines.
+
+Hand calculations
+-----------------
+
+``tests/cases/ideal_cell.sp`` is a 6T of ideal switches with trip points of 0.5 V (the inverter
+driving Q) and 0.45 V, and conductances of 1 (pull-up), 2 (access) and 10 (pull-down). At
+1.2 V the hold lobes are 0.5 and 0.45 V, the read lobes 0.3 and 0.25 V (the read level is
+2/12 VDD = 0.2 V), and the writes flip at 0.075 V (Q from 1) and 0.15 V (Q from 0). A mirrored
+copy swaps the trip points, so every worst pick is tried in both orders. Both methods must hit
+every value within 0.5 mV.
+
+Figures
+-------
+
+The fresh run of ``make bitcells`` (run folder ``build/bitcell``, 20 December 2026) gave these
+values at tt, in mV. Largest square first, flip sweep second.
+
+====== ======= =============== =============== ===============
+cell   VDD (V) read SNM        hold SNM        WTP
+====== ======= =============== =============== ===============
+@TABLE@
+====== ======= =============== =============== ===============
+
+The 8T's read SNM equals its hold SNM, because its read port only loads a storage node with a
+gate. The same run gave these largest gaps over the five corners and three supplies.
+
+====== =============== =============== ==================
+cell   read SNM (mV)   hold SNM (mV)   WTP, either way (mV)
+====== =============== =============== ==================
+sram6t 0.25 (ff, 1.32) 0.22 (ss, 1.35) 0.25
+sram8t 0.22 (ss, 1.35) 0.22 (ss, 1.35) 0.25
+====== =============== =============== ==================
+
+The WTP gap is 0.25 mV everywhere because the flip sweep reports the middle of a 0.5 mV step and
+the bisection the middle of a 0.5 mV bracket. A deck holds 26,577 (ss) to 30,960 (ff) DC points
+and took 4.6 to 7.3 s with ten decks on eight cores.
