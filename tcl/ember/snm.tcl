@@ -67,8 +67,9 @@ proc ::ember::snm::flipSweep {tag source sweepNode from to step node other} {
     lappend lines "let npts = length(state)"
     lappend lines "let jumps = abs(state\[1,npts-1\] - state\[0,npts-2\])"
     lappend lines "let jump = vecmax(jumps)"
-    lappend lines "let count = mean(jumps ge jump) * (npts - 1)"
-    lappend lines "let index = mean(vector(npts - 1) * (jumps ge jump)) * (npts - 1)"
+    # counts and indices come out of mean() a hair off an integer, so round them
+    lappend lines "let count = floor(mean(jumps ge jump) * (npts - 1) + 0.5)"
+    lappend lines "let index = floor(mean(vector(npts - 1) * (jumps ge jump)) * (npts - 1) + 0.5)"
     lappend lines "let before = v($sweepNode)\[index\]"
     lappend lines "let after = v($sweepNode)\[index + 1\]"
     lappend lines "let start = state\[0\]"
@@ -142,7 +143,7 @@ proc ::ember::snm::squareSweep {tag vdd instances {step ""}} {
         # a state without a lobe leaves fewer than three sign changes, and
         # the lobes are measured only when all three are there
         lappend lines "let positive = $d gt 0"
-        lappend lines "let changes = mean(abs(positive\[1,npts-1\] - positive\[0,npts-2\])) * (npts - 1)"
+        lappend lines "let changes = floor(mean(abs(positive\[1,npts-1\] - positive\[0,npts-2\])) * (npts - 1) + 0.5)"
         lappend lines [echo ${prefix}_changes changes]
         lappend lines "if changes = 3"
         lappend lines "  meas dc ${prefix}_zf1 when $d=0 fall=1"
