@@ -104,13 +104,17 @@ every value within 0.5 mV.
 Figures
 -------
 
-The fresh run of ``make bitcells`` (run folder ``build/bitcell``, 20 December 2026) gave these
-values at tt, in mV. Largest square first, flip sweep second.
+The fresh run that ``.ci/run`` made from a clean clone on 20 December 2026 (``make bitcells``,
+results in ``build/bitcell/fresh.tsv``) gave these values at tt, in mV. Largest square first,
+flip sweep second.
 
 ====== ======= =============== =============== ===============
 cell   VDD (V) read SNM        hold SNM        WTP
 ====== ======= =============== =============== ===============
-@TABLE@
+sram6t 1.2     256.07 / 256.25 479.82 / 479.75 372.50 / 372.25
+sram6t 1.35    286.68 / 286.75 521.75 / 521.75 433.00 / 433.25
+sram6t 1.5     316.66 / 316.75 560.36 / 560.25 490.50 / 490.25
+sram8t 1.2     479.82 / 479.75 479.82 / 479.75 372.50 / 372.25
 ====== ======= =============== =============== ===============
 
 The 8T's read SNM equals its hold SNM, because its read port only loads a storage node with a
@@ -119,10 +123,10 @@ gate. The same run gave these largest gaps over the five corners and three suppl
 ====== =============== =============== ==================
 cell   read SNM (mV)   hold SNM (mV)   WTP, either way (mV)
 ====== =============== =============== ==================
-sram6t 0.25 (ff, 1.32) 0.22 (ss, 1.35) 0.25
-sram8t 0.22 (ss, 1.35) 0.22 (ss, 1.35) 0.25
+sram6t 0.25 (ff, 1.32) 0.23 (ss, 1.35) 0.25
+sram8t 0.23 (ss, 1.35) 0.23 (ss, 1.35) 0.25
 ====== =============== =============== ==================
 
 The WTP gap is 0.25 mV everywhere because the flip sweep reports the middle of a 0.5 mV step and
 the bisection the middle of a 0.5 mV bracket. A deck holds 26,577 (ss) to 30,960 (ff) DC points
-and took 4.6 to 7.3 s with ten decks on eight cores.
+and took 5.4 to 7.6 s with ten decks sharing eight cores, and 3.7 to 4.3 s alone.
