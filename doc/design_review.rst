@@ -9,9 +9,10 @@ Bit-cell stability decks
 
 The bit-cell decks depart from the first plan in four ways: the largest square is measured
 inside ngspice in a rotated frame, the benches sit in blocks that are solved one at a time,
-the flip is the largest step of V(Q) - V(QB), and both write directions are measured. The
-change was reviewed against the requirements by running decks with skewed and random shifts
-at every corner. The details of the method are in ``doc/bitcells.rst``.
+the flip is the largest step of V(Q) - V(QB), and both write directions are measured. We tried
+to break the change against the requirements with about 75 decks, with single devices shifted
+by up to 0.5 V and with random shifts, at every corner. The method itself is described in
+``doc/bitcells.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -47,8 +48,8 @@ at every corner. The details of the method are in ``doc/bitcells.rst``.
      - stderr goes to its own file, and both are scanned for failures
      - every deck, because a broken result line fails (``spice-results-1``)
    * - B5
-     - Counts from ``mean()`` came out a hair under 3, so the lobe guard skipped the hold lobes
-       at ff and 1.485 V, and the deck reported no lobe.
+     - Counts from ``mean()`` came out a hair under 3, so the lobe guard left the hold lobes
+       at ff and 1.485 V unmeasured, and the deck reported no lobe.
      - medium
      - counts and indices are rounded in the deck
      - the CI run over all corners
