@@ -48,10 +48,6 @@ proc ::ember::snm::squareMargin {lobeQ1 lobeQ0} {
     return [smaller $lobeQ1 [expr {-$lobeQ0}]]
 }
 
-proc ::ember::snm::points {from to step} {
-    return [expr {int(round(abs($to - $from) / $step)) + 1}]
-}
-
 # Control lines: a nutmeg echo of one result
 proc ::ember::snm::echo {name expression} {
     return "echo \"EMBER $name \$&$expression\""
