@@ -11,8 +11,8 @@ The bit-cell decks depart from the first plan in four ways: the largest square i
 inside ngspice in a rotated frame, the benches sit in blocks that are solved one at a time,
 the flip is the largest step of V(Q) - V(QB), and both write directions are measured. We tried
 to break the change against the requirements with about 75 decks, with single devices shifted
-by up to 0.5 V and with random shifts, at every corner. The method itself is described in
-``doc/bitcells.rst``.
+by up to 0.5 V and with random shifts, at every corner. The method itself is described in the
+design note *Bit-cell stability*.
 
 .. list-table::
    :header-rows: 1

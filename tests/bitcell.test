@@ -97,7 +97,7 @@ test bitcell-figures-10 {a window that cut into a lobe fails} -body {
 } -returnCodes error -match glob -result "the lobe window q1*"
 
 test bitcell-figures-11 {a bisection left wider than 0.5 mV fails} -body {
-    damaged v0_sq_wtp_q1_hi [expr {[dict get $idealResults v0_sq_wtp_q1_lo] + 0.001}]
+    damaged v0_sq_wtp_q1_hi [expr {[dict get $idealResults v0_sq_wtp_q1_lo] + 0.0006}]
 } -returnCodes error -match glob -result "*did not close to 0.5 mV"
 
 test bitcell-figures-12 {lobes of one sign fail} -body {
