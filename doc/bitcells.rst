@@ -50,8 +50,8 @@ middle of that fine step. Each sweep runs with the nodeset of the state it holds
 point just past the fine step, started from that nodeset, must land on the new state. If the
 old state still holds there, a convergence aid threw the sweep over early, and the deck fails.
 A step smaller than VDD/4, two equal largest steps, a sweep that does not run from the old state
-to the new one, or a fine step outside the coarse one is an error too. A state that never flips,
-or flips on the wrong side of zero, is reported as a state without margin.
+to the new one, or a fine step outside the coarse one is an error too. A state that flips on
+the wrong side of zero is reported as a state without margin.
 
 Largest square
 --------------

@@ -75,13 +75,14 @@ proc ::ember::snm::flipSweep {tag source sweepNode from to step node other} {
     }
     lappend lines "set ${tag}_before = \"\$&before\""
     lappend lines "set ${tag}_after = \"\$&after\""
-    lappend lines "let flipped = (count = 1) & (jump > [fmt [expr {1.0 / 8}]] * abs(start - end))"
+    lappend lines "let flipped = count = 1"
     lappend lines "set ${tag}_flipped = \"\$&flipped\""
     return $lines
 }
 
-# Lines that run only when the sweep <tag> flipped the cell, so that a cell
-# without the state reaches Tcl's checks rather than a nutmeg error
+# Lines that run only when the sweep <tag> has one largest step, so that a
+# cell without the state reaches Tcl's checks rather than a nutmeg error.
+# Whether that step is a flip is judged in Tcl.
 proc ::ember::snm::ifFlipped {tag lines} {
     set result [list "if \$${tag}_flipped"]
     foreach line $lines {
