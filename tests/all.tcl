@@ -17,10 +17,7 @@ proc scratch {name} {
 }
 
 proc writeText {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    return [ember::writeFile $path $text]
 }
 
 proc ::tcltest::cleanupTestsHook {} {}

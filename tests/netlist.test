@@ -73,7 +73,7 @@ proc pairCurrents {dvt} {
         "let in = -i(vdn)" "let ip = i(vdp)" \
         {echo "EMBER nmos_shifted_gate_a $&in"} {echo "EMBER pmos_shifted_gate_a $&ip"} \
         {echo "EMBER done"} "quit" ".endc" ".end"]
-    ember::spice::writeFile [file join $dir sign.sp] [join $lines \n]\n
+    ember::writeFile [file join $dir sign.sp] [join $lines \n]\n
     return [ember::spice::results [ember::spice::run $dir sign.sp]]
 }
 

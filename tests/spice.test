@@ -12,7 +12,7 @@ test spice-run-1 {a good deck runs and its result is read} -body {
 
 test spice-run-2 {the run folder gets the kit's .spiceinit with one thread} -body {
     set dir [ember::spice::prepare [scratch spice_init]]
-    set text [ember::kit::readFile [file join $dir .spiceinit]]
+    set text [ember::readFile [file join $dir .spiceinit]]
     list [regexp {psp103.osdi} $text] [regexp -line {^set num_threads=1$} $text]
 } -result {1 1}
 

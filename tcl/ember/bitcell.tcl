@@ -232,16 +232,16 @@ proc ::ember::bitcell::control {supplies} {
 proc ::ember::bitcell::writeDeck {dir cell corner header supplies setName shifts} {
     ::ember::spice::prepare $dir
     set name [dict get $cell name]
-    ::ember::spice::writeFile [file join $dir templates.sp] \
+    ::ember::writeFile [file join $dir templates.sp] \
         "* gate-source templates of $name\n[templates $cell]"
-    ::ember::spice::writeFile [file join $dir shifts.sp] \
+    ::ember::writeFile [file join $dir shifts.sp] \
         "* threshold shifts of set $setName, in volts\n[::ember::netlist::shiftParams $cell $shifts]"
     set deck [::ember::spice::fill [::ember::spice::template bitcell.sp] [list \
         @CELL@ $name @CORNER@ $corner @SET@ $setName \
         @HEADER@ [file normalize $header] @NETLIST@ [file normalize [dict get $cell path]] \
         @VDD@ [lindex $supplies 0] @BENCH@ [benchCircuits $cell] \
         @CONTROL@ [control $supplies]]]
-    ::ember::spice::writeFile [file join $dir deck.sp] $deck
+    ::ember::writeFile [file join $dir deck.sp] $deck
     return [file join $dir deck.sp]
 }
 

@@ -10,6 +10,25 @@ proc ::ember::isNumber {value} {
     return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
 }
 
+proc ::ember::readFile {path} {
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+proc ::ember::writeFile {path text} {
+    set channel [open $path w]
+    try {
+        puts -nonewline $channel $text
+    } finally {
+        close $channel
+    }
+    return $path
+}
+
 foreach part {kit spice netlist snm bitcell pending} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }

@@ -78,7 +78,7 @@ proc ::ember::kit::corner {corner} {
 
 proc ::ember::kit::section {corner} {
     set section mos_[dict get [corner $corner] process]
-    set text [readFile [modelLibrary]]
+    set text [::ember::readFile [modelLibrary]]
     if {![regexp -nocase -line "^\\s*\\.lib\\s+$section\\s*$" $text]} {
         error "cornerMOSlv.lib has no section $section for corner $corner"
     }
@@ -104,7 +104,7 @@ proc ::ember::kit::libertyHeader {path} {
     if {![file readable $path]} {
         error "Liberty file $path cannot be read"
     }
-    set text [readFile $path]
+    set text [::ember::readFile $path]
     set cut [string first "cell (" $text]
     if {$cut > 0} {
         set text [string range $text 0 $cut]
@@ -163,11 +163,4 @@ proc ::ember::kit::spiceHeader {corner} {
     lappend lines ".lib [modelLibrary] [section $corner]"
     lappend lines ".temp [temperature $corner]"
     return [join $lines \n]\n
-}
-
-proc ::ember::kit::readFile {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }

@@ -12,7 +12,7 @@ proc ::ember::netlist::lines {path {depth 0}} {
         error "netlist $path cannot be read"
     }
     set result {}
-    foreach raw [split [::ember::kit::readFile $path] \n] {
+    foreach raw [split [::ember::readFile $path] \n] {
         set line [string trim $raw]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue

@@ -18,7 +18,7 @@ proc ::ember::pending::read {path} {
     }
     set rows {}
     set number 0
-    foreach line [split [::ember::kit::readFile $path] \n] {
+    foreach line [split [::ember::readFile $path] \n] {
         incr number
         if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} {
             continue
@@ -34,7 +34,7 @@ proc ::ember::pending::read {path} {
 # Targets of the Makefile, so a gate counts as built once its target exists
 proc ::ember::pending::targets {makefile} {
     set targets {}
-    foreach line [split [::ember::kit::readFile $makefile] \n] {
+    foreach line [split [::ember::readFile $makefile] \n] {
         if {[regexp {^([A-Za-z0-9_.-]+)\s*:(?!=)} $line -> target]} {
             lappend targets $target
         }

@@ -35,22 +35,16 @@ proc ::ember::spice::template {name} {
     if {![file readable $path]} {
         error "no deck template $name in decks/"
     }
-    return [::ember::kit::readFile $path]
+    return [::ember::readFile $path]
 }
 
 # One folder a run, with the kit's .spiceinit beside the deck
 proc ::ember::spice::prepare {dir} {
     file mkdir $dir
-    set text [::ember::kit::readFile [::ember::kit::spiceinit]]
+    set text [::ember::readFile [::ember::kit::spiceinit]]
     append text "\n* one thread a run\nset num_threads=1\n"
-    writeFile [file join $dir .spiceinit] $text
+    ::ember::writeFile [file join $dir .spiceinit] $text
     return $dir
-}
-
-proc ::ember::spice::writeFile {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 proc ::ember::spice::run {dir deck} {
@@ -70,8 +64,8 @@ proc ::ember::spice::run {dir deck} {
     set status [catch {
         exec sh -c "cd '$dir' && exec ngspice -b '$deck' >'$log' 2>'$errors'"
     } message]
-    set text [expr {[file exists $log] ? [::ember::kit::readFile $log] : ""}]
-    set errorText [expr {[file exists $errors] ? [::ember::kit::readFile $errors] : ""}]
+    set text [expr {[file exists $log] ? [::ember::readFile $log] : ""}]
+    set errorText [expr {[file exists $errors] ? [::ember::readFile $errors] : ""}]
     if {$status} {
         error "ngspice failed on [file join $dir $deck]: $message\n[tail $text\n$errorText]"
     }
