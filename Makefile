@@ -1,5 +1,8 @@
-# ember-margin jobs, run with make -j
+# ember-margin jobs
 SHELL := /bin/bash
+
+# one deck a core, each ngspice run on one thread
+MAKEFLAGS += -j$(shell nproc)
 export PDK := ihp-sg13g2
 TCLSH ?= tclsh
 EMBER := $(TCLSH) bin/ember
@@ -8,9 +11,9 @@ CORNERS := tt ss ff sf fs
 BITCELLS := sram6t sram8t
 SOURCES := bin/ember $(wildcard tcl/ember/*.tcl) decks/bitcell.sp
 
-.PHONY: all deps bitcells test signoff pending clean
+.PHONY: all deps bitcells report test signoff pending clean
 
-all: bitcells
+all: report
 
 deps:
 	bash tools/install_deps.sh
@@ -32,10 +35,15 @@ build/bitcell/fresh.tsv: $(BITCELL_SAMPLES)
 build/bitcell/decks.tsv: $(BITCELL_SAMPLES)
 	{ head -n 1 $(dir $<)deck.tsv; for file in $^; do tail -n +2 $$(dirname $$file)/deck.tsv; done; } > $@
 
+# results table per cell, and the committed report
+report: build/bitcell/fresh.tsv build/bitcell/decks.tsv
+	$(EMBER) report -in build/bitcell/fresh.tsv -out reports/bitcells.md
+
 test: | deps
 	$(TCLSH) tests/all.tcl
 
 signoff: bitcells
+	@command -v signoff >/dev/null || { echo "signoff is not installed" >&2; exit 1; }
 	signoff run signoff/bitcells.toml
 
 pending:

@@ -4,7 +4,7 @@
 .include "templates.sp"
 .include "shifts.sp"
 .options reltol=1e-4 vntol=1e-8
-.param vsup=@VDD@ nsq=1 nsw=1 block=1
+.param vsup=@VDD@ nodeset_q=1 nodeset_write=1 block=1
 
 @BENCH@
 .control

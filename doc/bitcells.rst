@@ -19,18 +19,21 @@ cell       ports                          devices
 ========== ============================== ===================================================
 
 The storage nodes are named Q and QB in every cell, because the benches open the loop there.
-Each gate goes through a source ``dvt_<instance>`` (NMOS V(g) - V(g_int) = dvt, PMOS
-V(g_int) - V(g) = dvt), so a positive dvt raises the threshold magnitude of either polarity.
-The fresh set has every dvt at zero.
+Each device sees its gate through a voltage source ``v<instance>`` of value ``dvt_<instance>``,
+which drives a new internal gate node ``g_<instance>``. For an NMOS the source runs from the
+gate net to the internal node, and for a PMOS the other way round. In the 6T the left pull-down
+``xnl`` (gate on QB) gives V(qb) - V(g_xnl) = dvt_xnl, and the left pull-up ``xpl`` gives
+V(g_xpl) - V(qb) = dvt_xpl. A positive dvt therefore raises the threshold magnitude of either
+polarity. The fresh set has every dvt at zero.
 
-=========== ================= ==============================
-condition   word lines        bit lines
-=========== ================= ==============================
-hold        WL = 0            BL = BLB = VDD
-read (6T)   WL = VDD          BL = BLB = VDD
+=========== ================== ===================================
+condition   word lines         bit lines
+=========== ================== ===================================
+hold        WL = 0             BL = BLB = VDD
+read (6T)   WL = VDD           BL = BLB = VDD
 read (8T)   WWL = 0, RWL = VDD WBL = WBLB = RBL = VDD
-write       WL = VDD          one bit line swept, the other at VDD
-=========== ================= ==============================
+write       WL = VDD           one bit line swept, the other at VDD
+=========== ================== ===================================
 
 Flip sweeps
 -----------
@@ -100,6 +103,60 @@ driving Q) and 0.45 V, and conductances of 1 (pull-up), 2 (access) and 10 (pull-
 2/12 VDD = 0.2 V), and the writes flip at 0.075 V (Q from 1) and 0.15 V (Q from 0). A mirrored
 copy swaps the trip points, so every worst pick is tried in both orders. Both methods must hit
 every value within 0.5 mV.
+
+Results
+-------
+
+Each deck writes ``samples.tsv`` to its run folder ``build/bitcell/<corner>/<cell>/<set>/``, with
+one row per supply, metric and method.
+
+============ ===================================================================
+column       contents
+============ ===================================================================
+``cell``     bit cell (``sram6t``, ``sram8t``)
+``corner``   ``tt``, ``ss``, ``ff``, ``sf`` or ``fs``
+``set``      shift set, where ``fresh`` has every dvt at zero
+``sample``   number of the sample within its set, 0 for the fresh set
+``vdd_v``    supply in V, the corner's nominal from its Liberty header, 12.5% and 25% above
+``metric``   one of the metric names below
+``method``   ``square`` or ``noise``
+``value_mv`` the figure in mV, with two decimals
+============ ===================================================================
+
+A cell figure is the worse of its two states or write directions. The per-state figures are
+written beside it.
+
+=============== ===============================================================
+metric          figure
+=============== ===============================================================
+``read_snm``    read SNM of the cell, the smaller of the two states
+``read_snm_q1`` read SNM of the state Q = 1
+``read_snm_q0`` read SNM of the state Q = 0
+``hold_snm``    hold SNM of the cell, the smaller of the two states
+``hold_snm_q1`` hold SNM of the state Q = 1
+``hold_snm_q0`` hold SNM of the state Q = 0
+``wtp``         WTP of the cell, the lower of the two write directions
+``wtp_q1``      WTP of writing Q from 1 to 0, with BL swept
+``wtp_q0``      WTP of writing Q from 0 to 1, with BLB swept
+=============== ===============================================================
+
+In the 8T the swept bit lines are WBL and WBLB.
+
+========== ====================================================================
+method     measurement
+========== ====================================================================
+``square`` largest square of the butterfly curves (section *Largest square*)
+``noise``  flip sweep of the two noise sources, or of the bit line for the WTP
+           (section *Flip sweeps*)
+========== ====================================================================
+
+For example, the first figure of the run under *Figures* is the row
+``sram6t tt fresh 0 1.2 read_snm square 256.07``. ``make bitcells`` merges every
+``samples.tsv`` into ``build/bitcell/fresh.tsv``.
+
+``make`` ends by printing a results table for each cell and writing the tables to
+``reports/bitcells.md``. This last step is ``tclsh bin/ember report``, which ``make report``
+runs.
 
 Figures
 -------

@@ -1,18 +1,20 @@
 Design review
 =============
 
-Each finding below came from a concrete case, run where the part exists. The table gives the
-failing case, its severity, what was done, and the test or run that now covers it.
+The project's findings are the rows of the tables below. Each row gives the case that failed,
+its severity, the fix and the test or run that now covers it. Every case was run where the part
+exists. A finding on a part that is not built yet gives its rule as the fix and names its
+pending row as the cover.
 
 Bit-cell stability decks
 ------------------------
 
-The bit-cell decks depart from the first plan in four ways: the largest square is measured
-inside ngspice in a rotated frame, the benches sit in blocks that are solved one at a time,
-the flip is the largest step of V(Q) - V(QB), and both write directions are measured. We tried
-to break the change against the requirements with about 75 decks, with single devices shifted
-by up to 0.5 V and with random shifts, at every corner. The method itself is described in the
-design note *Bit-cell stability*.
+The bit-cell decks differ in four ways from how they were first planned. The largest square is
+measured inside ngspice in a rotated frame, the benches sit in blocks that are solved one at a
+time, the flip is the largest step of V(Q) - V(QB), and both write directions are measured. We
+tried to break the change against the requirements with about 75 decks, with single devices
+shifted by up to 0.5 V and with random shifts, at every corner. The method itself is described
+in the design note *Bit-cell stability*.
 
 .. list-table::
    :header-rows: 1
@@ -89,11 +91,12 @@ design note *Bit-cell stability*.
        bias, and the reference deck of the table method will guard the aged one.
      - ``snm-hand-1``, ``snm-hand-2``
 
-Second reading of the plan
---------------------------
+Findings from the requirements
+------------------------------
 
-These cases were found by reading the plan. The first was simulated, and the other three
-concern parts that are not built yet, whose rules are written here and on their pending rows.
+These cases were found by reading the project's requirements rather than by running a deck. P1
+was then simulated. P2 to P4 concern parts that are not built yet, so their rules are written
+here and on their pending rows.
 
 .. list-table::
    :header-rows: 1

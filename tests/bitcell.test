@@ -27,7 +27,7 @@ test bitcell-nets-1 {the conditions bias the ports of each cell} -body {
 
 test bitcell-templates-1 {noise sources reach the inverter gates only} -body {
     set text [ember::bitcell::templates [ember::bitcell::describe sram8t]]
-    regexp {\.subckt sram8t_ns .*?\.ends sram8t_ns} $text noise
+    regexp {\.subckt sram8t_noise .*?\.ends sram8t_noise} $text noise
     lsearch -all -inline -glob [split $noise \n] v*
 } -result {{vxpl g_xpl qbi dc {dvt_xpl}} {vxnl qbi g_xnl dc {dvt_xnl}} {vxal wwl g_xal dc {dvt_xal}} {vxpr g_xpr qi dc {dvt_xpr}} {vxnr qi g_xnr dc {dvt_xnr}} {vxar wwl g_xar dc {dvt_xar}} {vxrd qb g_xrd dc {dvt_xrd}} {vxra rwl g_xra dc {dvt_xra}}}
 
@@ -61,47 +61,47 @@ test bitcell-figures-1 {the undamaged results give figures and a point count} -b
 } -result {18 1}
 
 test bitcell-figures-2 {a missing result fails} -body {
-    damaged v0_ns_hold_q1_after -
-} -returnCodes error -result "the deck reported no v0_ns_hold_q1_after"
+    damaged v0_noise_hold_q1_after -
+} -returnCodes error -result "the deck reported no v0_noise_hold_q1_after"
 
 test bitcell-figures-3 {a fine sweep that starts on the new state fails} -body {
-    damaged v0_ns_read_q0_start 0.5
-} -returnCodes error -match glob -result "sweep ns_read_q0 at 1.2 V does not run from the old state*"
+    damaged v0_noise_read_q0_start 0.5
+} -returnCodes error -match glob -result "sweep v0_noise_read_q0 at 1.2 V does not run from the old state*"
 
 test bitcell-figures-4 {a sweep whose largest step is too small to be a flip fails} -body {
     damaged v0_bl_wtp_q1_coarse_jump 0.29
 } -returnCodes error -match glob -result "*does not flip the cell*"
 
 test bitcell-figures-5 {a sweep with two equal largest steps fails} -body {
-    damaged v0_ns_hold_q0_count 2
+    damaged v0_noise_hold_q0_count 2
 } -returnCodes error -match glob -result "*has 2 equal largest steps"
 
 test bitcell-figures-6 {a fine flip outside its coarse bracket fails} -body {
-    damaged v0_ns_hold_q1_before 0.6
+    damaged v0_noise_hold_q1_before 0.6
 } -returnCodes error -match glob -result "*outside its coarse bracket"
 
 test bitcell-figures-7 {a butterfly that ends inside a lobe fails} -body {
-    damaged v0_sq_read_last 0.01
+    damaged v0_square_read_last 0.01
 } -returnCodes error -match glob -result "the read butterfly at 1.2 V does not end outside both lobes"
 
 test bitcell-figures-8 {a lobe that is gone above the flip fails} -body {
-    damaged v0_sq_write_q1_q1 0
+    damaged v0_square_write_q1_q1 0
 } -returnCodes error -match glob -result "the old lobe q1 has vanished 16 mV above*"
 
 test bitcell-figures-9 {a lobe still present below the flip fails} -body {
-    damaged v0_sq_wtp_q0_below 0.0001
+    damaged v0_square_wtp_q0_below 0.0001
 } -returnCodes error -match glob -result "the old lobe q0 is still present 16 mV below*"
 
 test bitcell-figures-10 {a window that cut into a lobe fails} -body {
-    damaged v0_sq_wtp_q1_window_faults 1
+    damaged v0_square_wtp_q1_window_faults 1
 } -returnCodes error -match glob -result "the lobe window q1*"
 
 test bitcell-figures-11 {a bisection left wider than 0.5 mV fails} -body {
-    damaged v0_sq_wtp_q1_hi [expr {[dict get $idealResults v0_sq_wtp_q1_lo] + 0.0006}]
+    damaged v0_square_wtp_q1_high [expr {[dict get $idealResults v0_square_wtp_q1_low] + 0.0006}]
 } -returnCodes error -match glob -result "*did not close to 0.5 mV"
 
 test bitcell-figures-12 {lobes of one sign fail} -body {
-    damaged v0_sq_hold_q0 0.1
+    damaged v0_square_hold_q0 0.1
 } -returnCodes error -match glob -result "*one of each sign"
 
 test bitcell-gaps-1 {gaps are printed per supply, and per write direction} -body {
@@ -147,12 +147,12 @@ test bitcell-bench-3 {the bench refuses a supply that is not the header's} -setu
 } -returnCodes error -match glob -result "*nom_voltage 1.08 V*"
 
 test bitcell-figures-13 {a butterfly without a lobe for each state fails} -body {
-    damaged v0_sq_read_changes 1
+    damaged v0_square_read_changes 1
 } -returnCodes error -result "the read butterfly at 1.2 V changes sign 1 times where a lobe for each state needs 3: one state has no margin"
 
 test bitcell-figures-14 {a flip that the old state survives fails} -body {
     damaged v0_bl_wtp_q0_confirm -0.5
-} -returnCodes error -match glob -result "the old state still holds just past the flip bl_wtp_q0*"
+} -returnCodes error -match glob -result "the old state still holds just past the flip v0_bl_wtp_q0*"
 
 # Moving both right-hand trip points to 0.15 V, below the read level of
 # 0.2 V, leaves the state Q = 0 without a read margin.

@@ -37,12 +37,12 @@ test netlist-polarity-3 {a model naming both polarities fails} -body {
 
 test netlist-template-1 {sources are poled by polarity} -body {
     set cell [ember::netlist::parse [file join $here cases pair.sp] pair]
-    lsearch -all -inline -glob [split [ember::netlist::template $cell] \n] v*
+    lsearch -all -inline -glob [split [ember::netlist::gateSubcircuit $cell] \n] v*
 } -result {{vxmn gn g_xmn dc {dvt_xmn}} {vxmp g_xmp gp dc {dvt_xmp}}}
 
 test netlist-template-2 {a kept device that the cell lacks fails} -body {
     set cell [ember::netlist::parse [file join $here cases pair.sp] pair]
-    ember::netlist::template $cell -keep {xmn xnone}
+    ember::netlist::gateSubcircuit $cell -keep {xmn xnone}
 } -returnCodes error -match glob -result "*keeps devices that*"
 
 test netlist-shifts-1 {shift parameters default to zero and must be numbers} -body {
@@ -60,7 +60,7 @@ proc pairCurrents {dvt} {
     set cell [ember::netlist::parse [file join $::here cases pair.sp] pair]
     set dir [ember::spice::prepare [scratch netlist_sign_[string map {. p} $dvt]]]
     set lines [list "* gate-source sign" [ember::kit::spiceHeader tt] \
-        [ember::netlist::template $cell -name pair_dvt] \
+        [ember::netlist::gateSubcircuit $cell -name pair_dvt] \
         [ember::netlist::shiftParams $cell [list dvt_xmn $dvt dvt_xmp $dvt]] \
         ".param gn=0.6 gp=0.6" \
         "vdd vdd 0 1.2" "vdn dn 0 1.2" "vdp dp 0 0" "vgn gn 0 {gn}" "vgp gp 0 {gp}" \
@@ -103,3 +103,21 @@ test netlist-shifts-4 {a shift that is not finite fails} -body {
     set cell [ember::netlist::parse [file join $here cases pair.sp] pair]
     ember::netlist::shiftParams $cell {dvt_xmn nan}
 } -returnCodes error -result "shift dvt_xmn is not a number: nan"
+
+# A chain of files, each including the next; the last holds the cell
+proc includeChain {name levels} {
+    set dir [scratch $name]
+    for {set level 0} {$level < $levels} {incr level} {
+        writeText [file join $dir level$level.sp] ".include level[expr {$level + 1}].sp\n"
+    }
+    writeText [file join $dir level$levels.sp] [ember::readFile [file join $::here cases pair.sp]]
+    return [file join $dir level0.sp]
+}
+
+test netlist-include-1 {includes nested eight deep parse} -body {
+    llength [ember::netlist::lines [includeChain netlist_nest_8 8]]
+} -result [llength [ember::netlist::lines [file join $here cases pair.sp]]]
+
+test netlist-include-2 {includes nested nine deep fail} -body {
+    ember::netlist::lines [includeChain netlist_nest_9 9]
+} -returnCodes error -match glob -result "includes nest too deep at *level9.sp"

@@ -10,6 +10,12 @@ test spice-run-1 {a good deck runs and its result is read} -body {
     ember::spice::results [runCase good]
 } -result {middle_v 0.6}
 
+test spice-run-8 {a run folder whose name holds a quote and a space runs} -body {
+    set dir [ember::spice::prepare [file join [scratch spice_quote] "it's a folder"]]
+    file copy [file join $here cases deck_good.sp] $dir
+    list [ember::spice::results [ember::spice::run $dir deck_good.sp]] [pwd]
+} -result [list {middle_v 0.6} [pwd]]
+
 test spice-run-2 {the run folder gets the kit's .spiceinit with one thread} -body {
     set dir [ember::spice::prepare [scratch spice_init]]
     set text [ember::readFile [file join $dir .spiceinit]]
@@ -62,14 +68,14 @@ test spice-results-3 {a result reported twice fails} -body {
     ember::spice::results "EMBER a 1\nEMBER a 2"
 } -returnCodes error -result "result a is reported twice"
 
-test spice-require-1 {a missing result fails} -body {
-    ember::spice::require {a 1} {a b}
-} -returnCodes error -result "the deck reported no b"
+test spice-value-1 {a result is read by name, a missing one fails} -body {
+    list [ember::spice::value {a 1 b 2} b] [catch {ember::spice::value {a 1} b} message] $message
+} -result {2 1 {the deck reported no b}}
 
 test spice-fill-1 {a placeholder left unfilled fails} -body {
     ember::spice::fill "* deck @CELL@\n@BENCH@" {@CELL@ sram6t}
 } -returnCodes error -result "deck template left @BENCH@ unfilled"
 
-test spice-template-1 {a missing template fails} -body {
-    ember::spice::template nothing.sp
+test spice-deck-template-1 {a missing template fails} -body {
+    ember::spice::deckTemplate nothing.sp
 } -returnCodes error -result "no deck template nothing.sp in decks/"

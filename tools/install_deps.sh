@@ -3,7 +3,7 @@
 # that the machine itself provides
 set -euo pipefail
 
-packages=(make tcl tcllib)
+packages=(make tcl tcllib python3-docutils)
 missing=()
 for package in "${packages[@]}"; do
     if ! dpkg-query -W -f='${Status}' "$package" 2>/dev/null | grep -q "install ok installed"; then
@@ -16,7 +16,7 @@ if ((${#missing[@]})); then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
 fi
 
-for tool in tclsh ngspice signoff; do
+for tool in tclsh ngspice; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "$tool is not installed" >&2
         exit 1

@@ -29,6 +29,46 @@ proc ::ember::writeFile {path text} {
     return $path
 }
 
-foreach part {kit spice netlist snm bitcell pending} {
+# Options of one command, each {name required default}. Every error names
+# the command and the offending argument.
+proc ::ember::parseOptions {command arguments spec} {
+    set values {}
+    set names {}
+    foreach option $spec {
+        lassign $option name required default
+        lappend names -$name
+        if {!$required} {
+            dict set values $name $default
+        }
+    }
+    set given {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        if {[string index $word 0] ne "-"} {
+            error "$command: unexpected argument $word"
+        }
+        if {$word ni $names} {
+            error "$command: unknown option $word (the options are [join $names {, }])"
+        }
+        if {$word in $given} {
+            error "$command: option $word is given twice"
+        }
+        if {![llength $arguments] || [string index [lindex $arguments 0] 0] eq "-"} {
+            error "$command: option $word needs a value"
+        }
+        set arguments [lassign $arguments value]
+        lappend given $word
+        dict set values [string range $word 1 end] $value
+    }
+    foreach option $spec {
+        lassign $option name required
+        if {$required && ![dict exists $values $name]} {
+            error "$command: option -$name is missing"
+        }
+    }
+    return $values
+}
+
+foreach part {kit spice netlist snm bitcell pending report} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }

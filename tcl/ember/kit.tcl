@@ -12,7 +12,7 @@ namespace eval ::ember::kit {
         fs {process fs liberty sg13g2_stdcell_typ_1p20V_25C.lib}
     }
 
-    # the two supplies above nominal, as factors of it
+    # supplies as factors of nominal
     variable supplyFactors {1.0 1.125 1.25}
 
     variable headerFields {
@@ -98,7 +98,7 @@ proc ::ember::kit::header {corner} {
     return [libertyHeader [libertyFile $corner]]
 }
 
-# Library-level attributes ahead of the first cell group
+# library attributes ahead of the first cell
 proc ::ember::kit::libertyHeader {path} {
     variable headerFields
     if {![file readable $path]} {
@@ -145,7 +145,6 @@ proc ::ember::kit::supplies {corner} {
     return $result
 }
 
-# A configured supply must be the header's, to the millivolt
 proc ::ember::kit::checkSupply {corner vdd} {
     set nominal [nominalSupply $corner]
     if {![::ember::isNumber $vdd]} {
@@ -157,7 +156,7 @@ proc ::ember::kit::checkSupply {corner vdd} {
     return $nominal
 }
 
-# Model lines for our own runs, equal in effect to signoff's header
+# model lines, equal in effect to signoff's header
 proc ::ember::kit::spiceHeader {corner} {
     set lines [list "* models of corner $corner"]
     lappend lines ".lib [modelLibrary] [section $corner]"

@@ -2,8 +2,7 @@
 
 namespace eval ::ember::netlist {}
 
-# Logical lines of a SPICE file, with continuations joined, comments dropped
-# and .include files read in place
+# logical lines, includes read in place
 proc ::ember::netlist::lines {path {depth 0}} {
     if {$depth > 8} {
         error "includes nest too deep at $path"
@@ -37,9 +36,8 @@ proc ::ember::netlist::lines {path {depth 0}} {
     return $result
 }
 
-# Ports and devices of one subcircuit. A device is an X instance of a MOS
-# model (drain, gate, source, bulk); any other element is refused, because
-# a gate source could not be placed on it.
+# Every element must be an X instance of a MOS model, because a gate
+# source could not be placed on anything else.
 proc ::ember::netlist::parse {path cell} {
     set inside 0
     set found 0
@@ -119,14 +117,10 @@ proc ::ember::netlist::parameters {cell} {
     return $names
 }
 
-# A subcircuit in which each kept device sees its gate through a source of
-# value dvt_<instance>. The source is poled so that dvt > 0 raises the
-# threshold magnitude of either polarity.
-#   -name     name of the new subcircuit
-#   -ports    its ports (default: the cell's)
-#   -keep     devices to keep (default: all)
-#   -gates    map of device name to the net that its gate source starts from
-proc ::ember::netlist::template {cell args} {
+# Each kept device sees its gate through a source of value dvt_<instance>,
+# poled so that dvt > 0 raises the threshold magnitude of either polarity.
+# -gates maps a device to the net that its gate source starts from.
+proc ::ember::netlist::gateSubcircuit {cell args} {
     set options [dict merge [dict create -name [dict get $cell name]_dvt \
         -ports [dict get $cell ports] -keep {} -gates {}] $args]
     set keep [dict get $options -keep]
@@ -161,8 +155,8 @@ proc ::ember::netlist::template {cell args} {
     return [join $lines \n]\n
 }
 
-# .param lines for a shift set, in volts. A key that names no device of the
-# cell is refused, because its shift would silently not be applied.
+# A key that names no device is refused, because its shift would silently
+# not be applied.
 proc ::ember::netlist::shiftParams {cell shifts} {
     if {[llength $shifts] % 2} {
         error "shift set is not a list of parameter and value pairs: $shifts"
@@ -187,7 +181,7 @@ proc ::ember::netlist::shiftParams {cell shifts} {
     return [join $lines \n]\n
 }
 
-# Devices with a channel terminal on the given net
+# devices with a channel terminal on the net
 proc ::ember::netlist::onNet {cell net} {
     set names {}
     foreach device [dict get $cell devices] {

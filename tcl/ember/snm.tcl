@@ -1,4 +1,4 @@
-# Largest square, noise-source sweeps and write trip point
+# Largest square, flip sweeps and write trip point
 
 namespace eval ::ember::snm {
     # sweep steps and windows, in volts
@@ -48,29 +48,63 @@ proc ::ember::snm::squareMargin {lobeQ1 lobeQ0} {
     return [smaller $lobeQ1 [expr {-$lobeQ0}]]
 }
 
-# Control lines: a nutmeg echo of one result
+proc ::ember::snm::mv {volts} {
+    return "[format %.6g [expr {$volts * 1000.0}]] mV"
+}
+
+# Width the lobe bisection closes to
+proc ::ember::snm::bisectionWidth {} {
+    variable bisectionSpan
+    variable bisectionSteps
+    return [expr {2.0 * $bisectionSpan / (1 << $bisectionSteps)}]
+}
+
+proc ::ember::snm::number {value} {
+    return [format %.6g $value]
+}
+
 proc ::ember::snm::echo {name expression} {
     return "echo \"EMBER $name \$&$expression\""
 }
 
+# DC points of a deck, from the counts that each sweep echoes. A window
+# count stands for the sweep below the span and each bisection step.
+proc ::ember::snm::pointCount {results} {
+    variable bisectionSteps
+    set points 0
+    dict for {name value} $results {
+        if {![string match *_points $name]} {
+            continue
+        }
+        set count [expr {int($value)}]
+        if {[string match *_window_points $name]} {
+            set count [expr {$count * ($bisectionSteps + 1)}]
+        }
+        incr points $count
+    }
+    return $points
+}
+
+# Flip sweeps
+#
 # A DC sweep that must flip the cell once. The flip is the largest step of
 # the state V(node) - V(other) between neighbouring points, so a node that
 # drifts through VDD/2 on the old branch before the fold is not taken for it.
 # The step's two sweep values are kept as <tag>_before and <tag>_after.
 proc ::ember::snm::flipSweep {tag source sweepNode from to step node other} {
-    set lines [list "dc $source $from $to [fmt $step]"]
+    set lines [list "dc $source $from $to [number $step]"]
     lappend lines "let state = v($node) - v($other)"
-    lappend lines "let npts = length(state)"
-    lappend lines "let jumps = abs(state\[1,npts-1\] - state\[0,npts-2\])"
+    lappend lines "let points = length(state)"
+    lappend lines "let jumps = abs(state\[1,points-1\] - state\[0,points-2\])"
     lappend lines "let jump = vecmax(jumps)"
     # counts and indices come out of mean() a hair off an integer, so round them
-    lappend lines "let count = floor(mean(jumps ge jump) * (npts - 1) + 0.5)"
-    lappend lines "let index = floor(mean(vector(npts - 1) * (jumps ge jump)) * (npts - 1) + 0.5)"
+    lappend lines "let count = floor(mean(jumps ge jump) * (points - 1) + 0.5)"
+    lappend lines "let index = floor(mean(vector(points - 1) * (jumps ge jump)) * (points - 1) + 0.5)"
     lappend lines "let before = v($sweepNode)\[index\]"
     lappend lines "let after = v($sweepNode)\[index + 1\]"
     lappend lines "let start = state\[0\]"
-    lappend lines "let end = state\[npts - 1\]"
-    foreach name {npts jump count before after start end} {
+    lappend lines "let end = state\[points - 1\]"
+    foreach name {points jump count before after start end} {
         lappend lines [echo ${tag}_$name $name]
     }
     lappend lines "set ${tag}_before = \"\$&before\""
@@ -81,8 +115,8 @@ proc ::ember::snm::flipSweep {tag source sweepNode from to step node other} {
 }
 
 # Lines that run only when the sweep <tag> has one largest step, so that a
-# cell without the state reaches Tcl's checks rather than a nutmeg error.
-# Whether that step is a flip is judged in Tcl.
+# cell without the state reaches the checks in readFlip rather than a
+# nutmeg error
 proc ::ember::snm::ifFlipped {tag lines} {
     set result [list "if \$${tag}_flipped"]
     foreach line $lines {
@@ -92,24 +126,24 @@ proc ::ember::snm::ifFlipped {tag lines} {
     return $result
 }
 
-# Coarse sweep from one rail to the other, then the fine sweep over the
-# bracket of its flip, which starts from the old state's nodeset
 proc ::ember::snm::coarseSweep {tag source sweepNode from to node other} {
     variable coarseStep
     set step [expr {$to > $from ? $coarseStep : -$coarseStep}]
-    return [flipSweep $tag $source $sweepNode [fmt $from] [fmt $to] $step $node $other]
+    return [flipSweep ${tag}_coarse $source $sweepNode [number $from] [number $to] $step $node $other]
 }
 
-proc ::ember::snm::fineSweep {tag coarseTag source sweepNode down node other} {
+# The fine sweep runs over the coarse sweep's largest step and starts from
+# the old state's nodeset
+proc ::ember::snm::fineSweep {tag source sweepNode down node other} {
     variable fineStep
     set step [expr {$down ? -$fineStep : $fineStep}]
-    return [flipSweep $tag $source $sweepNode "\$${coarseTag}_before" "\$${coarseTag}_after" \
+    return [flipSweep $tag $source $sweepNode "\$${tag}_coarse_before" "\$${tag}_coarse_after" \
         $step $node $other]
 }
 
 # An operating point just past the flip, started from the old state's
 # nodeset. If the old state still holds there, a convergence aid threw the
-# sweep over early, and the flip is refused.
+# sweep over early, and readFlip refuses the flip.
 proc ::ember::snm::confirmFlip {tag source node other} {
     set lines [list "alter $source dc = \$${tag}_after" "op"]
     lappend lines "let confirm = v($node) - v($other)"
@@ -117,10 +151,61 @@ proc ::ember::snm::confirmFlip {tag source node other} {
     return $lines
 }
 
-# Full butterfly sweep in the rotated frame. Each instance is given as
-# {result node}: d = (w_A - w_B)/sqrt2 at node <node>_d runs through the
+# A coarse sweep from one rail to the other, then, if it flipped, the fine
+# sweep, its confirmation and the lines given in then
+proc ::ember::snm::flipSweeps {tag source sweepNode from to node other {then {}}} {
+    set lines [coarseSweep $tag $source $sweepNode $from $to $node $other]
+    lappend lines {*}[ifFlipped ${tag}_coarse [concat \
+        [fineSweep $tag $source $sweepNode [expr {$to < $from}] $node $other] \
+        [confirmFlip $tag $source $node $other] $then]]
+    return $lines
+}
+
+# The flip of flipSweeps <tag>, in volts of the swept source. The old state
+# is Q = 1 when old is 1, so the state V(Q) - V(QB) must fall across the
+# flip, and rise otherwise. The flip is the middle of the fine sweep's
+# largest step.
+proc ::ember::snm::readFlip {results tag old vdd} {
+    variable fineStep
+    set sign [expr {$old ? 1 : -1}]
+    foreach sweep [list ${tag}_coarse $tag] {
+        set jump [::ember::spice::value $results ${sweep}_jump]
+        if {$jump < $vdd / 4.0} {
+            error "sweep $sweep at $vdd V does not flip the cell: its largest step is $jump V"
+        }
+        set count [::ember::spice::value $results ${sweep}_count]
+        if {$count != 1} {
+            error "sweep $sweep at $vdd V has $count equal largest steps"
+        }
+        if {$sign * [::ember::spice::value $results ${sweep}_start] <= 0
+                || $sign * [::ember::spice::value $results ${sweep}_end] >= 0} {
+            error "sweep $sweep at $vdd V does not run from the old state to the new one"
+        }
+    }
+    set coarseBefore [::ember::spice::value $results ${tag}_coarse_before]
+    set coarseAfter [::ember::spice::value $results ${tag}_coarse_after]
+    set before [::ember::spice::value $results ${tag}_before]
+    set after [::ember::spice::value $results ${tag}_after]
+    set low [expr {min($coarseBefore, $coarseAfter)}]
+    set high [expr {max($coarseBefore, $coarseAfter)}]
+    if {min($before, $after) < $low - 1e-9 || max($before, $after) > $high + 1e-9} {
+        error "the fine flip $tag at $vdd V lies outside its coarse bracket"
+    }
+    if {abs(abs($after - $before) - $fineStep) > 1e-6} {
+        error "the fine flip $tag at $vdd V is not bracketed to one fine step"
+    }
+    if {$sign * [::ember::spice::value $results ${tag}_confirm] >= 0} {
+        error "the old state still holds just past the flip $tag at $vdd V, so the sweep flipped early"
+    }
+    return [expr {($before + $after) / 2.0}]
+}
+
+# Largest square
+#
+# Full butterfly sweep in the rotated frame. Each half-cell pair is given
+# as {tag node}: d = (w_A - w_B)/sqrt2 at node <node>_d runs through the
 # pattern + - + - from end to end, and the two middle parts are the lobes.
-proc ::ember::snm::squareSweep {tag vdd instances {step ""}} {
+proc ::ember::snm::squareSweep {tag vdd pairs {step ""}} {
     variable squareStep
     variable squareOverrun
     variable sqrt2
@@ -128,11 +213,11 @@ proc ::ember::snm::squareSweep {tag vdd instances {step ""}} {
         set step $squareStep
     }
     set reach [expr {$vdd / $sqrt2 + $squareOverrun}]
-    set lines [list "dc vu [fmt -$reach] [fmt $reach] [fmt $step]"]
-    lappend lines "let npts = length(v([lindex $instances 0 1]_d))"
-    lappend lines [echo ${tag}_points npts]
-    foreach instance $instances {
-        lassign $instance prefix node
+    set lines [list "dc vu [number -$reach] [number $reach] [number $step]"]
+    lappend lines "let points = length(v([lindex $pairs 0 1]_d))"
+    lappend lines [echo ${tag}_points points]
+    foreach pair $pairs {
+        lassign $pair prefix node
         set d v(${node}_d)
         lappend lines "let first = $d\[0\]"
         lappend lines "let last = $d\[length($d)-1\]"
@@ -140,7 +225,7 @@ proc ::ember::snm::squareSweep {tag vdd instances {step ""}} {
         # a state without a lobe leaves fewer than three sign changes, and
         # the lobes are measured only when all three are there
         lappend lines "let positive = $d gt 0"
-        lappend lines "let changes = floor(mean(abs(positive\[1,npts-1\] - positive\[0,npts-2\])) * (npts - 1) + 0.5)"
+        lappend lines "let changes = floor(mean(abs(positive\[1,points-1\] - positive\[0,points-2\])) * (points - 1) + 0.5)"
         lappend lines [echo ${prefix}_changes changes]
         lappend lines "if changes = 3"
         lappend lines "  meas dc ${prefix}_zf1 when $d=0 fall=1"
@@ -157,9 +242,28 @@ proc ::ember::snm::squareSweep {tag vdd instances {step ""}} {
     return $lines
 }
 
+# A butterfly has a lobe for each state when d changes sign three times
+proc ::ember::snm::readLobeCount {results prefix what vdd} {
+    set changes [::ember::spice::value $results ${prefix}_changes]
+    if {$changes != 3} {
+        error "$what at $vdd V changes sign $changes times where a lobe for each state needs 3: one state has no margin"
+    }
+}
+
+# Both lobes of a full butterfly, as {q1 q0} in volts with q0 negative
+proc ::ember::snm::readLobes {results prefix what vdd} {
+    if {[::ember::spice::value $results ${prefix}_first] <= 0
+            || [::ember::spice::value $results ${prefix}_last] >= 0} {
+        error "$what at $vdd V does not end outside both lobes"
+    }
+    readLobeCount $results $prefix $what $vdd
+    return [list [::ember::spice::value $results ${prefix}_q1] [::ember::spice::value $results ${prefix}_q0]]
+}
+
 # Bisection on the bit-line voltage at which the old state's lobe vanishes.
 # The lobe is the positive part of d for Q = 1 and the negative part for
-# Q = 0; the window around it comes from the sweep 16 mV above the flip.
+# Q = 0, and the window around it comes from the butterfly <prefix> swept
+# one span above the flip.
 proc ::ember::snm::lobeBisection {tag prefix node source anchor oldState vdd} {
     variable squareStep
     variable bisectionSpan
@@ -167,7 +271,7 @@ proc ::ember::snm::lobeBisection {tag prefix node source anchor oldState vdd} {
     variable lobeMargin
     variable squareOverrun
     variable sqrt2
-    set reach [fmt [expr {$vdd / $sqrt2 + $squareOverrun}]]
+    set reach [number [expr {$vdd / $sqrt2 + $squareOverrun}]]
     set d v(${node}_d)
     if {$oldState == 1} {
         set left "\$${prefix}_zr1 - $lobeMargin"
@@ -181,52 +285,78 @@ proc ::ember::snm::lobeBisection {tag prefix node source anchor oldState vdd} {
         set endsWrong "(e0 < 0) | (e1 < 0)"
     }
     set lines {}
-    lappend lines "let wl = $left"
-    lappend lines "let wl = (wl - $reach + abs(wl + $reach)) / 2"
-    lappend lines "let wr = $right"
-    lappend lines "let wr = (wr + $reach - abs(wr - $reach)) / 2"
-    lappend lines "set ${tag}_wl = \"\$&wl\""
-    lappend lines "set ${tag}_wr = \"\$&wr\""
-    lappend lines "let hi = \$$anchor + $bisectionSpan"
-    lappend lines "let lo = \$$anchor - $bisectionSpan"
-    lappend lines "set ${tag}_hi = \"\$&hi\""
-    lappend lines "set ${tag}_lo = \"\$&lo\""
+
+    # window, clipped to the full sweep
+    lappend lines "let window_left = $left"
+    lappend lines "let window_left = (window_left - $reach + abs(window_left + $reach)) / 2"
+    lappend lines "let window_right = $right"
+    lappend lines "let window_right = (window_right + $reach - abs(window_right - $reach)) / 2"
+    lappend lines "set ${tag}_window_left = \"\$&window_left\""
+    lappend lines "set ${tag}_window_right = \"\$&window_right\""
+    lappend lines "let high = \$$anchor + $bisectionSpan"
+    lappend lines "let low = \$$anchor - $bisectionSpan"
+    lappend lines "set ${tag}_high = \"\$&high\""
+    lappend lines "set ${tag}_low = \"\$&low\""
     lappend lines "set ${tag}_bad = 0"
     set sweep [list \
-        "dc vu \$${tag}_wl \$${tag}_wr [fmt $squareStep]" \
+        "dc vu \$${tag}_window_left \$${tag}_window_right [number $squareStep]" \
         "let side = $size" \
         "let e0 = $d\[0\]" \
         "let e1 = $d\[length($d)-1\]" \
         "if $endsWrong" \
         "  set ${tag}_bad = 1" \
         "end"]
+
     # the lobe must be gone at the lower end of the span
-    lappend lines "alter $source dc = \$${tag}_lo"
+    lappend lines "alter $source dc = \$${tag}_low"
     lappend lines {*}$sweep
     lappend lines [echo ${tag}_below side]
+
+    # halving
     lappend lines "repeat $bisectionSteps"
-    lappend lines "  let mid = (\$${tag}_hi + \$${tag}_lo) / 2"
-    lappend lines "  set ${tag}_mid = \"\$&mid\""
-    lappend lines "  alter $source dc = \$${tag}_mid"
+    lappend lines "  let middle = (\$${tag}_high + \$${tag}_low) / 2"
+    lappend lines "  set ${tag}_middle = \"\$&middle\""
+    lappend lines "  alter $source dc = \$${tag}_middle"
     foreach line $sweep {
         lappend lines "  $line"
     }
     lappend lines "  if side > 0"
-    lappend lines "    set ${tag}_hi = \"\$${tag}_mid\""
+    lappend lines "    set ${tag}_high = \"\$${tag}_middle\""
     lappend lines "  else"
-    lappend lines "    set ${tag}_lo = \"\$${tag}_mid\""
+    lappend lines "    set ${tag}_low = \"\$${tag}_middle\""
     lappend lines "  end"
     lappend lines "end"
-    lappend lines "let npts = length($d)"
-    lappend lines [echo ${tag}_window_points npts]
+
+    lappend lines "let points = length($d)"
+    lappend lines [echo ${tag}_window_points points]
     lappend lines "let bad = \$${tag}_bad"
     lappend lines [echo ${tag}_window_faults bad]
-    lappend lines "let hi = \$${tag}_hi"
-    lappend lines "let lo = \$${tag}_lo"
-    lappend lines [echo ${tag}_hi hi] [echo ${tag}_lo lo]
+    lappend lines "let high = \$${tag}_high"
+    lappend lines "let low = \$${tag}_low"
+    lappend lines [echo ${tag}_high high] [echo ${tag}_low low]
     return $lines
 }
 
-proc ::ember::snm::fmt {value} {
-    return [format %.6g $value]
+# The bit-line voltage at which the old lobe of state (q1 or q0) vanishes,
+# from the butterfly <prefix> one span above the flip and the bisection <tag>
+proc ::ember::snm::readVanishing {results tag prefix state vdd} {
+    variable bisectionSpan
+    set span [mv $bisectionSpan]
+    readLobeCount $results $prefix "the write butterfly $span above the flip $state" $vdd
+    set anchorLobe [::ember::spice::value $results ${prefix}_$state]
+    if {($state eq "q1" && $anchorLobe <= 0) || ($state eq "q0" && $anchorLobe >= 0)} {
+        error "the old lobe $state has vanished $span above the bit-line flip at $vdd V"
+    }
+    if {[::ember::spice::value $results ${tag}_below] > 0} {
+        error "the old lobe $state is still present $span below the bit-line flip at $vdd V"
+    }
+    if {[::ember::spice::value $results ${tag}_window_faults] != 0} {
+        error "the lobe window $state at $vdd V cut into a lobe"
+    }
+    set high [::ember::spice::value $results ${tag}_high]
+    set low [::ember::spice::value $results ${tag}_low]
+    if {$high - $low > [bisectionWidth] + 1e-9 || $high < $low} {
+        error "the lobe bisection $state at $vdd V did not close to [mv [bisectionWidth]]"
+    }
+    return [expr {($high + $low) / 2.0}]
 }

@@ -30,7 +30,7 @@ proc ::ember::spice::fill {template values} {
     return $text
 }
 
-proc ::ember::spice::template {name} {
+proc ::ember::spice::deckTemplate {name} {
     set path [file join $::ember::root decks $name]
     if {![file readable $path]} {
         error "no deck template $name in decks/"
@@ -38,7 +38,7 @@ proc ::ember::spice::template {name} {
     return [::ember::readFile $path]
 }
 
-# One folder a run, with the kit's .spiceinit beside the deck
+# run folder with the kit's .spiceinit
 proc ::ember::spice::prepare {dir} {
     file mkdir $dir
     set text [::ember::readFile [::ember::kit::spiceinit]]
@@ -61,9 +61,13 @@ proc ::ember::spice::run {dir deck} {
     # into the buffered result lines on stdout
     set log [file join $dir [file rootname $deck].log]
     set errors [file join $dir [file rootname $deck].err]
-    set status [catch {
-        exec sh -c "cd '$dir' && exec ngspice -b '$deck' >'$log' 2>'$errors'"
-    } message]
+    set here [pwd]
+    cd $dir
+    try {
+        set status [catch {exec ngspice -b $deck >$log 2>$errors} message]
+    } finally {
+        cd $here
+    }
     set text [expr {[file exists $log] ? [::ember::readFile $log] : ""}]
     set errorText [expr {[file exists $errors] ? [::ember::readFile $errors] : ""}]
     if {$status} {
@@ -86,7 +90,7 @@ proc ::ember::spice::tail {text} {
     return [join [lrange [split [string trim $text] \n] end-9 end] \n]
 }
 
-# Lines "EMBER name value" that a deck echoes, every one of them parsed
+# every "EMBER name value" line a deck echoes
 proc ::ember::spice::results {text} {
     set results {}
     foreach line [split $text \n] {
@@ -110,10 +114,9 @@ proc ::ember::spice::results {text} {
     return $results
 }
 
-proc ::ember::spice::require {results names} {
-    foreach name $names {
-        if {![dict exists $results $name]} {
-            error "the deck reported no $name"
-        }
+proc ::ember::spice::value {results name} {
+    if {![dict exists $results $name]} {
+        error "the deck reported no $name"
     }
+    return [dict get $results $name]
 }

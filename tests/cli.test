@@ -1,0 +1,50 @@
+# Command line: every error names what was wrong
+
+proc ember {args} {
+    set status [catch {exec tclsh [file join $::here .. bin ember] {*}$args} message]
+    return [list $status [string trim $message]]
+}
+
+test cli-command-1 {no command prints the usage} -body {
+    lassign [ember] status message
+    list $status [lindex [split $message \n] 0] [string match "*usage: ember bitcell*" $message]
+} -result {1 {ember: no command given} 1}
+
+test cli-command-2 {an unknown command is named} -body {
+    ember bogus
+} -result {1 {ember: unknown command bogus (the commands are bitcell, bench, pending, report)}}
+
+test cli-options-1 {a missing option is named} -body {
+    ember bitcell -cell sram6t
+} -result {1 {ember: bitcell: option -corner is missing}}
+
+test cli-options-2 {an unknown option is named} -body {
+    ember bitcell -bogus 1
+} -result {1 {ember: bitcell: unknown option -bogus (the options are -cell, -corner, -set, -out)}}
+
+test cli-options-3 {an option without its value is named} -body {
+    ember bitcell -corner tt -cell
+} -result {1 {ember: bitcell: option -cell needs a value}}
+
+test cli-options-4 {an option given twice and a stray word are named} -body {
+    list [ember bitcell -cell sram6t -cell sram8t] [ember bitcell sram6t]
+} -result {{1 {ember: bitcell: option -cell is given twice}} {1 {ember: bitcell: unexpected argument sram6t}}}
+
+test cli-bitcell-1 {an unknown corner leaves no run folder behind} -body {
+    set out [file join [scratch cli_corner] run]
+    list [ember bitcell -cell sram6t -corner xx -out $out] [file exists $out]
+} -result {{1 {ember: unknown corner xx: the corners are tt, ss, ff, sf, fs}} 0}
+
+test cli-bitcell-2 {an unknown cell leaves no run folder behind} -body {
+    set out [file join [scratch cli_cell] run]
+    list [ember bitcell -cell nocell -corner tt -out $out] [file exists $out]
+} -result {{1 {ember: unknown bit cell nocell: the cells are sram6t, sram8t}} 0}
+
+test cli-bitcell-3 {a shift set that is not built is named} -body {
+    set out [file join [scratch cli_set] run]
+    list [ember bitcell -cell sram6t -corner tt -set nominal -out $out] [file exists $out]
+} -result {{1 {ember: bitcell: shift set nominal is not built yet: the only set is fresh}} 0}
+
+test cli-parse-1 {options take their defaults and given values} -body {
+    ember::parseOptions demo {-b 2} {{a 0 one} {b 1 ""}}
+} -result {a one b 2}
