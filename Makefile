@@ -9,7 +9,7 @@ EMBER := $(TCLSH) bin/ember
 
 CORNERS := tt ss ff sf fs
 BITCELLS := sram6t sram8t
-SOURCES := bin/ember $(wildcard tcl/ember/*.tcl) decks/bitcell.sp
+SOURCES := bin/ember $(wildcard tcl/ember/*.tcl tcl/ember/ageing/*.tcl) decks/bitcell.sp
 
 .PHONY: all deps bitcells report test signoff pending clean
 
@@ -18,26 +18,30 @@ all: report
 deps:
 	bash tools/install_deps.sh
 
-# fresh bit-cell decks, one run folder each
+# bit-cell decks, one run folder each
+SETS := fresh table
+SET_INPUTS_fresh :=
+SET_INPUTS_table := data/duty_table.tsv
+
 define bitcell_rule
-build/bitcell/$(1)/$(2)/fresh/samples.tsv: $(SOURCES) cells/$(2).sp | deps
-	$$(EMBER) bitcell -corner $(1) -cell $(2) -set fresh
+build/bitcell/$(1)/$(2)/$(3)/samples.tsv: $(SOURCES) cells/$(2).sp $(SET_INPUTS_$(3)) | deps
+	$$(EMBER) bitcell -corner $(1) -cell $(2) -set $(3)
 endef
-$(foreach corner,$(CORNERS),$(foreach cell,$(BITCELLS),$(eval $(call bitcell_rule,$(corner),$(cell)))))
+$(foreach corner,$(CORNERS),$(foreach cell,$(BITCELLS),$(foreach set,$(SETS),$(eval $(call bitcell_rule,$(corner),$(cell),$(set))))))
 
-BITCELL_SAMPLES := $(foreach corner,$(CORNERS),$(foreach cell,$(BITCELLS),build/bitcell/$(corner)/$(cell)/fresh/samples.tsv))
+BITCELL_SAMPLES := $(foreach set,$(SETS),$(foreach corner,$(CORNERS),$(foreach cell,$(BITCELLS),build/bitcell/$(corner)/$(cell)/$(set)/samples.tsv)))
 
-bitcells: build/bitcell/fresh.tsv build/bitcell/decks.tsv
+bitcells: build/bitcell/samples.tsv build/bitcell/decks.tsv
 
-build/bitcell/fresh.tsv: $(BITCELL_SAMPLES)
+build/bitcell/samples.tsv: $(BITCELL_SAMPLES)
 	{ head -n 1 $<; for file in $^; do tail -n +2 $$file; done; } > $@
 
 build/bitcell/decks.tsv: $(BITCELL_SAMPLES)
 	{ head -n 1 $(dir $<)deck.tsv; for file in $^; do tail -n +2 $$(dirname $$file)/deck.tsv; done; } > $@
 
 # results table per cell, and the committed report
-report: build/bitcell/fresh.tsv build/bitcell/decks.tsv
-	$(EMBER) report -in build/bitcell/fresh.tsv -out reports/bitcells.md
+report: build/bitcell/samples.tsv build/bitcell/decks.tsv
+	$(EMBER) report -in build/bitcell/samples.tsv -out reports/bitcells.md
 
 test: | deps
 	$(TCLSH) tests/all.tcl

@@ -115,8 +115,8 @@ column       contents
 ============ ===================================================================
 ``cell``     bit cell (``sram6t``, ``sram8t``)
 ``corner``   ``tt``, ``ss``, ``ff``, ``sf`` or ``fs``
-``set``      shift set, where ``fresh`` has every dvt at zero
-``sample``   number of the sample within its set, 0 for the fresh set
+``set``      shift set, ``fresh`` (every dvt zero) or ``table`` (the table method)
+``sample``   number of the sample within its set, 0 for the fresh and table sets
 ``vdd_v``    supply in V, the corner's nominal from its Liberty header, 12.5% and 25% above
 ``metric``   one of the metric names below
 ``method``   ``square`` or ``noise``
@@ -152,7 +152,7 @@ method     measurement
 
 For example, the first figure of the run under *Figures* is the row
 ``sram6t tt fresh 0 1.2 read_snm square 256.07``. ``make bitcells`` merges every
-``samples.tsv`` into ``build/bitcell/fresh.tsv``.
+``samples.tsv`` into ``build/bitcell/samples.tsv``.
 
 ``make`` ends by printing a results table for each cell and writing the tables to
 ``reports/bitcells.md``. This last step is ``tclsh bin/ember report``, which ``make report``

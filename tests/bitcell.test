@@ -159,5 +159,71 @@ test bitcell-figures-14 {a flip that the old state survives fails} -body {
 test bitcell-unstable-1 {a cell with no read margin for one state fails by name} -body {
     set dir [scratch bitcell_unstable]
     ember::bitcell::runSample [file join $dir deck] $idealCell tt \
-        [writeText [file join $dir header.sp] "* no models\n"] {1.2} unstable {dvt_xnr -0.3 dvt_xpr 0.3}
+        [writeText [file join $dir header.sp] "* no models\n"] {1.2} unstable {xnr -0.3 xpr 0.3}
 } -returnCodes error -match glob -result "*one state has no margin"
+
+# Direction of a shift, one deck each with the kit at tt and 1.2 V
+proc ttFigures {name shifts} {
+    set dir [scratch bitcell_direction_$name]
+    set header [writeText [file join $dir header.sp] [ember::kit::spiceHeader tt]]
+    set result [ember::bitcell::runSample [file join $dir deck] [ember::bitcell::describe sram6t] \
+        tt $header {1.2} $name $shifts]
+    set figures {}
+    foreach row [dict get $result rows] {
+        lassign $row vdd metric method value
+        dict set figures $metric $method $value
+    }
+    return $figures
+}
+
+set ttFresh [ttFigures fresh {}]
+
+test bitcell-direction-1 {+0.1 V on both 6T pull-downs lowers the read SNM by both methods} -body {
+    set aged [ttFigures pull_downs {xnl 0.1 xnr 0.1}]
+    lmap method {square noise} {
+        expr {[dict get $aged read_snm $method] < [dict get $ttFresh read_snm $method] - 0.005}
+    }
+} -result {1 1}
+
+test bitcell-direction-2 {+0.1 V on the Q-side pull-up raises the WTP of writing Q from 1 to 0} -body {
+    set aged [ttFigures q_pull_up {xpl 0.1}]
+    lmap method {square noise} {
+        expr {[dict get $aged wtp_q1 $method] > [dict get $ttFresh wtp_q1 $method] + 0.005}
+    }
+} -result {1 1}
+
+# Trend figures by hand. Square: the read SNM loses 10% and 5%, the hold
+# SNM gains 2% and 0%, the WTP gains 5% and 2.5% at 1.2 and 1.5 V. Noise:
+# the read SNM loses 5% and 2%, the hold SNM nothing, the WTP gains 1%.
+proc trendRows {values} {
+    set rows {}
+    foreach {vdd metric square noise} $values {
+        lappend rows [list $vdd $metric square $square] [list $vdd $metric noise $noise]
+    }
+    return $rows
+}
+
+set trendFresh [trendRows {
+    1.2 read_snm 0.250 0.250 1.2 hold_snm 0.480 0.480 1.2 wtp 0.400 0.400
+    1.5 read_snm 0.300 0.300 1.5 hold_snm 0.550 0.550 1.5 wtp 0.480 0.480
+}]
+set trendAged [trendRows {
+    1.2 read_snm 0.225 0.2375 1.2 hold_snm 0.4896 0.480 1.2 wtp 0.420 0.404
+    1.5 read_snm 0.285 0.294 1.5 hold_snm 0.550 0.550 1.5 wtp 0.492 0.4848
+}]
+
+test bitcell-trends-1 {trend figures equal the hand values, per supply and method} -body {
+    lmap trend [ember::bitcell::trends $trendFresh $trendAged {1.2 1.5}] {
+        lassign $trend vdd figure method value
+        list $vdd $figure $method [format %.6f $value]
+    }
+} -result {{1.2 read_minus_hold_loss_pct square 12.000000} {1.2 wtp_gain_pct square 5.000000} {1.5 read_minus_hold_loss_pct square 5.000000} {1.5 wtp_gain_pct square 2.500000} {1.2 nominal_minus_high_vdd_loss_pct square 5.000000} {1.2 read_minus_hold_loss_pct noise 5.000000} {1.2 wtp_gain_pct noise 1.000000} {1.5 read_minus_hold_loss_pct noise 2.000000} {1.5 wtp_gain_pct noise 1.000000} {1.2 nominal_minus_high_vdd_loss_pct noise 3.000000}}
+
+test bitcell-trends-2 {a change from a figure that is not positive or not a number fails} -body {
+    list [catch {ember::bitcell::changePct 0 0.1} message] $message \
+        [catch {ember::bitcell::changePct 0.25 {}} message] $message
+} -result {1 {fresh figure 0 V is not positive, so it has no relative change} 1 {figure  is not a number}}
+
+test bitcell-trends-3 {a missing aged figure fails} -body {
+    ember::bitcell::trends $trendFresh [lrange $trendAged 2 end] {1.2 1.5}
+} -returnCodes error -result "no read_snm by square at 1.2 V"

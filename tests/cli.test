@@ -40,10 +40,10 @@ test cli-bitcell-2 {an unknown cell leaves no run folder behind} -body {
     list [ember bitcell -cell nocell -corner tt -out $out] [file exists $out]
 } -result {{1 {ember: unknown bit cell nocell: the cells are sram6t, sram8t}} 0}
 
-test cli-bitcell-3 {a shift set that is not built is named} -body {
+test cli-bitcell-3 {an unknown shift set is named and leaves no run folder behind} -body {
     set out [file join [scratch cli_set] run]
     list [ember bitcell -cell sram6t -corner tt -set nominal -out $out] [file exists $out]
-} -result {{1 {ember: bitcell: shift set nominal is not built yet: the only set is fresh}} 0}
+} -result {{1 {ember: unknown shift set nominal: the sets are fresh, table}} 0}
 
 test cli-parse-1 {options take their defaults and given values} -body {
     ember::parseOptions demo {-b 2} {{a 0 one} {b 1 ""}}

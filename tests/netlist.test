@@ -47,11 +47,11 @@ test netlist-template-2 {a kept device that the cell lacks fails} -body {
 
 test netlist-shifts-1 {shift parameters default to zero and must be numbers} -body {
     set cell [ember::netlist::parse [file join $here cases pair.sp] pair]
-    list [ember::netlist::shiftParams $cell {dvt_xmp 0.0686}] \
-        [catch {ember::netlist::shiftParams $cell {dvt_xmn 33.75mV}} message] $message
+    list [ember::netlist::shiftParams $cell {xmp 0.0686}] \
+        [catch {ember::netlist::shiftParams $cell {xmn 33.75mV}} message] $message
 } -result {{.param dvt_xmn=0
 .param dvt_xmp=0.0686
-} 1 {shift dvt_xmn is not a number: 33.75mV}}
+} 1 {shift xmn is not a number: 33.75mV}}
 
 # A positive dvt must lower the drive of either polarity: the NMOS current at
 # a gate of 0.6 V equals the unshifted current at 0.55 V, and the PMOS current
@@ -61,7 +61,7 @@ proc pairCurrents {dvt} {
     set dir [ember::spice::prepare [scratch netlist_sign_[string map {. p} $dvt]]]
     set lines [list "* gate-source sign" [ember::kit::spiceHeader tt] \
         [ember::netlist::gateSubcircuit $cell -name pair_dvt] \
-        [ember::netlist::shiftParams $cell [list dvt_xmn $dvt dvt_xmp $dvt]] \
+        [ember::netlist::shiftParams $cell [list xmn $dvt xmp $dvt]] \
         ".param gn=0.6 gp=0.6" \
         "vdd vdd 0 1.2" "vdn dn 0 1.2" "vdp dp 0 0" "vgn gn 0 {gn}" "vgp gp 0 {gp}" \
         "x1 dn gn dp gp vdd 0 pair_dvt" \
@@ -90,19 +90,19 @@ test netlist-sign-1 {a positive dvt equals moving the gate against the device} -
 
 test netlist-shifts-2 {a shift naming no device fails, whatever its case} -body {
     set cell [ember::netlist::parse [file join $here cases pair.sp] pair]
-    list [catch {ember::netlist::shiftParams $cell {dvt_XMP 0.05}} message] $message \
-        [catch {ember::netlist::shiftParams $cell {dvt_mp 0.05}} message] $message
-} -result {1 {shift dvt_XMP names no device of pair: its parameters are dvt_xmn, dvt_xmp} 1 {shift dvt_mp names no device of pair: its parameters are dvt_xmn, dvt_xmp}}
+    list [catch {ember::netlist::shiftParams $cell {XMP 0.05}} message] $message \
+        [catch {ember::netlist::shiftParams $cell {dvt_xmp 0.05}} message] $message
+} -result {1 {shift XMP names no device of pair: its devices are xmn, xmp} 1 {shift dvt_xmp names no device of pair: its devices are xmn, xmp}}
 
 test netlist-shifts-3 {a shift list of odd length fails} -body {
     set cell [ember::netlist::parse [file join $here cases pair.sp] pair]
-    ember::netlist::shiftParams $cell {dvt_xmn 0.1 dvt_xmp}
-} -returnCodes error -match glob -result "shift set is not a list of parameter and value pairs*"
+    ember::netlist::shiftParams $cell {xmn 0.1 xmp}
+} -returnCodes error -match glob -result "shift set is not a list of instance and value pairs*"
 
 test netlist-shifts-4 {a shift that is not finite fails} -body {
     set cell [ember::netlist::parse [file join $here cases pair.sp] pair]
-    ember::netlist::shiftParams $cell {dvt_xmn nan}
-} -returnCodes error -result "shift dvt_xmn is not a number: nan"
+    ember::netlist::shiftParams $cell {xmn nan}
+} -returnCodes error -result "shift xmn is not a number: nan"
 
 # A chain of files, each including the next; the last holds the cell
 proc includeChain {name levels} {

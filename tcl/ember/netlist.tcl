@@ -155,28 +155,28 @@ proc ::ember::netlist::gateSubcircuit {cell args} {
     return [join $lines \n]\n
 }
 
-# A key that names no device is refused, because its shift would silently
-# not be applied.
+# A shift set maps instances to volts. An instance that the cell lacks is
+# refused, because its shift would silently not be applied.
 proc ::ember::netlist::shiftParams {cell shifts} {
     if {[llength $shifts] % 2} {
-        error "shift set is not a list of parameter and value pairs: $shifts"
+        error "shift set is not a list of instance and value pairs: $shifts"
     }
-    set names [parameters $cell]
+    set names [lmap device [dict get $cell devices] {dict get $device name}]
     dict for {name value} $shifts {
         if {$name ni $names} {
-            error "shift $name names no device of [dict get $cell name]: its parameters are [join $names {, }]"
+            error "shift $name names no device of [dict get $cell name]: its devices are [join $names {, }]"
         }
         if {![::ember::isNumber $value]} {
             error "shift $name is not a number: $value"
         }
     }
     set lines {}
-    foreach name $names {
+    foreach device [dict get $cell devices] {
         set value 0
-        if {[dict exists $shifts $name]} {
-            set value [dict get $shifts $name]
+        if {[dict exists $shifts [dict get $device name]]} {
+            set value [dict get $shifts [dict get $device name]]
         }
-        lappend lines ".param $name=$value"
+        lappend lines ".param [parameter $device]=[format %.12g $value]"
     }
     return [join $lines \n]\n
 }

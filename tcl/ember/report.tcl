@@ -10,8 +10,10 @@ namespace eval ::ember::report {
     # the cell figures in the tables, the smaller of the two states, and their titles
     variable figures {read_snm {read SNM} hold_snm {hold SNM} wtp WTP}
 
-    # sets that have columns in the tables; the aged sets follow
-    variable sets {fresh}
+    # aged sets and the caption of their tables
+    variable agedSets {
+        table {title {table method} caption {the table's end-of-life shifts, applied at the aged point}}
+    }
 }
 
 # Rows of a results table, values in volts; every field is checked
@@ -135,10 +137,6 @@ proc ::ember::report::grid {rows} {
 # corner without rows gives no lines; the markdown report requires every corner.
 proc ::ember::report::lines {grid setName cell} {
     variable figures
-    variable sets
-    if {$setName ni $sets} {
-        error "set $setName has no columns in the report yet: the report shows [join $sets {, }]"
-    }
     if {![dict exists $grid $setName $cell]} {
         error "there are no rows of $cell in set $setName"
     }
@@ -241,20 +239,139 @@ proc ::ember::report::align {table} {
     return [join $text \n]
 }
 
-# Text tables, one a cell and set
-proc ::ember::report::tables {rows} {
-    set grid [grid $rows]
-    set blocks {}
+# Sets of the rows: fresh must be there, and every other set must be a known aged one
+proc ::ember::report::checkSets {grid} {
+    variable agedSets
     foreach setName [dict keys $grid] {
+        if {$setName ne "fresh" && ![dict exists $agedSets $setName]} {
+            error "set $setName has no columns in the report: the report shows fresh and [join [dict keys $agedSets] {, }]"
+        }
+    }
+    if {![dict exists $grid fresh]} {
+        error "there are no rows of the fresh set, which every comparison needs"
+    }
+}
+
+proc ::ember::report::agedSetsOf {grid} {
+    variable agedSets
+    return [lmap setName [dict keys $agedSets] {
+        if {![dict exists $grid $setName]} continue
+        set setName
+    }]
+}
+
+# Text tables: the fresh figures of each cell, then each aged set by cell and figure
+proc ::ember::report::tables {rows} {
+    variable figures
+    variable agedSets
+    set grid [grid $rows]
+    checkSets $grid
+    set blocks {}
+    foreach cell [cells $grid fresh] {
+        set table [list [titles]]
+        foreach line [lines $grid fresh $cell] {
+            lappend table [fields $line]
+        }
+        lappend blocks "$cell, fresh set, in mV\n[align $table]"
+    }
+    foreach setName [agedSetsOf $grid] {
         foreach cell [cells $grid $setName] {
-            set table [list [titles]]
-            foreach line [lines $grid $setName $cell] {
-                lappend table [fields $line]
+            dict for {figure title} $figures {
+                set table [list [agedTitles]]
+                foreach line [agedLines $grid $setName $cell $figure] {
+                    lappend table [agedFields $line]
+                }
+                lappend blocks "$cell $title, [dict get $agedSets $setName title]\
+                    ([dict get $agedSets $setName caption]), in mV\n[align $table]"
             }
-            lappend blocks "$cell, $setName set, in mV\n[align $table]"
         }
     }
     return [join $blocks \n\n]\n
+}
+
+# Lines {corner vdd freshSquare freshNoise agedSquare agedNoise} of one
+# figure, in volts, for every corner and supply of the aged set
+proc ::ember::report::agedLines {grid setName cell figure} {
+    if {![dict exists $grid $setName $cell]} {
+        error "there are no rows of $cell in set $setName"
+    }
+    set lines {}
+    foreach corner [dict keys $::ember::kit::corners] {
+        if {![dict exists $grid $setName $cell $corner]} {
+            continue
+        }
+        foreach vdd [lsort -real [dict keys [dict get $grid $setName $cell $corner]]] {
+            set line [list $corner $vdd]
+            foreach set [list fresh $setName] {
+                if {![dict exists $grid $set $cell $corner $vdd $figure]} {
+                    error "$cell $corner $set at [format %g $vdd] V has no $figure"
+                }
+                lappend line [dict get $grid $set $cell $corner $vdd $figure square] \
+                    [dict get $grid $set $cell $corner $vdd $figure noise]
+            }
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+proc ::ember::report::agedTitles {} {
+    return {corner {VDD (V)} {fresh square} noise {aged square} noise gap
+        {change square} % {change noise} %}
+}
+
+proc ::ember::report::percent {fresh aged} {
+    if {$fresh <= 0} {
+        error "a fresh figure of [mv $fresh] mV has no relative change"
+    }
+    return [format %+.2f [expr {($aged - $fresh) / $fresh * 100.0}]]
+}
+
+# Printed fields of one aged line: fresh and aged by both methods, the aged
+# gap, and the change of each method from fresh in mV and %
+proc ::ember::report::agedFields {line} {
+    lassign $line corner vdd freshSquare freshNoise agedSquare agedNoise
+    return [list $corner [format %g $vdd] [mv $freshSquare] [mv $freshNoise] \
+        [mv $agedSquare] [mv $agedNoise] [mv [expr {abs($agedSquare - $agedNoise)}]] \
+        [format %+.2f [expr {($agedSquare - $freshSquare) * 1000.0}]] [percent $freshSquare $agedSquare] \
+        [format %+.2f [expr {($agedNoise - $freshNoise) * 1000.0}]] [percent $freshNoise $agedNoise]]
+}
+
+# Whether a figure rose or fell from fresh, in one plain sentence over
+# every line and both methods, as printed
+proc ::ember::report::direction {lines title} {
+    set rose 0
+    set fell 0
+    set same 0
+    set changes {}
+    foreach line $lines {
+        lassign $line corner vdd freshSquare freshNoise agedSquare agedNoise
+        foreach fresh [list $freshSquare $freshNoise] aged [list $agedSquare $agedNoise] {
+            set change [format %.2f [expr {($aged - $fresh) * 1000.0}]]
+            lappend changes $change
+            if {$change > 0} {
+                incr rose
+            } elseif {$change < 0} {
+                incr fell
+            } else {
+                incr same
+            }
+        }
+    }
+    set count [llength $changes]
+    if {!$count} {
+        error "there are no lines to say whether the $title rose or fell"
+    }
+    set changes [lsort -real $changes]
+    set range "[lindex $changes 0] to [lindex $changes end] mV"
+    if {$rose == $count} {
+        return "The $title rose at every corner and supply by both methods ($range)."
+    }
+    if {$fell == $count} {
+        return "The $title fell at every corner and supply by both methods ($range)."
+    }
+    return "The $title rose in $rose, fell in $fell and stayed within 0.005 mV in $same of\
+        the $count figures (both methods at every corner and supply, $range)."
 }
 
 # The supplies of a cell's rows must be the kit's at every corner, so that
@@ -306,18 +423,14 @@ proc ::ember::report::placeWords {largest} {
     return "at [join [lrange $places 0 end-1] {, }] and [lindex $places end]"
 }
 
-# The markdown report of the fresh set; runName names the build it reads
+# The markdown report; runName names the build it reads
 proc ::ember::report::markdown {rows runName} {
     variable figures
     if {[string trim $runName] eq "" || [string first \n $runName] >= 0} {
         error "the run name must be one line of text, not '$runName'"
     }
     set grid [grid $rows]
-    foreach setName [dict keys $grid] {
-        if {$setName ne "fresh"} {
-            error "set $setName has no columns in the report yet: the report shows fresh"
-        }
-    }
+    checkSets $grid
     set cells [cells $grid fresh]
     set corners [dict keys $::ember::kit::corners]
     set supplyCount [lindex {none one two three four five} [llength $::ember::kit::supplyFactors]]
@@ -343,6 +456,38 @@ proc ::ember::report::markdown {rows runName} {
             lappend words "[dict get $largest gap] mV for the $title [placeWords $largest]"
         }
         append text "\nThe largest gaps are [join [lrange $words 0 end-1] {, }] and [lindex $words end].\n"
+    }
+    foreach setName [agedSetsOf $grid] {
+        append text [agedMarkdown $grid $setName $runName]
+    }
+    return $text
+}
+
+# Aged tables of one set, a cell and figure each, with the caption and run
+proc ::ember::report::agedMarkdown {grid setName runName} {
+    variable figures
+    variable agedSets
+    set title [dict get $agedSets $setName title]
+    set caption [dict get $agedSets $setName caption]
+    set text "\n# [string toupper [string index $title 0]][string range $title 1 end]\n\n"
+    append text "Each table gives the fresh figures beside those of the $title, the aged gap\
+        |square - noise| and the change from fresh by each method. The table has no time axis.\
+        Its source gives the shifts for ten years, and they are applied at the aged point that\
+        the specification names (1e8 s).\n"
+    set header [agedTitles]
+    set rule [lmap column $header {expr {$column eq "corner" ? "---" : "---:"}}]
+    foreach cell [cells $grid $setName] {
+        dict for {figure figureTitle} $figures {
+            set lines [agedLines $grid $setName $cell $figure]
+            checkSupplies $lines $cell
+            append text "\n## $cell $figureTitle\n\n"
+            append text "| [join $header { | }] |\n| [join $rule { | }] |\n"
+            foreach line $lines {
+                append text "| [join [agedFields $line] { | }] |\n"
+            }
+            append text "\n$cell $figureTitle, $title: $caption. From $runName.\n\n"
+            append text "[direction $lines $figureTitle]\n"
+        }
     }
     return $text
 }

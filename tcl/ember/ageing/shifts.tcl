@@ -1,0 +1,51 @@
+# Shift sets: instance -> threshold shift in volts
+
+namespace eval ::ember::shifts {
+    # set -> method and profile; fresh has every shift at zero
+    variable sets {
+        fresh {method none}
+        table {method table profile nominal}
+    }
+}
+
+proc ::ember::shifts::names {} {
+    variable sets
+    return [dict keys $sets]
+}
+
+proc ::ember::shifts::describe {setName} {
+    variable sets
+    if {![dict exists $sets $setName]} {
+        error "unknown shift set $setName: the sets are [join [names] {, }]"
+    }
+    return [dict get $sets $setName]
+}
+
+# Table method: the NMOS row for every NMOS and the PMOS row for every
+# PMOS, at the duty its profile gives
+proc ::ember::shifts::table {cell profile {table ""}} {
+    if {$table eq ""} {
+        set table [::ember::dutytable::read]
+    }
+    set shifts {}
+    set polarities {}
+    foreach device [dict get $cell devices] {
+        dict set polarities [dict get $device name] [dict get $device polarity]
+    }
+    dict for {name duty} [::ember::profile::duties $cell $profile] {
+        dict set shifts $name [::ember::dutytable::shift $table [dict get $polarities $name] $duty $name]
+    }
+    return $shifts
+}
+
+proc ::ember::shifts::forSet {cell setName} {
+    set set [describe $setName]
+    switch -- [dict get $set method] {
+        none {
+            return {}
+        }
+        table {
+            return [table $cell [dict get $set profile]]
+        }
+    }
+}
