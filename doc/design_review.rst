@@ -137,3 +137,30 @@ here and on their pending rows.
      - not built yet. The early factor of each edge is the smaller of 1.0 and the smallest
        ratio, tested with every ratio above 1 and with one below.
      - pending ``unbuilt:derate_sdc``
+
+Table method
+------------
+
+The plan put every device of a cell at 50:50 under the nominal profile, access devices included.
+A second simulation of the 6T outside the project showed that this rule sets the sign of the
+headline figure, and the table method was built with the rule below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R24
+     - With every device at its 50:50 row (6T, tt, 1.2 V), the access devices weaken with the
+       rest, and the read SNM rose from 256.07 to 257.19 mV while the WTP moved only from 372.50
+       to 376.50 mV. With the access devices fresh, because their word line is low nearly all the
+       time, the read SNM fell to 246.02 mV and the WTP rose to 412.00 mV (largest square).
+     - high
+     - the duty factor follows the net on the gate. Storage-node gates take the data duty of the
+       profile, word-line gates (WL, WWL, RWL) sit at 0, and any other gate net is an error.
+     - ``profile-nominal-1``, ``shifts-nominal-1`` and ``-2``, ``bitcell-profile-sign-1`` and
+       ``-2``. The reference deck of the next issue derives the duty from the gate net on its own.

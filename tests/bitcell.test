@@ -227,3 +227,27 @@ test bitcell-trends-2 {a change from a figure that is not positive or not a numb
 test bitcell-trends-3 {a missing aged figure fails} -body {
     ember::bitcell::trends $trendFresh [lrange $trendAged 2 end] {1.2 1.5}
 } -returnCodes error -result "no read_snm by square at 1.2 V"
+
+# The access devices decide the sign of the aged read SNM. With every
+# device at its 50:50 row the read SNM rises; with the word-line gates
+# fresh, as the nominal profile has them, it falls and the WTP rises.
+test bitcell-profile-sign-1 {every device at 50:50 raises the 6T read SNM} -body {
+    set table [ember::dutytable::read]
+    set shifts {}
+    foreach device [dict get [ember::bitcell::describe sram6t] devices] {
+        dict set shifts [dict get $device name] \
+            [ember::dutytable::shift $table [dict get $device polarity] 0.5 [dict get $device name]]
+    }
+    set aged [ttFigures every_device $shifts]
+    lmap method {square noise} {
+        expr {[dict get $aged read_snm $method] > [dict get $ttFresh read_snm $method]}
+    }
+} -result {1 1}
+
+test bitcell-profile-sign-2 {the nominal profile lowers the 6T read SNM and raises its WTP by over 5%} -body {
+    set aged [ttFigures nominal [ember::shifts::table [ember::bitcell::describe sram6t] nominal]]
+    lmap method {square noise} {
+        list [expr {[dict get $aged read_snm $method] < [dict get $ttFresh read_snm $method] - 0.005}] \
+            [expr {[dict get $aged wtp $method] > 1.05 * [dict get $ttFresh wtp $method]}]
+    }
+} -result {{1 1} {1 1}}
