@@ -12,7 +12,7 @@ test cli-command-1 {no command prints the usage} -body {
 
 test cli-command-2 {an unknown command is named} -body {
     ember bogus
-} -result {1 {ember: unknown command bogus (the commands are bitcell, bench, pending, report)}}
+} -result {1 {ember: unknown command bogus (the commands are bitcell, bench, pending, report, reference, playback, delvto)}}
 
 test cli-options-1 {a missing option is named} -body {
     ember bitcell -cell sram6t

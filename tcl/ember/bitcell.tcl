@@ -161,8 +161,31 @@ proc ::ember::bitcell::benchCircuits {cell} {
     return [join $lines \n]\n
 }
 
+# Transistors of each bench block as {instance path, device}, where the
+# path names the bench instance (xwrite) and the device its instance in
+# the cell (xnl)
+proc ::ember::bitcell::benchDevices {cell} {
+    set all [lmap device [dict get $cell devices] {dict get $device name}]
+    set onQ [::ember::netlist::onNet $cell q]
+    set onQb [::ember::netlist::onNet $cell qb]
+    set blocks {}
+    foreach {block instances} [list 1 {xnoise_hold all} 2 {xnoise_read all} 3 {xwrite all} \
+            4 {xhalf_hold_a q xhalf_hold_b qb xhalf_read_a q xhalf_read_b qb} \
+            5 {xhalf_write_a q xhalf_write_b qb}] {
+        set devices {}
+        foreach {instance kept} $instances {
+            set names [dict get [dict create all $all q $onQ qb $onQb] $kept]
+            foreach name $names {
+                lappend devices [list $instance $name]
+            }
+        }
+        dict set blocks $block $devices
+    }
+    return $blocks
+}
+
 # every metric, both methods, one supply
-proc ::ember::bitcell::supplyControl {index vdd} {
+proc ::ember::bitcell::supplyControl {index vdd {adjust {}}} {
     set tag v$index
     set span $::ember::snm::bisectionSpan
     set lines [list "* supply $vdd V" "alterparam vsup=$vdd"]
@@ -171,7 +194,8 @@ proc ::ember::bitcell::supplyControl {index vdd} {
     # each with the nodeset of the state it holds
     foreach condition {hold read} block {1 2} {
         foreach state {q1 q0} nodeset {1 0} from [list -$vdd $vdd] to [list $vdd -$vdd] {
-            lappend lines "alterparam block=$block" "alterparam nodeset_q=$nodeset" "reset"
+            lappend lines "alterparam block=$block" "alterparam nodeset_q=$nodeset" \
+                {*}[reset $block $adjust]
             lappend lines {*}[::ember::snm::flipSweeps ${tag}_noise_${condition}_$state vn vn \
                 $from $to noise_${condition}_q noise_${condition}_qb]
         }
@@ -180,7 +204,7 @@ proc ::ember::bitcell::supplyControl {index vdd} {
     # bit-line sweeps: BL writes Q from 1 to 0, BLB writes it from 0 to 1
     foreach state {q1 q0} nodeset {1 0} source {vwbl vwblb} sweepNode {wbl wblb} {
         set name ${tag}_bl_wtp_$state
-        lappend lines "alterparam block=3" "alterparam nodeset_write=$nodeset" "reset"
+        lappend lines "alterparam block=3" "alterparam nodeset_write=$nodeset" {*}[reset 3 $adjust]
         lappend lines "set ${name}_flipped = 0"
         lappend lines {*}[::ember::snm::flipSweeps $name $source $sweepNode $vdd -$vdd \
             xwrite.q xwrite.qb [list "let flip = (\$${name}_before + \$${name}_after) / 2" \
@@ -188,13 +212,13 @@ proc ::ember::bitcell::supplyControl {index vdd} {
     }
 
     # largest square of hold and read
-    lappend lines "alterparam block=4" "reset"
+    lappend lines "alterparam block=4" {*}[reset 4 $adjust]
     lappend lines {*}[::ember::snm::squareSweep ${tag}_square $vdd \
         [list [list ${tag}_square_hold half_hold] [list ${tag}_square_read half_read]]]
 
     # Vanishing lobe, searched within one span of each bit-line flip. The
     # sweep above the flip only places the window, so it runs at a coarser step.
-    lappend lines "alterparam block=5" "reset"
+    lappend lines "alterparam block=5" {*}[reset 5 $adjust]
     foreach state {q1 q0} old {1 0} source {vhalf_wbl vhalf_wblb} other {vhalf_wblb vhalf_wbl} {
         set body [list "alter $other dc = $vdd"]
         lappend body "let anchor = \$${tag}_bl_wtp_$state + $span"
@@ -212,18 +236,29 @@ proc ::ember::bitcell::supplyControl {index vdd} {
     return $lines
 }
 
-proc ::ember::bitcell::control {supplies} {
+# A reset rebuilds the circuit from the netlist, so instance changes made
+# with alter are lost. The command prefix adjust, given the block, returns
+# the lines that make them again.
+proc ::ember::bitcell::reset {block adjust} {
+    set lines [list reset]
+    if {[llength $adjust]} {
+        lappend lines {*}[{*}$adjust $block]
+    }
+    return $lines
+}
+
+proc ::ember::bitcell::control {supplies {adjust {}}} {
     set lines [list "set noaskquit"]
     set index 0
     foreach vdd $supplies {
-        lappend lines {*}[supplyControl $index $vdd]
+        lappend lines {*}[supplyControl $index $vdd $adjust]
         incr index
     }
     lappend lines "echo \"EMBER done\"" "quit"
     return [join $lines \n]\n
 }
 
-proc ::ember::bitcell::writeDeck {dir cell corner header supplies setName shifts} {
+proc ::ember::bitcell::writeDeck {dir cell corner header supplies setName shifts {adjust {}}} {
     ::ember::spice::prepare $dir
     set name [dict get $cell name]
     ::ember::writeFile [file join $dir templates.sp] \
@@ -234,7 +269,7 @@ proc ::ember::bitcell::writeDeck {dir cell corner header supplies setName shifts
         @CELL@ $name @CORNER@ $corner @SET@ $setName \
         @HEADER@ [file normalize $header] @NETLIST@ [file normalize [dict get $cell path]] \
         @VDD@ [lindex $supplies 0] @BENCH@ [benchCircuits $cell] \
-        @CONTROL@ [control $supplies]]]
+        @CONTROL@ [control $supplies $adjust]]]
     ::ember::writeFile [file join $dir deck.sp] $deck
     return [file join $dir deck.sp]
 }
@@ -315,8 +350,8 @@ proc ::ember::bitcell::gaps {rows supplies} {
 }
 
 # one deck, written, run and read
-proc ::ember::bitcell::runSample {dir cell corner header supplies setName shifts} {
-    set deck [writeDeck $dir $cell $corner $header $supplies $setName $shifts]
+proc ::ember::bitcell::runSample {dir cell corner header supplies setName shifts {adjust {}}} {
+    set deck [writeDeck $dir $cell $corner $header $supplies $setName $shifts $adjust]
     set started [clock milliseconds]
     set log [::ember::spice::run $dir [file tail $deck]]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]

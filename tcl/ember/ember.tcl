@@ -69,6 +69,6 @@ proc ::ember::parseOptions {command arguments spec} {
     return $values
 }
 
-foreach part {kit spice netlist ageing/dutytable ageing/profile ageing/shifts snm bitcell pending report} {
+foreach part {kit spice netlist ageing/dutytable ageing/profile ageing/shifts snm bitcell pending report reference playback delvto} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }

@@ -1,0 +1,226 @@
+# Independent end-of-life reference, from the duty table and the cell netlist alone
+
+# The reference netlist is written without the ageing code or netlist.tcl,
+# so that a wrong polarity, sign or unit in the product path shows up as a
+# difference between the product deck and the reference deck. Only the
+# measurement, in check, is shared with the product.
+namespace eval ::ember::reference {
+    variable storageNets {q qb}
+    variable wordLineNets {wl wwl rwl}
+    variable nominalDuty 50
+}
+
+# The 50:50 row of the duty table, in volts by polarity
+proc ::ember::reference::nominalRow {path} {
+    variable nominalDuty
+    if {![file isfile $path] || ![file readable $path]} {
+        error "reference: duty table $path cannot be read"
+    }
+    set header {}
+    set row {}
+    set number 0
+    foreach line [split [::ember::readFile $path] \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [split $line \t]
+        if {![llength $header]} {
+            set header $fields
+            foreach column {duty_percent nmos_shift_mv pmos_shift_mv} {
+                if {$column ni $header} {
+                    error "reference: duty table $path has no column $column"
+                }
+            }
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            error "reference: line $number of $path has [llength $fields] fields, not [llength $header]"
+        }
+        foreach column $header value $fields {
+            if {![::ember::isNumber $value]} {
+                error "reference: line $number of $path has $column '$value', which is not a number"
+            }
+            set field($column) $value
+        }
+        if {$field(duty_percent) == $nominalDuty} {
+            if {[llength $row]} {
+                error "reference: duty table $path has the $nominalDuty% row twice"
+            }
+            set row [list n [expr {$field(nmos_shift_mv) / 1000.0}] p [expr {$field(pmos_shift_mv) / 1000.0}]]
+        }
+    }
+    if {![llength $row]} {
+        error "reference: duty table $path has no $nominalDuty% row"
+    }
+    return $row
+}
+
+# Subcircuit lines of one cell: {ports devices}, each device a dict of
+# name, drain, gate, source, bulk, model and parameters
+proc ::ember::reference::cell {path name} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "reference: netlist $path cannot be read"
+    }
+    set joined {}
+    foreach line [split [::ember::readFile $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $joined]} {
+                error "reference: $path starts with a continuation line"
+            }
+            lset joined end "[lindex $joined end] [string range $line 1 end]"
+        } else {
+            lappend joined $line
+        }
+    }
+    set inside 0
+    set ports {}
+    set devices {}
+    foreach line $joined {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {!$inside} {
+            if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq [string tolower $name]} {
+                set inside 1
+                set ports [lrange $words 2 end]
+            }
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            return [list $ports $devices]
+        }
+        if {[string index [lindex $words 0] 0] ne "x"} {
+            error "reference: $name has an element that is not a transistor: $line"
+        }
+        set nodes [lmap word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} continue
+            set word
+        }]
+        if {[llength $nodes] != 5} {
+            error "reference: [lindex $words 0] of $name does not have four nets and a model"
+        }
+        lassign $nodes drain gate source bulk model
+        lappend devices [dict create name [lindex $words 0] drain $drain gate $gate \
+            source $source bulk $bulk model $model \
+            parameters [lsearch -all -inline -glob [lrange $words 1 end] *=*]]
+    }
+    error "reference: no complete subcircuit $name in $path"
+}
+
+proc ::ember::reference::polarity {model device} {
+    set isN [string match *nmos* $model]
+    set isP [string match *pmos* $model]
+    if {$isN == $isP} {
+        error "reference: the model $model of $device is neither an nmos nor a pmos"
+    }
+    return [expr {$isN ? "n" : "p"}]
+}
+
+# Expected shift of every device at the nominal profile, in volts: a
+# storage-node gate takes the 50:50 row of its polarity, a word-line gate none
+proc ::ember::reference::shifts {netlist name table} {
+    variable storageNets
+    variable wordLineNets
+    set row [nominalRow $table]
+    lassign [cell $netlist $name] ports devices
+    set shifts {}
+    foreach device $devices {
+        set instance [dict get $device name]
+        set gate [dict get $device gate]
+        set kind [polarity [dict get $device model] $instance]
+        if {$gate in $wordLineNets} {
+            dict set shifts $instance 0.0
+        } elseif {$gate in $storageNets} {
+            dict set shifts $instance [dict get $row $kind]
+        } else {
+            error "reference: the gate of $instance in $name is on $gate, neither a storage node nor a word line"
+        }
+    }
+    return $shifts
+}
+
+# The cell with each transistor wrapped in a subcircuit of its own that
+# holds its gate source, so the cell itself keeps transistor instances only
+proc ::ember::reference::agedNetlist {netlist name table} {
+    set shifts [shifts $netlist $name $table]
+    lassign [cell $netlist $name] ports devices
+    set lines [list "* end-of-life reference of $name, nominal profile, from [file tail $table]"]
+    foreach device $devices {
+        set instance [dict get $device name]
+        set kind [polarity [dict get $device model] $instance]
+        set wrapper ref_${instance}_[dict get {n nmos p pmos} $kind]
+        set shift [format %.12g [dict get $shifts $instance]]
+        lappend lines ".subckt $wrapper d g s b"
+        if {$kind eq "n"} {
+            lappend lines "vshift g gi dc $shift"
+        } else {
+            lappend lines "vshift gi g dc $shift"
+        }
+        lappend lines [join [list xdevice d gi s b [dict get $device model] {*}[dict get $device parameters]]]
+        lappend lines ".ends $wrapper"
+    }
+    lappend lines ".subckt $name [join $ports]"
+    foreach device $devices {
+        set kind [polarity [dict get $device model] [dict get $device name]]
+        lappend lines [join [list [dict get $device name] [dict get $device drain] [dict get $device gate] \
+            [dict get $device source] [dict get $device bulk] \
+            ref_[dict get $device name]_[dict get {n nmos p pmos} $kind]]]
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]\n
+}
+
+# Product against reference figures, each {metric method value} in volts.
+# Returns every difference in mV, the largest first.
+proc ::ember::reference::compare {product reference} {
+    set differences {}
+    foreach row $product {
+        lassign $row metric method value
+        set found [lsearch -all -inline -index 0 [lsearch -all -inline -index 1 $reference $method] $metric]
+        if {[llength $found] != 1} {
+            error "reference: the reference has [llength $found] figures $metric by $method, not one"
+        }
+        set other [lindex $found 0 2]
+        foreach number [list $value $other] {
+            if {![::ember::isNumber $number]} {
+                error "reference: $metric by $method is not a number: $number"
+            }
+        }
+        lappend differences [list $metric $method $value $other [expr {abs($value - $other) * 1000.0}]]
+    }
+    if {![llength $differences]} {
+        error "reference: there are no figures to compare"
+    }
+    return [lsort -real -decreasing -index 4 $differences]
+}
+
+# Cell figures of one deck's rows at one supply, as {metric method value}
+proc ::ember::reference::cellFigures {rows vdd} {
+    set figures {}
+    foreach row $rows {
+        lassign $row rowVdd metric method value
+        if {$rowVdd == $vdd && $metric in {read_snm hold_snm wtp}} {
+            lappend figures [list $metric $method $value]
+        }
+    }
+    return $figures
+}
+
+# The product deck of the table set against the reference deck, for one
+# cell at the nominal supply of a corner. The product side is the caller's
+# command prefix, given the run folder, header and supply, so that this
+# file stays clear of the product's ageing code.
+proc ::ember::reference::check {dir name netlist table corner product} {
+    file mkdir $dir
+    set header [::ember::writeFile [file join $dir header.sp] [::ember::kit::spiceHeader $corner]]
+    set vdd [::ember::kit::nominalSupply $corner]
+    set agedPath [::ember::writeFile [file join $dir reference.sp] [agedNetlist $netlist $name $table]]
+    set referenceCell [::ember::bitcell::describe $name $agedPath]
+    set referenceRun [::ember::bitcell::runSample [file join $dir reference] $referenceCell $corner \
+        $header [list $vdd] reference {}]
+    set productRows [{*}$product [file join $dir product] $header $vdd]
+    return [compare [cellFigures $productRows $vdd] [cellFigures [dict get $referenceRun rows] $vdd]]
+}
