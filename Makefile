@@ -11,7 +11,7 @@ CORNERS := tt ss ff sf fs
 BITCELLS := sram6t sram8t
 SOURCES := bin/ember $(wildcard tcl/ember/*.tcl tcl/ember/ageing/*.tcl) decks/bitcell.sp
 
-.PHONY: all deps bitcells report test signoff pending clean
+.PHONY: all deps bitcells report test signoff pending clean checks check-reference check-playback check-second-simulation
 
 all: report
 
@@ -42,6 +42,18 @@ build/bitcell/decks.tsv: $(BITCELL_SAMPLES)
 # results table per cell, and the committed report
 report: build/bitcell/samples.tsv build/bitcell/decks.tsv
 	$(EMBER) report -in build/bitcell/samples.tsv -out reports/bitcells.md
+
+# own checks of the shift path, each in its own folder under build/check
+checks: check-reference check-playback check-second-simulation
+
+check-reference:
+	$(EMBER) reference
+
+check-playback:
+	$(EMBER) playback
+
+check-second-simulation:
+	$(EMBER) delvto
 
 test: | deps
 	$(TCLSH) tests/all.tcl
