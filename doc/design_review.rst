@@ -91,12 +91,12 @@ in the design note *Bit-cell stability*.
        bias, and the reference deck of the table method will guard the aged one.
      - ``snm-hand-1``, ``snm-hand-2``
 
-Findings from the requirements
-------------------------------
+Findings on the design
+----------------------
 
-These cases were found by reading the project's requirements rather than by running a deck. P1
-was then simulated. P2 to P4 concern parts that are not built yet, so their rules are written
-here and on their pending rows.
+These findings came from readings of the design against its requirements, each with a worked
+case, and from one second simulation of the cells outside the project (R24). A finding on a part
+that is not built yet gives its rule as the fix and names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -107,60 +107,179 @@ here and on their pending rows.
      - severity
      - fix
      - covered by
-   * - P1
-     - The WTP was planned for one write direction. With the Q-side pull-up alone shifted by
-       68.57 mV (6T, tt, 1.2 V), writing Q from 1 to 0 rose from 372.25 to 401.75 mV while
-       writing it from 0 to 1 stayed at 372.25 mV. One direction would report a better write
-       that the cell does not have.
+   * - R1
+     - Eq. 1 of the occupancy method in doubles at 100 MHz. With DF = 0.5 and tau_e = 3 tau_c the
+       first factor tends to 0.75, but 1 - exp(-x) cancels for x near 1e-17: tau_c = 1e7 s gives
+       0.833, 1e8 s gives 0.0 and 1e9 s a domain error. Tcl has no expm1.
+     - high
+     - not built yet. One proc computes 1 - exp(-x) as 2 sinh(x/2) exp(-x/2) for all three factors,
+       tested at 1e8 and 1e12 Hz with tau up to 1e10 s.
+     - pending ``unbuilt:test_eq1_limits`` and ``unbuilt:method_a_occupancy``
+   * - R2
+     - A library of the six named periphery cells cannot map any design, because Yosys ``abc
+       -liberty`` asserts without a two-input gate.
+     - high
+     - not built yet. ``sg13g2_nand2_1`` is characterised at every corner in the class nand_aoi.
+     - pending ``periphery:liberty:sg13g2_nand2_1/*/present`` and ``unbuilt:yosys_map``
+   * - R3
+     - A wrong polarity or sign in the shift path moved the product deck and any check built from
+       the same code together, and both SNM methods share one deck, so no named fault could fail a
+       tolerance.
+     - high
+     - ``reference.tcl`` writes a reference netlist from the duty table and the cell netlist alone,
+       with its own table reader, polarity from the model name and duty from the gate net. ``make
+       check-reference`` holds read SNM, hold SNM and WTP of both cells at tt to 0.5 mV of the
+       product deck.
+     - ``reference-*`` tests, ``make check-reference`` in CI, and the faults
+       ``nmos_instead_of_pmos`` and ``gate_offset_sign``. The end-of-life netlists of the periphery
+       stay on ``unbuilt:eol_reference``.
+   * - R4
+     - The bit-cell benches were planned at 52 decks of 30 to 37 s over five corners and two cells,
+       about 145 minutes on two cores and past signoff's run time.
+     - high
+     - fixed counts of decks a corner and one deck per set. The bench now runs the fresh and the
+       table deck at each corner, and the occupancy samples will add fixed counts.
+     - the CI times in the closing notes (126 s on two cores with both sets)
+   * - R5
+     - One bit-cell deck cost 30 to 37 s with 150,000 DC points, mostly sweeps past the flip and a
+       bisection over the whole range.
+     - high
+     - 10 mV sweeps, 0.5 mV over the last bracket, the WTP bisection within 16 mV of the sweep's
+       value, ``.measure`` rather than waveforms, about 30,000 points a deck
+     - ``build/bitcell/decks.tsv`` of every run (26,269 to 31,058 points, 4 to 6 s a deck)
+   * - R6
+     - The kit's Liberty files have no ``pg_pin`` and no ``voltage_map``, so they cannot be copied
+       from the kit.
+     - medium
+     - not built yet. The writer adds both from the subcircuit's ports.
+     - pending ``periphery:liberty:*`` rows
+   * - R7
+     - Derates taken over the whole grid reach 2.58 (rise) and 0.71 (fall) for inv_4 at tt at 2.5
+       ns and 0.5 fF, against 1.12 and 1.06 at 100 ps and 50 fF.
+     - high
+     - not built yet. Factors come from a stated operating region, and the ratios left out are
+       reported.
+     - pending ``unbuilt:derate_sdc`` and ``unbuilt:timed_paths``
+   * - R8
+     - OpenSTA adds ebufn_2's Z capacitance to its net's load, so tables indexed by the external
+       capacitor read 20 to 26% slow at light load.
+     - high
+     - not built yet. Z's tables are indexed by total net capacitance with an external capacitor of
+       index - C_Z, and an own light-load check stands in where signoff places the whole index.
+     - pending ``unbuilt:ebufn_2_light_load``
+   * - R9
+     - A set with no spread (fresh, table method) breaks the histogram, because tcllib refuses a
+       minimum equal to the maximum.
+     - medium
+     - not built yet. One value gives one bar and one CDF step, tested with an all-equal and a
+       one-element set.
+     - pending ``unbuilt:bitcell_report``
+   * - R10
+     - A stored-value profile leaves devices at DF = 0, which a table method that refused
+       everything below 50% could not take.
+     - medium
+     - DF = 0 is no stress and no shift, and 0 < DF < 0.5 stays an error naming the device. The
+       profiles ``stored1`` and ``stored0`` are built beside ``nominal``.
+     - ``dutytable-shift-1``, ``-4`` to ``-6``, ``profile-stored-1`` and ``-2``,
+       ``shifts-stored-1``
+   * - R11
+     - Refining the periphery grid in CI took 28 to 78 minutes, about 5,000 transients a corner.
+     - high
+     - not built yet. The grid is refined once outside CI and committed, and CI runs it with a
+       fixed step limit.
+     - pending ``periphery:liberty:*`` rows
+   * - R12
+     - Four faults would have multiplied the playback to 1,414 device decks and copied a large
+       build folder four times.
+     - medium
+     - one ngspice process per shift set, a fixed playback list, fault commands that run their own
+       small decks, and no waveforms in build/
+     - ``make check-playback``, the three ``[[fault]]`` entries of the bit-cell configuration
+   * - R13
+     - The table's shifts are for ten years. Labelling them with the aged point of 1e8 s would
+       relabel them silently.
+     - low
+     - they are applied at the aged point with the caption "the table's end-of-life shifts, applied
+       at the aged point" under every aged table
+     - ``report-aged-4`` and ``reports/bitcells.md``
+   * - R14
+     - CI would fail on a ``tool:`` row that R8 allows, because every pending arc row failed CI.
+     - medium
+     - a ``tool:`` row is allowed while the make target of its own stand-in check exists, and CI
+       runs that target
+     - ``pending-gate-3`` and the stand-in loop of ``.ci/run``
+   * - R15
+     - Millivolts read as volts put 34 to 69 V on the gates. The SNM decks then stop, and a crash
+       is no catch.
+     - medium
+     - this fault fails the table test on the shift value
+     - the fault ``mv_read_as_volts``, caught by ``dutytable-read-2``
+   * - R16
+     - Energy, leakage and max_capacitance had no own check, and signoff compares rise plus fall
+       energy within a factor of 1.35, so swapped rise and fall energy would pass.
+     - medium
+     - not built yet. A second simulation at one point checks rise and fall energy apart and one
+       leakage state, and max_capacitance must equal the last grid point.
+     - pending ``unbuilt:power_leakage_checks``
+   * - R17
+     - ebufn_2's load grid started at 0.5 fF, below C_Z (about 4.5 fF), so index - C_Z went
+       negative.
+     - medium
+     - not built yet. ebufn_2's grid starts above C_Z.
+     - pending ``periphery:liberty:sg13g2_ebufn_2/*/present``
+   * - R18
+     - The ``delvto`` second simulation was planned but fed no check.
+     - low
+     - ``make check-second-simulation`` holds read SNM and WTP of the 6T at tt, aged by ``delvto``,
+       to 0.5 mV of the gate-source deck, after a test has fixed the sign of ``delvto`` on each
+       polarity
+     - ``delvto-sign-1`` to ``-4`` (the PMOS four-digit case is the listed miss ``delvto-sign-4``), ``delvto-compare-1`` to ``-9`` and ``make check-second-simulation`` in CI
+   * - R19
+     - The playback limit test "0.6 mV off fails" could not fail on a 33.75 mV shift, since 2% of
+       it is 0.675 mV.
+     - low
+     - the absolute limit is tested on a 10 mV shift and the relative limit on the 68.57 mV PMOS
+       shift
+     - ``playback-judge-1`` to ``-6``
+   * - R20
+     - The WTP was planned for one write direction. With the Q-side pull-up alone shifted by 68.57
+       mV (6T, tt, 1.2 V), writing Q from 1 to 0 rose from 372.25 to 401.75 mV while writing it
+       from 0 to 1 stayed at 372.25 mV, so one direction would report a better write that the cell
+       does not have.
      - high
      - both directions by both methods, and the cell's WTP is the lower
-     - ``snm-hand-1`` and ``snm-hand-2``, whose lower write is on opposite sides
-   * - P2
-     - The 10% timed-path gate passes an SDC with no ageing in it. An inverter chain that ages
-       by 1.09 is 8.3% slower than fresh, which is inside 10%.
+     - ``snm-hand-1`` and ``snm-hand-2``, whose lower write is on opposite sides, and
+       ``bitcell-direction-2``
+   * - R21
+     - The 10% timed-path gate passes an SDC with no ageing in it. An inverter chain that ages by
+       1.09 is 8.3% slower than fresh, which is inside 10%.
      - high
-     - not built yet. Besides the 10% gate, fresh plus the SDC's late factors must be no faster
-       than the end-of-life path in ngspice, the early factors no slower, and the aged-minus-fresh
-       change is compared as well.
+     - not built yet. Fresh plus the SDC's late factors must be no faster than the end-of-life path
+       in ngspice, the early factors no slower than fresh, and the aged-minus-fresh change is
+       compared as well.
      - pending ``unbuilt:timed_paths``
-   * - P3
+   * - R22
      - The pattern ``*/cell`` also derates the end-of-life libraries, so ageing is counted twice
        when an integrator loads them with the SDC.
      - high
-     - not built yet. The factors name the fresh libraries (the kit's and ours), never an
-       ``_eol`` one, and a test keeps an end-of-life path's delay unchanged when the SDC is read.
+     - not built yet. The factors name the fresh libraries (the kit's and ours), never an ``_eol``
+       one, and a test keeps an end-of-life path's delay when the SDC is read.
      - pending ``unbuilt:derate_sdc``
-   * - P4
+   * - R23
      - An early factor above 1 lengthens the shortest delays of a fresh part and hides hold
-       violations.
+       violations (100 ps fresh against a 103 ps minimum reads 106 ps).
      - high
-     - not built yet. The early factor of each edge is the smaller of 1.0 and the smallest
-       ratio, tested with every ratio above 1 and with one below.
+     - not built yet. The early factor of each edge is the smaller of 1.0 and the smallest ratio,
+       tested with every ratio above 1 and with one below.
      - pending ``unbuilt:derate_sdc``
-
-Table method
-------------
-
-The plan put every device of a cell at 50:50 under the nominal profile, access devices included.
-A second simulation of the 6T outside the project showed that this rule sets the sign of the
-headline figure, and the table method was built with the rule below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 40 8 27 20
-
-   * - #
-     - failing case
-     - severity
-     - fix
-     - covered by
    * - R24
-     - With every device at its 50:50 row (6T, tt, 1.2 V), the access devices weaken with the
-       rest, and the read SNM rose from 256.07 to 257.19 mV while the WTP moved only from 372.50
-       to 376.50 mV. With the access devices fresh, because their word line is low nearly all the
+     - With every device at its 50:50 row (6T, tt, 1.2 V) the access devices weaken with the rest,
+       and the read SNM rose from 256.07 to 257.19 mV while the WTP moved only from 372.50 to
+       376.50 mV. With the access devices fresh, because their word line is low nearly all the
        time, the read SNM fell to 246.02 mV and the WTP rose to 412.00 mV (largest square).
      - high
      - the duty factor follows the net on the gate. Storage-node gates take the data duty of the
        profile, word-line gates (WL, WWL, RWL) sit at 0, and any other gate net is an error.
      - ``profile-nominal-1``, ``shifts-nominal-1`` and ``-2``, ``bitcell-profile-sign-1`` and
-       ``-2``. The reference deck of the next issue derives the duty from the gate net on its own.
+       ``-2``, and the reference deck, which derives the duty from the gate net on its own
+       (``reference-shifts-1``, ``make check-reference``)

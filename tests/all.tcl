@@ -21,6 +21,26 @@ proc writeText {path text} {
 }
 
 proc ::tcltest::cleanupTestsHook {} {}
+
+# A test listed as a miss: row in signoff/pending may fail without failing
+# the run. A listed miss that passes is a failure, because its row must go.
+set misses [ember::pending::misses [ember::pending::read [file join [file dirname $here] signoff pending]]]
+set missed {}
+set passedMisses {}
+rename ::test {}
+proc ::test {name args} {
+    set before $::tcltest::numTests(Failed)
+    uplevel 1 [list ::tcltest::test $name {*}$args]
+    if {$name ni $::misses} {
+        return
+    }
+    if {$::tcltest::numTests(Failed) > $before} {
+        incr ::tcltest::numTests(Failed) -1
+        lappend ::missed $name
+    } else {
+        lappend ::passedMisses $name
+    }
+}
 set files [lsort [glob -directory $here *.test]]
 if {[llength $argv]} {
     set chosen {}
@@ -49,6 +69,13 @@ foreach file $files {
 
 set passed $::tcltest::numTests(Passed)
 set failed [expr {$::tcltest::numTests(Failed) + $crashed}]
+if {[llength $missed]} {
+    puts "listed misses that failed, as signoff/pending allows: [join $missed {, }]"
+}
+if {[llength $passedMisses]} {
+    puts "listed misses that passed, whose miss: rows must go: [join $passedMisses {, }]"
+    incr failed [llength $passedMisses]
+}
 set skipped $::tcltest::numTests(Skipped)
 if {$skipped} {
     puts "skipped tests are not allowed: [array get ::tcltest::skippedBecause]"

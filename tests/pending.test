@@ -37,3 +37,7 @@ test pending-project-1 {the committed list passes} -body {
     ember::pending::problems [ember::pending::read [file join $here .. signoff pending]] \
         [ember::pending::targets [file join $here .. Makefile]]
 } -result {}
+
+test pending-misses-1 {miss: rows name their tests, the locked wildcard names none} -body {
+    ember::pending::misses {{miss:* "own test cases that fail"} {miss:delvto-sign-4 "0.45% off"} {unbuilt:static_profile "next release"} {miss:snm-hand-9 "0.6 mV off"}}
+} -result {delvto-sign-4 snm-hand-9}

@@ -88,3 +88,15 @@ proc ::ember::pending::standIns {rows} {
     }
     return [lsort -unique $targets]
 }
+
+# Test names of the miss: rows, which may fail without failing the run
+proc ::ember::pending::misses {rows} {
+    set names {}
+    foreach row $rows {
+        set key [lindex $row 0]
+        if {[string match miss:* $key] && $key ne "miss:*"} {
+            lappend names [string range $key 5 end]
+        }
+    }
+    return $names
+}

@@ -1,1 +1,279 @@
-namespace eval ::ember::playback {}
+# Constant-current thresholds of shift sets, measured through the gate-source templates
+
+namespace eval ::ember::playback {
+    variable currentPerSquare 100e-9
+    variable drainBias 0.05
+    variable step 0.001
+    variable absoluteLimit 0.0005
+    variable relativeLimit 0.02
+    variable sets {table}
+
+    variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+}
+
+# SPICE number with an optional scale suffix, in SI units
+proc ::ember::playback::number {text} {
+    variable suffixes
+    if {[regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} \
+            $text -> mantissa suffix]} {
+        set scale 1.0
+        if {$suffix ne ""} {
+            set scale [dict get $suffixes [string tolower $suffix]]
+        }
+        return [expr {$mantissa * $scale}]
+    }
+    error "$text is not a SPICE number"
+}
+
+proc ::ember::playback::geometry {device} {
+    set values {}
+    foreach param [dict get $device params] {
+        lassign [split [string tolower $param] =] key value
+        dict set values $key $value
+    }
+    set result {}
+    foreach key {w l} {
+        if {![dict exists $values $key]} {
+            error "device [dict get $device name] has no $key="
+        }
+        if {[catch {number [dict get $values $key]} size]} {
+            error "device [dict get $device name] has $key=[dict get $values $key], which is not a SPICE number"
+        }
+        if {$size <= 0} {
+            error "device [dict get $device name] has $key=[dict get $values $key], which is not positive"
+        }
+        lappend result $size
+    }
+    return $result
+}
+
+proc ::ember::playback::targetCurrent {device} {
+    variable currentPerSquare
+    lassign [geometry $device] width length
+    return [expr {$currentPerSquare * $width / $length}]
+}
+
+# One bias circuit a device, each through its own one-device template.
+# Source and bulk go to the same node even where the cell puts them on
+# different nets, because the threshold is defined at zero bulk bias.
+proc ::ember::playback::bench {cell vdd} {
+    variable drainBias
+    set text ""
+    set lines [list "vsup vdd 0 dc $vdd" "vdrive drive 0 dc 0" "egp gp vdd drive 0 -1"]
+    foreach device [dict get $cell devices] {
+        set name [dict get $device name]
+        set template playback_$name
+        set roles {}
+        foreach role {drain gate source bulk} {
+            dict lappend roles [dict get $device $role] $role
+        }
+        if {[dict get $device polarity] eq "n"} {
+            set outer [dict create drain d_$name gate drive source 0 bulk 0]
+            set drain $drainBias
+        } else {
+            set outer [dict create drain d_$name gate gp source vdd bulk vdd]
+            set drain [format %.12g [expr {$vdd - $drainBias}]]
+        }
+        set nodes {}
+        dict for {net netRoles} $roles {
+            set node [lsort -unique [lmap role $netRoles {dict get $outer $role}]]
+            if {[llength $node] != 1} {
+                error "device $name of [dict get $cell name] has its [join $netRoles { and }] on one net, so it cannot be biased on its own"
+            }
+            lappend nodes $node
+        }
+        append text [::ember::netlist::gateSubcircuit $cell -name $template \
+            -ports [dict keys $roles] -keep [list $name]]
+        lappend lines "vd_$name d_$name 0 dc $drain" "x_$name [join $nodes] $template"
+    }
+    return [list $text [join $lines \n]\n]
+}
+
+# Sweep of the gate drive and one measure a device. The drive is |VGS| of
+# either polarity, so each threshold is read off the drive directly.
+proc ::ember::playback::sweep {cell vdd label} {
+    variable step
+    set lines [list "reset" "dc vdrive 0 $vdd $step"]
+    foreach device [dict get $cell devices] {
+        set name [dict get $device name]
+        set sign [expr {[dict get $device polarity] eq "n" ? "-" : ""}]
+        lappend lines "let id_$name = ${sign}i(vd_$name)" \
+            "meas dc ${label}_$name when id_$name=[format %.6e [targetCurrent $device]]" \
+            "echo \"EMBER ${label}_$name \$&${label}_$name\""
+    }
+    return $lines
+}
+
+proc ::ember::playback::deck {cell shifts corner vdd} {
+    lassign [bench $cell $vdd] templates circuit
+    set lines [list "* threshold playback of [dict get $cell name] at $corner" \
+        [string trimright [::ember::kit::spiceHeader $corner]] \
+        ".options reltol=1e-5 vntol=1e-9 abstol=1e-15" \
+        [string trimright $templates] \
+        [string trimright [::ember::netlist::shiftParams $cell $shifts]] \
+        [string trimright $circuit] \
+        ".control" "set noaskquit"]
+
+    # fresh, every shift at zero
+    foreach parameter [::ember::netlist::parameters $cell] {
+        lappend lines "alterparam $parameter=0"
+    }
+    lappend lines {*}[sweep $cell $vdd fresh]
+
+    # shifted by the set
+    foreach device [dict get $cell devices] {
+        set value 0
+        if {[dict exists $shifts [dict get $device name]]} {
+            set value [dict get $shifts [dict get $device name]]
+        }
+        lappend lines "alterparam [::ember::netlist::parameter $device]=[format %.12g $value]"
+    }
+    lappend lines {*}[sweep $cell $vdd shifted]
+
+    lappend lines {echo "EMBER done"} "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Fresh and shifted threshold of every device in one ngspice run, as
+# device -> {fresh shifted rise} in volts
+proc ::ember::playback::measure {dir cell shifts corner} {
+    set vdd [::ember::kit::nominalSupply $corner]
+    set text [deck $cell $shifts $corner $vdd]
+    ::ember::spice::prepare $dir
+    ::ember::writeFile [file join $dir playback.sp] $text
+    set results [::ember::spice::results [::ember::spice::run $dir playback.sp]]
+    set thresholds {}
+    foreach device [dict get $cell devices] {
+        set name [dict get $device name]
+        set fresh [::ember::spice::value $results fresh_$name]
+        set shifted [::ember::spice::value $results shifted_$name]
+        dict set thresholds $name [list $fresh $shifted [expr {$shifted - $fresh}]]
+    }
+    if {[dict size $results] != 2 * [dict size $thresholds]} {
+        error "playback deck in $dir reported [dict size $results] results, not [expr {2 * [dict size $thresholds]}]"
+    }
+    return $thresholds
+}
+
+# Measured rises against expected shifts, both device -> volts. Each row is
+# {device expected measured error limit ratio passed} in volts, and the
+# worst row has the largest error against its own limit.
+proc ::ember::playback::judge {measured expected} {
+    variable absoluteLimit
+    variable relativeLimit
+    if {![dict size $expected]} {
+        error "playback: there are no expected shifts"
+    }
+    foreach name [dict keys $measured] {
+        if {![dict exists $expected $name]} {
+            error "playback: device $name was measured but has no expected shift"
+        }
+    }
+    set rows {}
+    set worst {}
+    set failures {}
+    dict for {name shift} $expected {
+        if {![dict exists $measured $name]} {
+            error "playback: device $name has no measured rise"
+        }
+        set rise [dict get $measured $name]
+        foreach value [list $shift $rise] {
+            if {![::ember::isNumber $value]} {
+                error "playback: device $name has a value that is not a number: $value"
+            }
+        }
+        set difference [expr {$rise - $shift}]
+        set limit [expr {max($absoluteLimit, $relativeLimit * abs($shift))}]
+        set ratio [expr {abs($difference) / $limit}]
+        set passed [expr {abs($difference) <= $limit}]
+        set row [list $name $shift $rise $difference $limit $ratio $passed]
+        lappend rows $row
+        if {!$passed} {
+            lappend failures $name
+        }
+        if {![llength $worst] || $ratio > [lindex $worst 5]} {
+            set worst $row
+        }
+    }
+    return [dict create rows $rows worst $worst failures $failures]
+}
+
+# Set of one cell played back against the reference reading of the table
+proc ::ember::playback::check {dir name corner setName {table ""} {netlist ""}} {
+    if {$setName ne "table"} {
+        error "playback: set $setName has no reference reading, only the table set has"
+    }
+    if {$table eq ""} {
+        set table [file join $::ember::root data duty_table.tsv]
+    }
+    set cell [::ember::bitcell::describe $name $netlist]
+    set shifts [::ember::shifts::forSet $cell $setName]
+    set expected [::ember::reference::shifts [dict get $cell path] $name $table]
+    set thresholds [measure $dir $cell $shifts $corner]
+    set rises [dict map {device values} $thresholds {lindex $values 2}]
+    set verdict [judge $rises $expected]
+
+    set polarities {}
+    foreach device [dict get $cell devices] {
+        dict set polarities [dict get $device name] [dict get $device polarity]
+    }
+    set rows {}
+    foreach row [dict get $verdict rows] {
+        set device [lindex $row 0]
+        lappend rows [list $name $device [dict get $polarities $device] \
+            [lindex [dict get $thresholds $device] 0] {*}[lrange $row 1 end]]
+    }
+    return $rows
+}
+
+proc ::ember::playback::line {row} {
+    lassign $row cell device polarity fresh expected measured difference limit
+    return [format "%s %s %s: fresh %.4f V, expected %.3f mV, measured %.3f mV, error %+.3f mV, limit %.3f mV" \
+        $cell $device $polarity $fresh [expr {$expected * 1000}] [expr {$measured * 1000}] \
+        [expr {$difference * 1000}] [expr {$limit * 1000}]]
+}
+
+# Verdict over the rows of every checked set
+proc ::ember::playback::summary {rows} {
+    if {![llength $rows]} {
+        error "playback failed: no device was played back"
+    }
+    set failures [lmap row $rows {
+        if {[lindex $row 9]} continue
+        format "%s %s off by %+.3f mV" [lindex $row 0] [lindex $row 1] [expr {[lindex $row 6] * 1000}]
+    }]
+    if {[llength $failures]} {
+        error "playback failed on [llength $failures] of [llength $rows] devices: [join $failures {; }]"
+    }
+    set worst [lindex [lsort -real -decreasing -index 8 $rows] 0]
+    return [format "playback passed: worst %s %s, error %+.3f mV against a limit of %.3f mV" \
+        [lindex $worst 0] [lindex $worst 1] [expr {[lindex $worst 6] * 1000}] [expr {[lindex $worst 7] * 1000}]]
+}
+
+proc ::ember::playback::command {arguments} {
+    variable sets
+    set option [::ember::parseOptions playback $arguments [list \
+        {out 0 build/check/playback} {corner 0 tt} [list cells 0 [::ember::bitcell::names]]]]
+    set corner [dict get $option corner]
+    ::ember::kit::corner $corner
+    set names [dict get $option cells]
+    if {![llength $names]} {
+        error "playback: no cells given"
+    }
+    foreach name $names {
+        ::ember::bitcell::describe $name
+    }
+
+    set rows {}
+    foreach name $names {
+        foreach setName $sets {
+            set dir [file join [dict get $option out] $corner $name $setName]
+            foreach row [check $dir $name $corner $setName] {
+                puts [line $row]
+                lappend rows $row
+            }
+        }
+    }
+
+    puts [summary $rows]
+}

@@ -1,0 +1,133 @@
+# Threshold playback of shift sets
+
+# Rows of the judge as {device passed}
+proc playbackVerdicts {measured expected} {
+    lmap row [dict get [ember::playback::judge $measured $expected] rows] {
+        list [lindex $row 0] [lindex $row 6]
+    }
+}
+
+test playback-judge-1 {on a 10 mV shift 0.6 mV off fails and 0.4 mV off passes, either way} -body {
+    playbackVerdicts {high 0.0106 low 0.0094 near_high 0.0104 near_low 0.0096} \
+        {high 0.010 low 0.010 near_high 0.010 near_low 0.010}
+} -result {{high 0} {low 0} {near_high 1} {near_low 1}}
+
+test playback-judge-2 {on the 68.57 mV PMOS shift 2.1% off fails and 1.9% off passes, either way} -body {
+    set shift 0.06857
+    playbackVerdicts [list high [expr {$shift * 1.021}] low [expr {$shift * 0.979}] \
+        near_high [expr {$shift * 1.019}] near_low [expr {$shift * 0.981}]] \
+        [list high $shift low $shift near_high $shift near_low $shift]
+} -result {{high 0} {low 0} {near_high 1} {near_low 1}}
+
+test playback-judge-3 {the limit is 0.5 mV or 2% of the shift, whichever is larger} -body {
+    lmap row [dict get [ember::playback::judge {a 0 b 0.03375 c 0.06857} {a 0 b 0.03375 c 0.06857}] rows] {
+        format %.4f [expr {[lindex $row 4] * 1000}]
+    }
+} -result {0.5000 0.6750 1.3714}
+
+test playback-judge-4 {the worst device is picked whether it comes first or second} -body {
+    set expected {a 0.010 b 0.06857}
+    set first [ember::playback::judge {a 0.0104 b 0.06887} $expected]
+    set second [ember::playback::judge {b 0.06887 a 0.0104} [dict create b 0.06857 a 0.010]]
+    list [lindex [dict get $first worst] 0] [lindex [dict get $second worst] 0] \
+        [dict get $first failures] [dict get $second failures]
+} -result {a a {} {}}
+
+test playback-judge-5 {failures are named and the worst is the largest error against its limit} -body {
+    set verdict [ember::playback::judge {a 0.0106 b 0.0710 c 0.0} {a 0.010 b 0.06857 c 0.0}]
+    list [dict get $verdict failures] [lindex [dict get $verdict worst] 0]
+} -result {{a b} b}
+
+test playback-judge-6 {a device without an expected shift or a measured rise fails} -body {
+    list [catch {ember::playback::judge {a 0.01 b 0.01} {a 0.01}} message] $message \
+        [catch {ember::playback::judge {a 0.01} {a 0.01 b 0.01}} message] $message
+} -result {1 {playback: device b was measured but has no expected shift} 1 {playback: device b has no measured rise}}
+
+test playback-geometry-1 {widths and lengths read with SPICE suffixes} -body {
+    set cell [ember::netlist::parse [file join $here .. cells sram6t.sp] sram6t]
+    list [ember::playback::geometry [lindex [dict get $cell devices] 1]] \
+        [ember::playback::number 130n] [ember::playback::number 1e-6] [ember::playback::number 2MEG] \
+        [format %.4e [ember::playback::targetCurrent [lindex [dict get $cell devices] 1]]]
+} -result {{4.5e-7 1.3e-7} 1.3e-7 1e-6 2000000.0 3.4615e-07}
+
+test playback-geometry-2 {a device without a length or with a garbled width fails} -body {
+    list [catch {ember::playback::geometry {name xa params {w=1u}}} message] $message \
+        [catch {ember::playback::geometry {name xa params {w=1uu l=0.13u}}} message] $message
+} -result {1 {device xa has no l=} 1 {device xa has w=1uu, which is not a SPICE number}}
+
+test playback-bench-1 {a device with its gate on its drain cannot be biased} -body {
+    set path [writeText [file join [scratch playback_diode] diode.sp] \
+        ".subckt diode a vss\nxd a a vss vss sg13_lv_nmos w=1u l=0.13u\n.ends diode\n"]
+    ember::playback::bench [ember::netlist::parse $path diode] 1.2
+} -returnCodes error -result "device xd of diode has its drain and gate on one net, so it cannot be biased on its own"
+
+# Hand case: one NMOS and one PMOS, each with a 50 mV gate source. The
+# source carries no current, so the threshold must rise by exactly dvt.
+proc playbackPair {name dvt} {
+    set cell [ember::netlist::parse [file join $::here cases pair.sp] pair]
+    return [ember::playback::measure [scratch playback_$name] $cell [list xmn $dvt xmp $dvt] tt]
+}
+
+test playback-hand-1 {a 50 mV gate source raises either threshold by 50 mV} -body {
+    set thresholds [playbackPair hand 0.05]
+    dict map {device values} $thresholds {
+        lassign $values fresh shifted rise
+        list [expr {$fresh > 0.2 && $fresh < 0.7}] [expr {abs($rise - 0.05) < 1e-4}]
+    }
+} -result {xmn {1 1} xmp {1 1}}
+
+test playback-hand-2 {a -50 mV gate source lowers either threshold by 50 mV and the judge fails it} -body {
+    set thresholds [playbackPair hand_flipped -0.05]
+    set rises [dict map {device values} $thresholds {lindex $values 2}]
+    list [dict map {device rise} $rises {expr {abs($rise + 0.05) < 1e-4}}] \
+        [dict get [ember::playback::judge $rises {xmn 0.05 xmp 0.05}] failures]
+} -result {{xmn 1 xmp 1} {xmn xmp}}
+
+test playback-inputs-1 {a missing duty table fails in the reference reader before any run} -body {
+    set dir [file join [scratch playback_no_table] run]
+    list [catch {ember::playback::check $dir sram6t tt table [file join $here cases no_such_table.tsv]} message] \
+        $message [file exists $dir]
+} -match glob -result {1 {reference: duty table *no_such_table.tsv cannot be read} 0}
+
+test playback-inputs-2 {a model of neither polarity fails in the netlist parser} -body {
+    set dir [scratch playback_odd_model]
+    set text [ember::readFile [file join $here .. cells sram6t.sp]]
+    set odd [string map {"XNL Q QB VSS VSS sg13_lv_nmos" "XNL Q QB VSS VSS sg13_lv_nfet"} $text]
+    if {$odd eq $text} {
+        error "the 6T netlist has no XNL line to change"
+    }
+    ember::playback::check [file join $dir run] sram6t tt table "" [writeText [file join $dir sram6t.sp] $odd]
+} -returnCodes error -result "model sg13_lv_nfet is neither an NMOS nor a PMOS"
+
+test playback-inputs-3 {only the table set has a reference reading} -body {
+    ember::playback::check [scratch playback_fresh] sram6t tt fresh
+} -returnCodes error -result "playback: set fresh has no reference reading, only the table set has"
+
+test playback-table-1 {a reference table that differs from the product's fails the PMOS devices} -body {
+    set dir [scratch playback_other_table]
+    set text [ember::readFile [file join $here .. data duty_table.tsv]]
+    set other [string map [list "50\t33.75\t68.57" "50\t33.75\t72.00"] $text]
+    if {$other eq $text} {
+        error "the duty table has no 50% row to change"
+    }
+    set rows [ember::playback::check [file join $dir run] sram6t tt table \
+        [writeText [file join $dir duty_table.tsv] $other]]
+    list [lmap row $rows {
+        if {[lindex $row 9]} continue
+        lindex $row 1
+    }] [catch {ember::playback::summary $rows} message] $message
+} -result {{xpl xpr} 1 {playback failed on 2 of 6 devices: sram6t xpl off by -3.430 mV; sram6t xpr off by -3.430 mV}}
+
+test playback-command-1 {the table sets of both cells play back at tt} -body {
+    set out [scratch playback_command]
+    set status [catch {exec tclsh [file join $here .. bin ember] playback -out $out} message]
+    set lines [split [string trim $message] \n]
+    list $status [llength $lines] [string match "playback passed: worst *" [lindex $lines end]] \
+        [lsort -unique [lmap line [lrange $lines 0 end-1] {lindex $line 0}]]
+} -result {0 15 1 {sram6t sram8t}}
+
+test playback-command-2 {an unknown cell is named before any run} -body {
+    set out [file join [scratch playback_unknown] run]
+    list [catch {ember::playback::command [list -cells {sram6t sram10t} -out $out]} message] \
+        $message [file exists $out]
+} -result {1 {unknown bit cell sram10t: the cells are sram6t, sram8t} 0}
