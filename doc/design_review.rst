@@ -283,3 +283,78 @@ that is not built yet gives its rule as the fix and names the pending row that h
      - ``profile-nominal-1``, ``shifts-nominal-1`` and ``-2``, ``bitcell-profile-sign-1`` and
        ``-2``, and the reference deck, which derives the duty from the gate net on its own
        (``reference-shifts-1``, ``make check-reference``)
+
+Guards of the shift path
+------------------------
+
+The reference check, threshold playback, the delvto second simulation, the three faults and the
+listed misses of the test runner were given to a fresh reader with the requirements, who planted
+bugs in a copy of the project and ran the checks against them. The planted bugs that were caught
+by a verdict were word-line gates at 50:50, the 60% row read for 50%, ``stored1`` in place of
+``nominal``, one pull-down left unshifted and an inverted PMOS ``delvto`` sign. The three fault
+patches applied and each was caught by its check rather than by a crash. The findings below were
+fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - Two figures exactly one 0.5 mV step apart came out 0.50000000000000044 or
+       0.49999999999994493 mV in doubles, depending on the values, so the reference check failed a
+       read SNM one step apart and passed a WTP one step apart.
+     - medium
+     - differences are rounded to the nanovolt before they are judged, as in the delvto check
+     - ``reference-judge-5``
+   * - G2
+     - The checks compared figures read on a 0.5 mV grid against a 0.5 mV limit. A delvto sign 1.2%
+       too large passed with every difference at or below 0.500 mV, although the WTP moved by 0.600
+       mV when read finer, and the stock delvto check passed at exactly 0.500 mV where the true
+       difference was 0.050 mV.
+     - medium
+     - the check decks use a 50 uV fine step and ten bisection halvings (31 uV), and the
+       bisection's width is echoed from ngspice and judged with an allowance for the six digits of
+       its stored ends. The 1.2% plant now fails by 0.600 and 0.631 mV.
+     - ``bitcell-figures-11``, ``-15`` and ``-16``, and ``make check-second-simulation`` (largest
+       difference 0.150 mV)
+   * - G3
+     - A listed miss whose body stopped with an error counted as an allowed miss, so a crash
+       passed.
+     - medium
+     - the runner records an error in a listed miss and fails the run
+     - ``runner-miss-3``
+   * - G4
+     - A second test under a listed name hid its failure under the same miss row, a miss row naming
+       no test went unnoticed, and the suite held two tests named ``spice-run-8``.
+     - low
+     - a name given twice fails the run, and a full run fails every miss row that names no test.
+       The second ``spice-run-8`` is now ``spice-run-9``.
+     - ``runner-miss-4``, ``runner-miss-5``
+   * - G5
+     - Playback set the shifted state with ``alterparam`` from the shift set, so a fault in the
+       ``.param`` lines that the bit-cell decks read passed playback with no error.
+     - low
+     - the shifted sweep runs first on the ``.param`` lines as written, and only the zeros are set
+       with ``alterparam``
+     - ``playback-deck-1``
+   * - G6
+     - ``ember reference -limit abc`` ran every deck before it failed on the limit.
+     - low
+     - the limit is checked before any run
+     - the option check in ``bin/ember``
+   * - G7
+     - The reference comparison looked only at the figures the product listed, so a product with
+       one figure passed, and a figure given twice passed.
+     - low
+     - every figure must appear exactly once on both sides
+     - ``reference-judge-3`` and ``-4``
+   * - G8
+     - The worst device of a passing playback was not tested with unequal values in both orders.
+     - low
+     - a test gives the summary the worse device first and last
+     - ``playback-summary-1``

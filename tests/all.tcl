@@ -23,24 +23,56 @@ proc writeText {path text} {
 proc ::tcltest::cleanupTestsHook {} {}
 
 # A test listed as a miss: row in signoff/pending may fail without failing
-# the run. A listed miss that passes is a failure, because its row must go.
+# the run, but only by its result. A listed miss that passes or stops with
+# an error is a failure, as is a test name given twice, because a miss row
+# would then cover more than one case.
 set misses [ember::pending::misses [ember::pending::read [file join [file dirname $here] signoff pending]]]
 set missed {}
-set passedMisses {}
+set problems {}
+set names {}
 rename ::test {}
 proc ::test {name args} {
+    if {$name in $::names} {
+        lappend ::problems "test $name is defined twice"
+    }
+    lappend ::names $name
+    set listed [expr {$name in $::misses}]
+    if {$listed} {
+        set index [lsearch -exact $args -body]
+        if {$index < 0} {
+            lappend ::problems "listed miss $name has no -body"
+        } else {
+            lset args $index+1 [list ::missBody $name [lindex $args $index+1]]
+        }
+    }
     set before $::tcltest::numTests(Failed)
     uplevel 1 [list ::tcltest::test $name {*}$args]
-    if {$name ni $::misses} {
+    if {!$listed} {
         return
     }
-    if {$::tcltest::numTests(Failed) > $before} {
+    if {[dict exists $::missErrors $name]} {
+        if {$::tcltest::numTests(Failed) > $before} {
+            incr ::tcltest::numTests(Failed) -1
+        }
+        lappend ::problems "listed miss $name stopped with an error: [dict get $::missErrors $name]"
+    } elseif {$::tcltest::numTests(Failed) > $before} {
         incr ::tcltest::numTests(Failed) -1
         lappend ::missed $name
     } else {
-        lappend ::passedMisses $name
+        incr ::tcltest::numTests(Passed) -1
+        lappend ::problems "listed miss $name passed, so its miss: row must go"
     }
 }
+
+set missErrors {}
+proc ::missBody {name body} {
+    set code [catch {uplevel 1 $body} result options]
+    if {$code == 1} {
+        dict set ::missErrors $name $result
+    }
+    return -options $options $result
+}
+
 set files [lsort [glob -directory $here *.test]]
 if {[llength $argv]} {
     set chosen {}
@@ -72,10 +104,17 @@ set failed [expr {$::tcltest::numTests(Failed) + $crashed}]
 if {[llength $missed]} {
     puts "listed misses that failed, as signoff/pending allows: [join $missed {, }]"
 }
-if {[llength $passedMisses]} {
-    puts "listed misses that passed, whose miss: rows must go: [join $passedMisses {, }]"
-    incr failed [llength $passedMisses]
+if {![llength $argv]} {
+    foreach name $misses {
+        if {$name ni $names} {
+            lappend problems "miss: row $name names no test"
+        }
+    }
 }
+foreach problem $problems {
+    puts $problem
+}
+incr failed [llength $problems]
 set skipped $::tcltest::numTests(Skipped)
 if {$skipped} {
     puts "skipped tests are not allowed: [array get ::tcltest::skippedBecause]"

@@ -97,8 +97,12 @@ test bitcell-figures-10 {a window that cut into a lobe fails} -body {
 } -returnCodes error -match glob -result "the lobe window q1*"
 
 test bitcell-figures-11 {a bisection left wider than 0.5 mV fails} -body {
-    damaged v0_square_wtp_q1_high [expr {[dict get $idealResults v0_square_wtp_q1_low] + 0.0006}]
+    damaged v0_square_wtp_q1_width 0.0006
 } -returnCodes error -match glob -result "*did not close to 0.5 mV"
+
+test bitcell-figures-15 {a fine flip whose step is not one fine step fails} -body {
+    damaged v0_noise_read_q1_width 0.001
+} -returnCodes error -match glob -result "the fine flip v0_noise_read_q1 at 1.2 V is not bracketed to one fine step of 0.5 mV"
 
 test bitcell-figures-12 {lobes of one sign fail} -body {
     damaged v0_square_hold_q0 0.1
@@ -251,3 +255,13 @@ test bitcell-profile-sign-2 {the nominal profile lowers the 6T read SNM and rais
             [expr {[dict get $aged wtp $method] > 1.05 * [dict get $ttFresh wtp $method]}]
     }
 } -result {{1 1} {1 1}}
+
+# The bisection's ends are kept to six digits, so its width may exceed
+# the bisection width by up to two units of the sixth digit and no more
+test bitcell-figures-16 {a bisection width just inside its rounding passes, just past it fails} -body {
+    set high [dict get $idealResults v0_square_wtp_q1_high]
+    set unit [expr {10 ** (floor(log10(abs($high))) - 5)}]
+    set width [ember::snm::bisectionWidth]
+    list [catch {damaged v0_square_wtp_q1_width [expr {$width + 1.9 * $unit}]}] \
+        [catch {damaged v0_square_wtp_q1_width [expr {$width + 2.1 * $unit}]}]
+} -result {0 1}

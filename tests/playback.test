@@ -131,3 +131,20 @@ test playback-command-2 {an unknown cell is named before any run} -body {
     list [catch {ember::playback::command [list -cells {sram6t sram10t} -out $out]} message] \
         $message [file exists $out]
 } -result {1 {unknown bit cell sram10t: the cells are sram6t, sram8t} 0}
+
+# Rows {cell device polarity fresh expected measured error limit ratio passed}
+test playback-summary-1 {the passing summary names the worst device, first or last} -body {
+    set small {sram6t xnl n 0.46 0.03375 0.03385 0.0001 0.000675 0.148 1}
+    set large {sram6t xpl p 0.44 0.06857 0.06957 0.001 0.0013714 0.729 1}
+    list [ember::playback::summary [list $large $small]] [ember::playback::summary [list $small $large]]
+} -result {{playback passed: worst sram6t xpl, error +1.000 mV against a limit of 1.371 mV} {playback passed: worst sram6t xpl, error +1.000 mV against a limit of 1.371 mV}}
+
+test playback-deck-1 {the shifted sweep reads the set from the .param lines, and only zeros are altered} -body {
+    set cell [ember::bitcell::describe sram6t]
+    set text [ember::playback::deck $cell {xnl 0.03375 xpl 0.06857} tt 1.2]
+    set lines [split $text \n]
+    set firstSweep [lsearch -glob $lines {meas dc shifted_*}]
+    set firstAlter [lsearch -glob $lines {alterparam *}]
+    list [lsearch -inline -glob $lines {.param dvt_xnl=*}] [expr {$firstSweep < $firstAlter}] \
+        [lsort -unique [lmap line [lsearch -all -inline -glob $lines {alterparam *}] {lindex [split $line =] 1}]]
+} -result {{.param dvt_xnl=0.03375} 1 0}

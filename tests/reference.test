@@ -73,10 +73,26 @@ test reference-judge-2 {the largest difference is picked in either order} -body 
 test reference-judge-3 {a figure missing on the reference side, or not a number, fails} -body {
     list [catch {ember::reference::compare {{read_snm square 0.246}} {{read_snm noise 0.246}}} message] $message \
         [catch {ember::reference::compare {{read_snm square 0.246}} {{read_snm square nan}}} message] $message
-} -result {1 {reference: the reference has 0 figures read_snm by square, not one} 1 {reference: read_snm by square is not a number: nan}}
+} -result {1 {reference: the reference has no figure read_snm by square} 1 {reference: read_snm by square is not a number: nan}}
 
 test reference-verdict-1 {the verdict names every figure over the limit, and the largest inside it} -body {
     set differences {{{sram6t tt read_snm} square 0.2460 0.2466 0.6} {{sram6t tt wtp} noise 0.4120 0.4124 0.4}}
     list [catch {ember::reference::verdict $differences 0.5} message] $message \
         [lindex [ember::reference::verdict [lrange $differences 1 1] 0.5] end]
 } -result {1 {reference check failed, over 0.5 mV: sram6t tt read_snm by square differs by 0.600 mV} {reference check passed: largest difference 0.400 mV (sram6t tt wtp by noise), limit 0.5 mV}}
+
+test reference-judge-4 {a figure missing on the product side, or given twice, fails} -body {
+    set full {{read_snm square 0.246} {wtp noise 0.412}}
+    list [catch {ember::reference::compare [lrange $full 0 0] $full} message] $message \
+        [catch {ember::reference::compare [concat $full [lrange $full 0 0]] $full} message] $message
+} -result {1 {reference: the product has no figure wtp by noise} 1 {reference: the product has read_snm by square twice}}
+
+# Figures one 0.5 mV step apart land a hair above or below 0.5 in doubles,
+# depending on the values. Each must be judged alike.
+test reference-judge-5 {differences of one exact step are judged alike, whichever the values} -body {
+    set product {{read_snm noise 0.24575} {wtp noise 0.41275} {hold_snm square 0.491}}
+    set reference {{read_snm noise 0.24625} {wtp noise 0.41225} {hold_snm square 0.4915}}
+    set differences [ember::reference::compare $product $reference]
+    list [lsort -unique [lmap difference $differences {lindex $difference 4}]] \
+        [llength [lindex [ember::reference::judge $differences 0.5] 0]]
+} -result {0.5 0}

@@ -44,7 +44,7 @@ test spice-run-7 {a run folder without .spiceinit fails} -body {
     ember::spice::run $dir deck_good.sp
 } -returnCodes error -match glob -result "*has no .spiceinit"
 
-test spice-run-8 {the runner sets PDK for the kit's .spiceinit} -setup {
+test spice-run-9 {the runner sets PDK for the kit's .spiceinit} -setup {
     set ::env(PDK) nokit
 } -body {
     ember::spice::results [runCase good]

@@ -174,6 +174,7 @@ proc ::ember::delvto::command {arguments} {
     if {![::ember::isNumber $limit] || $limit <= 0} {
         error "delvto: limit $limit mV is not a positive number"
     }
+    ::ember::snm::checkResolution
     set comparison [run [dict get $option out]]
     foreach row $comparison {
         lassign $row vdd metric method gate delvto difference

@@ -114,21 +114,15 @@ proc ::ember::playback::deck {cell shifts corner vdd} {
         [string trimright $circuit] \
         ".control" "set noaskquit"]
 
+    # Shifted first, by the .param lines that the bit-cell decks use as well,
+    # so the set is read exactly as those decks read it
+    lappend lines {*}[sweep $cell $vdd shifted]
+
     # fresh, every shift at zero
     foreach parameter [::ember::netlist::parameters $cell] {
         lappend lines "alterparam $parameter=0"
     }
     lappend lines {*}[sweep $cell $vdd fresh]
-
-    # shifted by the set
-    foreach device [dict get $cell devices] {
-        set value 0
-        if {[dict exists $shifts [dict get $device name]]} {
-            set value [dict get $shifts [dict get $device name]]
-        }
-        lappend lines "alterparam [::ember::netlist::parameter $device]=[format %.12g $value]"
-    }
-    lappend lines {*}[sweep $cell $vdd shifted]
 
     lappend lines {echo "EMBER done"} "quit" ".endc" ".end"
     return [join $lines \n]\n

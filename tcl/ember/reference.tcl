@@ -173,26 +173,42 @@ proc ::ember::reference::agedNetlist {netlist name table} {
     return [join $lines \n]\n
 }
 
-# Product against reference figures, each {metric method value} in volts.
-# Returns every difference in mV, the largest first.
+# Product against reference figures, each {metric method value} in volts,
+# with exactly one figure of each name on either side. Returns every
+# difference in mV, the largest first. Differences are rounded to the
+# nanovolt, so that figures an exact step apart do not land a hair either
+# side of a limit of the same size.
 proc ::ember::reference::compare {product reference} {
+    foreach {side rows} [list product $product reference $reference] {
+        set seen {}
+        foreach row $rows {
+            lassign $row metric method value
+            if {[dict exists $seen "$metric $method"]} {
+                error "reference: the $side has $metric by $method twice"
+            }
+            dict set seen "$metric $method" 1
+            if {![::ember::isNumber $value]} {
+                error "reference: $metric by $method is not a number: $value"
+            }
+        }
+        set figures($side) $seen
+    }
+    foreach {side other} {product reference reference product} {
+        foreach key [dict keys $figures($side)] {
+            if {![dict exists $figures($other) $key]} {
+                error "reference: the $other has no figure [join $key { by }]"
+            }
+        }
+    }
+    if {![llength $product]} {
+        error "reference: there are no figures to compare"
+    }
     set differences {}
     foreach row $product {
         lassign $row metric method value
-        set found [lsearch -all -inline -index 0 [lsearch -all -inline -index 1 $reference $method] $metric]
-        if {[llength $found] != 1} {
-            error "reference: the reference has [llength $found] figures $metric by $method, not one"
-        }
-        set other [lindex $found 0 2]
-        foreach number [list $value $other] {
-            if {![::ember::isNumber $number]} {
-                error "reference: $metric by $method is not a number: $number"
-            }
-        }
-        lappend differences [list $metric $method $value $other [expr {abs($value - $other) * 1000.0}]]
-    }
-    if {![llength $differences]} {
-        error "reference: there are no figures to compare"
+        set other [lindex [lsearch -inline -index 1 [lsearch -all -inline -index 0 $reference $metric] $method] 2]
+        lappend differences [list $metric $method $value $other \
+            [expr {round(abs($value - $other) * 1e9) / 1e6}]]
     }
     return [lsort -real -decreasing -index 4 $differences]
 }

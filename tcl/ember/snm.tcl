@@ -48,6 +48,14 @@ proc ::ember::snm::squareMargin {lobeQ1 lobeQ0} {
     return [smaller $lobeQ1 [expr {-$lobeQ0}]]
 }
 
+# The checks hold two decks to 0.5 mV of each other, so their flips and
+# bisections must resolve far below that. A 0.5 mV step would put every
+# difference on a 0.5 mV grid.
+proc ::ember::snm::checkResolution {} {
+    variable fineStep 0.00005
+    variable bisectionSteps 10
+}
+
 proc ::ember::snm::mv {volts} {
     return "[format %.6g [expr {$volts * 1000.0}]] mV"
 }
@@ -102,9 +110,10 @@ proc ::ember::snm::flipSweep {tag source sweepNode from to step node other} {
     lappend lines "let index = floor(mean(vector(points - 1) * (jumps ge jump)) * (points - 1) + 0.5)"
     lappend lines "let before = v($sweepNode)\[index\]"
     lappend lines "let after = v($sweepNode)\[index + 1\]"
+    lappend lines "let width = abs(after - before)"
     lappend lines "let start = state\[0\]"
     lappend lines "let end = state\[points - 1\]"
-    foreach name {points jump count before after start end} {
+    foreach name {points jump count before after width start end} {
         lappend lines [echo ${tag}_$name $name]
     }
     lappend lines "set ${tag}_before = \"\$&before\""
@@ -191,8 +200,8 @@ proc ::ember::snm::readFlip {results tag old vdd} {
     if {min($before, $after) < $low - 1e-9 || max($before, $after) > $high + 1e-9} {
         error "the fine flip $tag at $vdd V lies outside its coarse bracket"
     }
-    if {abs(abs($after - $before) - $fineStep) > 1e-6} {
-        error "the fine flip $tag at $vdd V is not bracketed to one fine step"
+    if {abs([::ember::spice::value $results ${tag}_width] - $fineStep) > 1e-3 * $fineStep} {
+        error "the fine flip $tag at $vdd V is not bracketed to one fine step of [mv $fineStep]"
     }
     if {$sign * [::ember::spice::value $results ${tag}_confirm] >= 0} {
         error "the old state still holds just past the flip $tag at $vdd V, so the sweep flipped early"
@@ -333,7 +342,8 @@ proc ::ember::snm::lobeBisection {tag prefix node source anchor oldState vdd} {
     lappend lines [echo ${tag}_window_faults bad]
     lappend lines "let high = \$${tag}_high"
     lappend lines "let low = \$${tag}_low"
-    lappend lines [echo ${tag}_high high] [echo ${tag}_low low]
+    lappend lines "let width = high - low"
+    lappend lines [echo ${tag}_high high] [echo ${tag}_low low] [echo ${tag}_width width]
     return $lines
 }
 
@@ -355,7 +365,12 @@ proc ::ember::snm::readVanishing {results tag prefix state vdd} {
     }
     set high [::ember::spice::value $results ${tag}_high]
     set low [::ember::spice::value $results ${tag}_low]
-    if {$high - $low > [bisectionWidth] + 1e-9 || $high < $low} {
+    set width [::ember::spice::value $results ${tag}_width]
+
+    # The bisection keeps its ends in shell variables, which hold six
+    # significant digits, so each end may be rounded by one unit of the sixth.
+    set rounding [expr {10 ** (floor(log10(max(abs($high), abs($low), 1e-12))) - 5)}]
+    if {$width > [bisectionWidth] + 2 * $rounding || $width < 0} {
         error "the lobe bisection $state at $vdd V did not close to [mv [bisectionWidth]]"
     }
     return [expr {($high + $low) / 2.0}]
