@@ -139,7 +139,8 @@ that is not built yet gives its rule as the fix and names the pending row that h
      - high
      - fixed counts of decks a corner and one deck per set. The bench now runs the fresh and the
        table deck at each corner, and the occupancy samples will add fixed counts.
-     - the CI times in the closing notes (126 s on two cores with both sets)
+     - the time of ``.ci/run`` on two cores (203 s in the clean-clone run at commit 94837dd, with
+       both sets, the own checks and the faults)
    * - R5
      - One bit-cell deck cost 30 to 37 s with 150,000 DC points, mostly sweeps past the flip and a
        bisection over the whole range.
