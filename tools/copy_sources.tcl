@@ -2,17 +2,9 @@
 # Copies the source documents listed in a folder's README.md into tests/fixtures
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require ember
 set usage "usage: tools/copy_sources.tcl SOURCES ?OUT?"
-
-proc readText {path} {
-    set channel [open $path r]
-    try {
-        fconfigure $channel -encoding utf-8
-        return [read $channel]
-    } finally {
-        close $channel
-    }
-}
 
 proc readBytes {path} {
     set channel [open $path rb]
@@ -56,7 +48,7 @@ proc tableCells {line} {
 
 # Rows {line title authors file} of the table headed "title | authors | file"
 proc indexRows {index} {
-    set lines [split [readText $index] \n]
+    set lines [split [::ember::readFile $index] \n]
     set start -1
     for {set number 0} {$number < [llength $lines]} {incr number} {
         set cells [lindex [tableCells [lindex $lines $number]] 0]

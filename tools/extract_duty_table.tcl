@@ -2,6 +2,8 @@
 # Writes data/duty_table.tsv from Table 2 (Section 4.2) of Aging Degradation Impact on the Stability of 6T-SRAM Bit-cell
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require ember
 set usage "usage: tools/extract_duty_table.tcl ?FIXTURE? ?OUTPUT?"
 set defaultFixture [file join $root tests fixtures aging-degradation-impact-on-the-stability-of-6t-sram-bit-cell.md]
 set defaultOutput [file join $root data duty_table.tsv]
@@ -9,16 +11,6 @@ set defaultOutput [file join $root data duty_table.tsv]
 # stress percentages of the table's rows
 set duties {50 60 70 80 90 100}
 set captionPattern {^Table\s*(\d+)\.\s*BTI Impact on Threshold Voltage for various\s*input duty cycles\s*$}
-
-proc readText {path} {
-    set channel [open $path r]
-    try {
-        fconfigure $channel -encoding utf-8
-        return [read $channel]
-    } finally {
-        close $channel
-    }
-}
 
 # Fields of a tab-separated line without its empty trailing ones
 proc fields {line} {
@@ -34,7 +26,7 @@ proc extract {fixture} {
     if {![file isfile $fixture] || ![file readable $fixture]} {
         error "fixture $fixture cannot be read"
     }
-    set lines [split [readText $fixture] \n]
+    set lines [split [::ember::readFile $fixture] \n]
 
     # title, caption and the section that holds it
     set title ""
@@ -151,8 +143,5 @@ if {[catch {extract $fixture} text]} {
     exit 1
 }
 file mkdir [file dirname $output]
-set channel [open $output w]
-fconfigure $channel -encoding utf-8 -translation lf
-puts -nonewline $channel $text
-close $channel
+::ember::writeFile $output $text
 puts "wrote $output"

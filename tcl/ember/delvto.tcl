@@ -3,10 +3,10 @@
 namespace eval ::ember::delvto {
     # Sign of the delvto that acts like a positive gate source, by polarity,
     # as measured in tests/delvto.test. On the NMOS the two agree to six
-    # digits. The PMOS card has a bias-dependent body factor (DNSUB) that PSP
-    # takes from the terminal gate voltage, which a gate source moves and
-    # delvto does not, so a delvto of 68.57 mV raises the PMOS threshold
-    # about 0.3 mV more than the gate source does.
+    # digits. On the PMOS a delvto of 68.57 mV raises the threshold about
+    # 0.3 mV more than the gate source does. The kit's PMOS card sets DNSUB,
+    # which PSP evaluates from the terminal gate voltage, a likely cause
+    # that was not isolated.
     variable signs {n 1 p 1}
 
     # PSP instance inside each kit subcircuit

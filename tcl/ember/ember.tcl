@@ -10,8 +10,10 @@ proc ::ember::isNumber {value} {
     return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
 }
 
+# Text files are UTF-8 whatever the locale, which CI leaves unset
 proc ::ember::readFile {path} {
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     try {
         return [read $channel]
     } finally {
@@ -21,6 +23,7 @@ proc ::ember::readFile {path} {
 
 proc ::ember::writeFile {path text} {
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8 -translation lf
     try {
         puts -nonewline $channel $text
     } finally {
