@@ -347,7 +347,7 @@ fixed.
      - ``ember reference -limit abc`` ran every deck before it failed on the limit.
      - low
      - the limit is checked before any run
-     - the option check in ``bin/ember``
+     - ``cli-reference-1``
    * - G7
      - The reference comparison looked only at the figures the product listed, so a product with
        one figure passed, and a figure given twice passed.

@@ -48,3 +48,8 @@ test cli-bitcell-3 {an unknown shift set is named and leaves no run folder behin
 test cli-parse-1 {options take their defaults and given values} -body {
     ember::parseOptions demo {-b 2} {{a 0 one} {b 1 ""}}
 } -result {a one b 2}
+
+test cli-reference-1 {a limit that is not a positive number fails before any run} -body {
+    set out [file join [scratch cli_reference] run]
+    list [ember reference -limit abc -out $out] [file exists $out]
+} -result {{1 {ember: reference: limit abc mV is not a positive number}} 0}

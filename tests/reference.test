@@ -78,7 +78,7 @@ test reference-judge-3 {a figure missing on the reference side, or not a number,
 test reference-verdict-1 {the verdict names every figure over the limit, and the largest inside it} -body {
     set differences {{{sram6t tt read_snm} square 0.2460 0.2466 0.6} {{sram6t tt wtp} noise 0.4120 0.4124 0.4}}
     list [catch {ember::reference::verdict $differences 0.5} message] $message \
-        [lindex [ember::reference::verdict [lrange $differences 1 1] 0.5] end]
+        [ember::reference::verdict [lrange $differences 1 1] 0.5]
 } -result {1 {reference check failed, over 0.5 mV: sram6t tt read_snm by square differs by 0.600 mV} {reference check passed: largest difference 0.400 mV (sram6t tt wtp by noise), limit 0.5 mV}}
 
 test reference-judge-4 {a figure missing on the product side, or given twice, fails} -body {
@@ -96,3 +96,7 @@ test reference-judge-5 {differences of one exact step are judged alike, whicheve
     list [lsort -unique [lmap difference $differences {lindex $difference 4}]] \
         [llength [lindex [ember::reference::judge $differences 0.5] 0]]
 } -result {0.5 0}
+
+test reference-line-1 {a difference prints both figures in mV} -body {
+    ember::reference::line {{sram6t tt read_snm} square 0.24602 0.24625 0.23}
+} -result {sram6t tt read_snm by square: product 246.02 mV, reference 246.25 mV, difference 0.230 mV}

@@ -170,10 +170,7 @@ proc ::ember::delvto::command {arguments} {
     set option [::ember::parseOptions delvto $arguments {
         {out 0 build/check/delvto} {limit 0 0.5}
     }]
-    set limit [dict get $option limit]
-    if {![::ember::isNumber $limit] || $limit <= 0} {
-        error "delvto: limit $limit mV is not a positive number"
-    }
+    set limit [::ember::checkLimit delvto [dict get $option limit]]
     ::ember::snm::checkResolution
     set comparison [run [dict get $option out]]
     foreach row $comparison {

@@ -72,6 +72,14 @@ proc ::ember::parseOptions {command arguments spec} {
     return $values
 }
 
+# A limit given on a command line, in mV
+proc ::ember::checkLimit {command limit} {
+    if {![isNumber $limit] || $limit <= 0} {
+        error "$command: limit $limit mV is not a positive number"
+    }
+    return $limit
+}
+
 foreach part {kit spice netlist ageing/dutytable ageing/profile ageing/shifts snm bitcell pending report reference playback delvto} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }

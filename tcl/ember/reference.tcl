@@ -260,22 +260,22 @@ proc ::ember::reference::judge {differences limit} {
     return [list $failures $worst]
 }
 
-# Lines of a comparison, and the verdict: passed, or an error naming every
-# figure over the limit. Each difference is {figure method product reference mv}.
+# One printed line per difference {figure method product reference mv}
+proc ::ember::reference::line {difference} {
+    lassign $difference figure method product reference mv
+    return [format "%s by %s: product %.2f mV, reference %.2f mV, difference %.3f mV" \
+        $figure $method [expr {$product * 1000}] [expr {$reference * 1000}] $mv]
+}
+
+# The pass line, or an error naming every figure over the limit
 proc ::ember::reference::verdict {differences limit} {
     lassign [judge $differences $limit] failures worst
-    set lines [lmap difference $differences {
-        lassign $difference figure method product reference mv
-        format "%s by %s: product %.2f mV, reference %.2f mV, difference %.3f mV" \
-            $figure $method [expr {$product * 1000}] [expr {$reference * 1000}] $mv
-    }]
     if {[llength $failures]} {
         error "reference check failed, over [format %g $limit] mV: [join [lmap failure $failures {
             format "%s by %s differs by %.3f mV" [lindex $failure 0] [lindex $failure 1] [lindex $failure 4]
         }] {; }]"
     }
     lassign $worst figure method product reference mv
-    lappend lines [format "reference check passed: largest difference %.3f mV (%s by %s), limit %g mV" \
+    return [format "reference check passed: largest difference %.3f mV (%s by %s), limit %g mV" \
         $mv $figure $method $limit]
-    return $lines
 }
