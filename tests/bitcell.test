@@ -224,9 +224,9 @@ test bitcell-trends-1 {trend figures equal the hand values, per supply and metho
 } -result {{1.2 read_minus_hold_loss_pct square 12.000000} {1.2 wtp_gain_pct square 5.000000} {1.5 read_minus_hold_loss_pct square 5.000000} {1.5 wtp_gain_pct square 2.500000} {1.2 nominal_minus_high_vdd_loss_pct square 5.000000} {1.2 read_minus_hold_loss_pct noise 5.000000} {1.2 wtp_gain_pct noise 1.000000} {1.5 read_minus_hold_loss_pct noise 2.000000} {1.5 wtp_gain_pct noise 1.000000} {1.2 nominal_minus_high_vdd_loss_pct noise 3.000000}}
 
 test bitcell-trends-2 {a change from a figure that is not positive or not a number fails} -body {
-    list [catch {ember::bitcell::changePct 0 0.1} message] $message \
-        [catch {ember::bitcell::changePct 0.25 {}} message] $message
-} -result {1 {fresh figure 0 V is not positive, so it has no relative change} 1 {figure  is not a number}}
+    list [catch {ember::changePercent 0 0.1} message] $message \
+        [catch {ember::changePercent 0.25 {}} message] $message
+} -result {1 {a fresh figure of 0 mV is not positive, so it has no relative change} 1 {figure '' is not a number}}
 
 test bitcell-trends-3 {a missing aged figure fails} -body {
     ember::bitcell::trends $trendFresh [lrange $trendAged 2 end] {1.2 1.5}

@@ -375,19 +375,6 @@ proc ::ember::bitcell::sampleHeader {} {
     return [join {cell corner set sample vdd_v metric method value_mv} \t]
 }
 
-# Relative change of a figure from fresh to aged, in percent
-proc ::ember::bitcell::changePct {fresh aged} {
-    foreach value [list $fresh $aged] {
-        if {![::ember::isNumber $value]} {
-            error "figure $value is not a number"
-        }
-    }
-    if {$fresh <= 0} {
-        error "fresh figure $fresh V is not positive, so it has no relative change"
-    }
-    return [expr {($aged - $fresh) / $fresh * 100.0}]
-}
-
 # Figures of the published trends, as rows {vdd figure method value}: the
 # read SNM should lose more than the hold SNM, the WTP should rise, and the
 # nominal supply should lose more than the highest
@@ -395,19 +382,19 @@ proc ::ember::bitcell::trends {freshRows agedRows supplies} {
     set trends {}
     foreach method {square noise} {
         foreach vdd $supplies {
-            set readLoss [expr {-[changePct [value $freshRows $vdd read_snm $method] \
+            set readLoss [expr {-[::ember::changePercent [value $freshRows $vdd read_snm $method] \
                 [value $agedRows $vdd read_snm $method]]}]
-            set holdLoss [expr {-[changePct [value $freshRows $vdd hold_snm $method] \
+            set holdLoss [expr {-[::ember::changePercent [value $freshRows $vdd hold_snm $method] \
                 [value $agedRows $vdd hold_snm $method]]}]
             lappend trends [list $vdd read_minus_hold_loss_pct $method [expr {$readLoss - $holdLoss}]]
-            lappend trends [list $vdd wtp_gain_pct $method [changePct \
+            lappend trends [list $vdd wtp_gain_pct $method [::ember::changePercent \
                 [value $freshRows $vdd wtp $method] [value $agedRows $vdd wtp $method]]]
         }
         set nominal [lindex $supplies 0]
         set high [lindex $supplies end]
-        set nominalLoss [expr {-[changePct [value $freshRows $nominal read_snm $method] \
+        set nominalLoss [expr {-[::ember::changePercent [value $freshRows $nominal read_snm $method] \
             [value $agedRows $nominal read_snm $method]]}]
-        set highLoss [expr {-[changePct [value $freshRows $high read_snm $method] \
+        set highLoss [expr {-[::ember::changePercent [value $freshRows $high read_snm $method] \
             [value $agedRows $high read_snm $method]]}]
         lappend trends [list $nominal nominal_minus_high_vdd_loss_pct $method [expr {$nominalLoss - $highLoss}]]
     }

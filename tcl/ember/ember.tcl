@@ -21,15 +21,40 @@ proc ::ember::readFile {path} {
     }
 }
 
+# A file is written under a temporary name and renamed when complete, so a
+# run that stops half way never leaves a part of a table under the real name.
 proc ::ember::writeFile {path text} {
-    set channel [open $path w]
-    fconfigure $channel -encoding utf-8 -translation lf
+    set partial $path.partial[pid]
+    set channel [open $partial w]
     try {
+        fconfigure $channel -encoding utf-8 -translation lf
         puts -nonewline $channel $text
-    } finally {
         close $channel
+    } on error {message options} {
+        catch {close $channel}
+        file delete -force $partial
+        return -options $options $message
     }
+    file rename -force $partial $path
     return $path
+}
+
+# Millivolts of a figure in volts, as a number without the unit
+proc ::ember::mv {volts {format %.2f}} {
+    return [format $format [expr {$volts * 1000.0}]]
+}
+
+# Relative change from fresh to aged, in percent
+proc ::ember::changePercent {fresh aged} {
+    foreach value [list $fresh $aged] {
+        if {![isNumber $value]} {
+            error "figure '$value' is not a number"
+        }
+    }
+    if {$fresh <= 0} {
+        error "a fresh figure of [mv $fresh %.6g] mV is not positive, so it has no relative change"
+    }
+    return [expr {($aged - $fresh) / $fresh * 100.0}]
 }
 
 # Options of one command, each {name required default}. Every error names

@@ -161,16 +161,12 @@ proc ::ember::report::lines {grid setName cell} {
     return $lines
 }
 
-proc ::ember::report::mv {volts} {
-    return [format %.2f [expr {$volts * 1000.0}]]
-}
-
 # Printed fields of one table line: corner, supply, then square, noise and
 # gap |square - noise| of each cell figure, in mV
 proc ::ember::report::fields {line} {
     set fields [list [lindex $line 0] [format %g [lindex $line 1]]]
     foreach {square noise} [lrange $line 2 end] {
-        lappend fields [mv $square] [mv $noise] [mv [expr {abs($square - $noise)}]]
+        lappend fields [::ember::mv $square] [::ember::mv $noise] [::ember::mv [expr {abs($square - $noise)}]]
     }
     return $fields
 }
@@ -198,7 +194,7 @@ proc ::ember::report::largestGap {lines figure} {
     set largest ""
     set places {}
     foreach line $lines {
-        set gap [mv [expr {abs([lindex $line $index] - [lindex $line $index+1])}]]
+        set gap [::ember::mv [expr {abs([lindex $line $index] - [lindex $line $index+1])}]]
         set place "[lindex $line 0] [format %g [lindex $line 1]]"
         if {$largest eq "" || $gap > $largest} {
             set largest $gap
@@ -320,21 +316,14 @@ proc ::ember::report::agedTitles {} {
         {change square} % {change noise} %}
 }
 
-proc ::ember::report::percent {fresh aged} {
-    if {$fresh <= 0} {
-        error "a fresh figure of [mv $fresh] mV has no relative change"
-    }
-    return [format %+.2f [expr {($aged - $fresh) / $fresh * 100.0}]]
-}
-
 # Printed fields of one aged line: fresh and aged by both methods, the aged
 # gap, and the change of each method from fresh in mV and %
 proc ::ember::report::agedFields {line} {
     lassign $line corner vdd freshSquare freshNoise agedSquare agedNoise
-    return [list $corner [format %g $vdd] [mv $freshSquare] [mv $freshNoise] \
-        [mv $agedSquare] [mv $agedNoise] [mv [expr {abs($agedSquare - $agedNoise)}]] \
-        [format %+.2f [expr {($agedSquare - $freshSquare) * 1000.0}]] [percent $freshSquare $agedSquare] \
-        [format %+.2f [expr {($agedNoise - $freshNoise) * 1000.0}]] [percent $freshNoise $agedNoise]]
+    return [list $corner [format %g $vdd] [::ember::mv $freshSquare] [::ember::mv $freshNoise] \
+        [::ember::mv $agedSquare] [::ember::mv $agedNoise] [::ember::mv [expr {abs($agedSquare - $agedNoise)}]] \
+        [format %+.2f [expr {($agedSquare - $freshSquare) * 1000.0}]] [format %+.2f [::ember::changePercent $freshSquare $agedSquare]] \
+        [format %+.2f [expr {($agedNoise - $freshNoise) * 1000.0}]] [format %+.2f [::ember::changePercent $freshNoise $agedNoise]]]
 }
 
 # Whether a figure rose or fell from fresh, in one plain sentence over

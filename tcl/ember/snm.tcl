@@ -56,10 +56,6 @@ proc ::ember::snm::checkResolution {} {
     variable bisectionSteps 10
 }
 
-proc ::ember::snm::mv {volts} {
-    return "[format %.6g [expr {$volts * 1000.0}]] mV"
-}
-
 # Width the lobe bisection closes to
 proc ::ember::snm::bisectionWidth {} {
     variable bisectionSpan
@@ -201,7 +197,7 @@ proc ::ember::snm::readFlip {results tag old vdd} {
         error "the fine flip $tag at $vdd V lies outside its coarse bracket"
     }
     if {abs([::ember::spice::value $results ${tag}_width] - $fineStep) > 1e-3 * $fineStep} {
-        error "the fine flip $tag at $vdd V is not bracketed to one fine step of [mv $fineStep]"
+        error "the fine flip $tag at $vdd V is not bracketed to one fine step of [::ember::mv $fineStep %.6g] mV"
     }
     if {$sign * [::ember::spice::value $results ${tag}_confirm] >= 0} {
         error "the old state still holds just past the flip $tag at $vdd V, so the sweep flipped early"
@@ -351,7 +347,7 @@ proc ::ember::snm::lobeBisection {tag prefix node source anchor oldState vdd} {
 # from the butterfly <prefix> one span above the flip and the bisection <tag>
 proc ::ember::snm::readVanishing {results tag prefix state vdd} {
     variable bisectionSpan
-    set span [mv $bisectionSpan]
+    set span "[::ember::mv $bisectionSpan %.6g] mV"
     readLobeCount $results $prefix "the write butterfly $span above the flip $state" $vdd
     set anchorLobe [::ember::spice::value $results ${prefix}_$state]
     if {($state eq "q1" && $anchorLobe <= 0) || ($state eq "q0" && $anchorLobe >= 0)} {
@@ -371,7 +367,7 @@ proc ::ember::snm::readVanishing {results tag prefix state vdd} {
     # significant digits, so each end may be rounded by one unit of the sixth.
     set rounding [expr {10 ** (floor(log10(max(abs($high), abs($low), 1e-12))) - 5)}]
     if {$width > [bisectionWidth] + 2 * $rounding || $width < 0} {
-        error "the lobe bisection $state at $vdd V did not close to [mv [bisectionWidth]]"
+        error "the lobe bisection $state at $vdd V did not close to [::ember::mv [bisectionWidth] %.6g] mV"
     }
     return [expr {($high + $low) / 2.0}]
 }
