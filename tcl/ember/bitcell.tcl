@@ -375,6 +375,14 @@ proc ::ember::bitcell::sampleHeader {} {
     return [join {cell corner set sample vdd_v metric method value_mv} \t]
 }
 
+# DC points and time of one deck, for the report's deck counts
+proc ::ember::bitcell::deckTable {cellName corner setName result} {
+    set header [join {cell corner set dc_points seconds} \t]
+    set row [join [list $cellName $corner $setName [dict get $result points] \
+        [dict get $result seconds]] \t]
+    return $header\n$row\n
+}
+
 # Figures of the published trends, as rows {vdd figure method value}: the
 # read SNM should lose more than the hold SNM, the WTP should rise, and the
 # nominal supply should lose more than the highest
