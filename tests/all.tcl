@@ -46,10 +46,29 @@ proc ::test {name args} {
         }
     }
     set before $::tcltest::numTests(Failed)
-    uplevel 1 [list ::tcltest::test $name {*}$args]
     if {!$listed} {
+        uplevel 1 [list ::tcltest::test $name {*}$args]
         return
     }
+
+    # tcltest's report of a listed miss is held back, so that it can be
+    # printed as a listed miss rather than as FAILED
+    set channel [::tcltest::outputChannel]
+    close [file tempfile heldPath]
+    ::tcltest::outputChannel $heldPath
+    try {
+        uplevel 1 [list ::tcltest::test $name {*}$args]
+    } finally {
+        ::tcltest::outputChannel $channel
+        set report [ember::readFile $heldPath]
+        file delete $heldPath
+    }
+    set failedByResult [expr {$::tcltest::numTests(Failed) > $before && ![dict exists $::missErrors $name]}]
+    if {$failedByResult} {
+        set report [regsub -all -line {^(==== \S+.*) FAILED$} $report \
+            {\1: listed miss, allowed by signoff/pending}]
+    }
+    puts -nonewline $channel $report
     if {[dict exists $::missErrors $name]} {
         if {$::tcltest::numTests(Failed) > $before} {
             incr ::tcltest::numTests(Failed) -1

@@ -53,3 +53,32 @@ test cli-reference-1 {a limit that is not a positive number fails before any run
     set out [file join [scratch cli_reference] run]
     list [ember reference -limit abc -out $out] [file exists $out]
 } -result {{1 {ember: reference: limit abc mV is not a positive number}} 0}
+
+# A stand-in ngspice that fails at once, found first on PATH, stops the run
+# after its folder is made.
+proc failingSimulator {dir} {
+    set bin [file join $dir bin]
+    file mkdir $bin
+    writeText [file join $bin ngspice] "#!/bin/sh\necho 'stand-in simulator of tests/cli.test' >&2\nexit 3\n"
+    file attributes [file join $bin ngspice] -permissions 0755
+    return $bin
+}
+
+test cli-bitcell-4 {a failing rerun clears the figures of the earlier run} -body {
+    set dir [scratch cli_rerun]
+    set out [file join $dir run]
+    file mkdir [file join $out deck]
+    foreach name {samples.tsv deck.tsv deck/deck.log} {
+        writeText [file join $out $name] "from an earlier run\n"
+    }
+    set path $::env(PATH)
+    set ::env(PATH) [failingSimulator $dir]:$path
+    try {
+        lassign [ember bitcell -cell sram6t -corner tt -out $out] status message
+    } finally {
+        set ::env(PATH) $path
+    }
+    list $status [string match "*ngspice failed on*" $message] \
+        [lsort [glob -nocomplain -tails -directory $out *]] \
+        [glob -nocomplain -directory $out -tails *.partial* deck/*.partial*]
+} -result {1 1 {deck header.sp} {}}

@@ -8,6 +8,7 @@ proc sandbox {name tests pending} {
     writeText $dir/tests/sample.test $tests
     writeText $dir/signoff/pending $pending
     set status [catch {exec tclsh $dir/tests/all.tcl 2>@1} output]
+    set ::sandboxOutput $output
     set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
     return [list {*}[lrange $lines end-1 end] $status]
 }
@@ -38,3 +39,14 @@ test runner-miss-5 {a test name given twice fails the run} -body {
 test runner-miss-6 {an unlisted failing test fails the run} -body {
     lrange [sandbox unlisted "$wrong\n" "unbuilt:static_profile   next release\n"] end-1 end
 } -result {{0 passed, 1 failed} 1}
+
+test runner-miss-7 {a listed miss is printed as one, never as FAILED} -body {
+    sandbox printed "$wrong\n$right\n" "miss:sample-1   off by one\n"
+    set lines [lsearch -all -inline -glob [split $::sandboxOutput \n] ====*]
+    list $lines [string match *FAILED* $::sandboxOutput]
+} -result {{{==== sample-1 a wrong sum: listed miss, allowed by signoff/pending} {==== sample-1: listed miss, allowed by signoff/pending}} 0}
+
+test runner-miss-8 {a listed miss that stops with an error is still printed as FAILED} -body {
+    sandbox crashed_printed "test sample-3 {a crash} -body {error broken} -result 3\n" "miss:sample-3   off\n"
+    lsearch -all -inline -glob [split $::sandboxOutput \n] ====*
+} -result {{==== sample-3 a crash FAILED} {==== sample-3 FAILED}}

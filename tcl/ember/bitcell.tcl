@@ -1,7 +1,7 @@
 # Bit-cell stability decks, sample results and the signoff bench
 
 namespace eval ::ember::bitcell {
-    # port roles, with the storage nodes named q and qb in every cell
+    # port roles of each cell
     variable cells {
         sram6t {
             file cells/sram6t.sp
@@ -75,7 +75,7 @@ proc ::ember::bitcell::nets {cell condition {overrides {}}} {
     return $result
 }
 
-# inverter devices, gate on one storage node and channel on the other
+# inverter gate nodes
 proc ::ember::bitcell::inverterGates {cell suffix} {
     set map {}
     foreach {node other} {q qb qb q} {
@@ -140,7 +140,7 @@ proc ::ember::bitcell::benchCircuits {cell} {
     lappend lines ".nodeset v(xwrite.q)={nodeset_write*vsup} v(xwrite.qb)={(1-nodeset_write)*vsup}"
     lappend lines ".endif"
 
-    # butterfly halves, each closed through u = (Q - QB)/sqrt2
+    # butterfly halves in the rotated frame
     foreach {block pairs} [list 4 [list half_hold hold {} half_read $read {}] \
             5 [list half_write write {bl half_wbl blb half_wblb}]] {
         lappend lines "" ".if (block == $block)"
@@ -150,20 +150,18 @@ proc ::ember::bitcell::benchCircuits {cell} {
         }
         foreach {prefix condition overrides} $pairs {
             set instanceNets [nets $cell $condition $overrides]
-            lappend lines "x${prefix}_a $instanceNets ${prefix}_xa ${prefix}_ya ${name}_half_q"
-            lappend lines "b${prefix}_a ${prefix}_xa 0 v=v(${prefix}_ya)-$sqrt2*v(u)"
-            lappend lines "x${prefix}_b $instanceNets ${prefix}_tb ${prefix}_gb ${name}_half_qb"
-            lappend lines "b${prefix}_b ${prefix}_tb 0 v=v(${prefix}_gb)+$sqrt2*v(u)"
-            lappend lines "b${prefix}_d ${prefix}_d 0 v=(v(${prefix}_xa)+v(${prefix}_ya)-v(${prefix}_gb)-v(${prefix}_tb))/2"
+            lappend lines "x${prefix}_a $instanceNets ${prefix}_a_in ${prefix}_a_out ${name}_half_q"
+            lappend lines "b${prefix}_a ${prefix}_a_in 0 v=v(${prefix}_a_out)-$sqrt2*v(u)"
+            lappend lines "x${prefix}_b $instanceNets ${prefix}_b_in ${prefix}_b_out ${name}_half_qb"
+            lappend lines "b${prefix}_b ${prefix}_b_in 0 v=v(${prefix}_b_out)+$sqrt2*v(u)"
+            lappend lines "b${prefix}_d ${prefix}_d 0 v=(v(${prefix}_a_in)+v(${prefix}_a_out)-v(${prefix}_b_out)-v(${prefix}_b_in))/2"
         }
         lappend lines ".endif"
     }
     return [join $lines \n]\n
 }
 
-# Transistors of each bench block as {instance path, device}, where the
-# path names the bench instance (xwrite) and the device its instance in
-# the cell (xnl)
+# bench devices by block
 proc ::ember::bitcell::benchDevices {cell} {
     set all [lmap device [dict get $cell devices] {dict get $device name}]
     set onQ [::ember::netlist::onNet $cell q]
@@ -190,8 +188,8 @@ proc ::ember::bitcell::supplyControl {index vdd {adjust {}}} {
     set span $::ember::snm::bisectionSpan
     set lines [list "* supply $vdd V" "alterparam vsup=$vdd"]
 
-    # noise source: up from -VDD holds Q = 1, down from +VDD holds Q = 0,
-    # each with the nodeset of the state it holds
+    # A sweep up from -VDD holds Q = 1 and one down from +VDD holds Q = 0, and
+    # each starts from the nodeset of the state it holds.
     foreach condition {hold read} block {1 2} {
         foreach state {q1 q0} nodeset {1 0} from [list -$vdd $vdd] to [list $vdd -$vdd] {
             lappend lines "alterparam block=$block" "alterparam nodeset_q=$nodeset" \
@@ -201,7 +199,7 @@ proc ::ember::bitcell::supplyControl {index vdd {adjust {}}} {
         }
     }
 
-    # bit-line sweeps: BL writes Q from 1 to 0, BLB writes it from 0 to 1
+    # bit-line writes, both directions
     foreach state {q1 q0} nodeset {1 0} source {vwbl vwblb} sweepNode {wbl wblb} {
         set name ${tag}_bl_wtp_$state
         lappend lines "alterparam block=3" "alterparam nodeset_write=$nodeset" {*}[reset 3 $adjust]
@@ -274,7 +272,7 @@ proc ::ember::bitcell::writeDeck {dir cell corner header supplies setName shifts
     return [file join $dir deck.sp]
 }
 
-# rows {vdd metric method value}, in volts
+# figures of one deck
 proc ::ember::bitcell::figures {results supplies} {
     set rows {}
     set index 0
@@ -375,7 +373,7 @@ proc ::ember::bitcell::sampleHeader {} {
     return [join {cell corner set sample vdd_v metric method value_mv} \t]
 }
 
-# DC points and time of one deck, for the report's deck counts
+# deck count table
 proc ::ember::bitcell::deckTable {cellName corner setName result} {
     set header [join {cell corner set dc_points seconds} \t]
     set row [join [list $cellName $corner $setName [dict get $result points] \
@@ -383,9 +381,7 @@ proc ::ember::bitcell::deckTable {cellName corner setName result} {
     return $header\n$row\n
 }
 
-# Figures of the published trends, as rows {vdd figure method value}: the
-# read SNM should lose more than the hold SNM, the WTP should rise, and the
-# nominal supply should lose more than the highest
+# published trend figures
 proc ::ember::bitcell::trends {freshRows agedRows supplies} {
     set trends {}
     foreach method {square noise} {

@@ -24,6 +24,10 @@ proc ::ember::readFile {path} {
 # A file is written under a temporary name and renamed when complete, so a
 # run that stops half way never leaves a part of a table under the real name.
 proc ::ember::writeFile {path text} {
+    # file rename would move the file into a folder of that name
+    if {[file isdirectory $path]} {
+        error "cannot write $path, which is a folder"
+    }
     set partial $path.partial[pid]
     set channel [open $partial w]
     try {

@@ -13,7 +13,7 @@ namespace eval ::ember::snm {
     variable sqrt2 1.4142135624
 }
 
-# The worse of two margins is the smaller one
+# worse of two margins
 proc ::ember::snm::smaller {a b} {
     foreach value [list $a $b] {
         if {![::ember::isNumber $value]} {
@@ -32,7 +32,7 @@ proc ::ember::snm::gapMv {a b} {
     return [expr {abs($a - $b) * 1000.0}]
 }
 
-# Noise source: the state Q = 1 flips at +vn, the state Q = 0 at -vn
+# noise-source margin
 proc ::ember::snm::noiseMargin {flipQ1 flipQ0} {
     if {$flipQ1 <= 0 || $flipQ0 >= 0} {
         error "noise-source flips $flipQ1 and $flipQ0 V do not bracket zero: one state has no margin"
@@ -40,7 +40,7 @@ proc ::ember::snm::noiseMargin {flipQ1 flipQ0} {
     return [smaller $flipQ1 [expr {-$flipQ0}]]
 }
 
-# Largest square: the lobe of Q = 1 is positive, that of Q = 0 negative
+# largest-square margin
 proc ::ember::snm::squareMargin {lobeQ1 lobeQ0} {
     if {$lobeQ1 <= 0 || $lobeQ0 >= 0} {
         error "butterfly lobes $lobeQ1 and $lobeQ0 V do not have one of each sign"
@@ -56,7 +56,7 @@ proc ::ember::snm::checkResolution {} {
     variable bisectionSteps 10
 }
 
-# Width the lobe bisection closes to
+# lobe bisection width
 proc ::ember::snm::bisectionWidth {} {
     variable bisectionSpan
     variable bisectionSteps
@@ -71,8 +71,8 @@ proc ::ember::snm::echo {name expression} {
     return "echo \"EMBER $name \$&$expression\""
 }
 
-# DC points of a deck, from the counts that each sweep echoes. A window
-# count stands for the sweep below the span and each bisection step.
+# A window count stands for the sweep below the span and for each bisection
+# step, because the deck echoes it once.
 proc ::ember::snm::pointCount {results} {
     variable bisectionSteps
     set points 0
@@ -90,11 +90,10 @@ proc ::ember::snm::pointCount {results} {
 }
 
 # Flip sweeps
-#
-# A DC sweep that must flip the cell once. The flip is the largest step of
-# the state V(node) - V(other) between neighbouring points, so a node that
-# drifts through VDD/2 on the old branch before the fold is not taken for it.
-# The step's two sweep values are kept as <tag>_before and <tag>_after.
+
+# The flip is the largest step of V(node) - V(other) between neighbouring
+# points, not a VDD/2 crossing, because a node can drift through VDD/2 on the
+# old branch before the fold.
 proc ::ember::snm::flipSweep {tag source sweepNode from to step node other} {
     set lines [list "dc $source $from $to [number $step]"]
     lappend lines "let state = v($node) - v($other)"
@@ -119,9 +118,8 @@ proc ::ember::snm::flipSweep {tag source sweepNode from to step node other} {
     return $lines
 }
 
-# Lines that run only when the sweep <tag> has one largest step, so that a
-# cell without the state reaches the checks in readFlip rather than a
-# nutmeg error
+# Lines after a sweep run only when it has one largest step, so that a cell
+# without the state reaches the checks in readFlip rather than a nutmeg error.
 proc ::ember::snm::ifFlipped {tag lines} {
     set result [list "if \$${tag}_flipped"]
     foreach line $lines {
@@ -137,8 +135,7 @@ proc ::ember::snm::coarseSweep {tag source sweepNode from to node other} {
     return [flipSweep ${tag}_coarse $source $sweepNode [number $from] [number $to] $step $node $other]
 }
 
-# The fine sweep runs over the coarse sweep's largest step and starts from
-# the old state's nodeset
+# fine sweep over the bracket
 proc ::ember::snm::fineSweep {tag source sweepNode down node other} {
     variable fineStep
     set step [expr {$down ? -$fineStep : $fineStep}]
@@ -146,7 +143,7 @@ proc ::ember::snm::fineSweep {tag source sweepNode down node other} {
         $step $node $other]
 }
 
-# An operating point just past the flip, started from the old state's
+# An operating point just past the flip is solved from the old state's
 # nodeset. If the old state still holds there, a convergence aid threw the
 # sweep over early, and readFlip refuses the flip.
 proc ::ember::snm::confirmFlip {tag source node other} {
@@ -156,8 +153,7 @@ proc ::ember::snm::confirmFlip {tag source node other} {
     return $lines
 }
 
-# A coarse sweep from one rail to the other, then, if it flipped, the fine
-# sweep, its confirmation and the lines given in then
+# coarse, fine and confirming runs
 proc ::ember::snm::flipSweeps {tag source sweepNode from to node other {then {}}} {
     set lines [coarseSweep $tag $source $sweepNode $from $to $node $other]
     lappend lines {*}[ifFlipped ${tag}_coarse [concat \
@@ -166,10 +162,7 @@ proc ::ember::snm::flipSweeps {tag source sweepNode from to node other {then {}}
     return $lines
 }
 
-# The flip of flipSweeps <tag>, in volts of the swept source. The old state
-# is Q = 1 when old is 1, so the state V(Q) - V(QB) must fall across the
-# flip, and rise otherwise. The flip is the middle of the fine sweep's
-# largest step.
+# flip voltage of a sweep
 proc ::ember::snm::readFlip {results tag old vdd} {
     variable fineStep
     set sign [expr {$old ? 1 : -1}]
@@ -206,10 +199,9 @@ proc ::ember::snm::readFlip {results tag old vdd} {
 }
 
 # Largest square
-#
-# Full butterfly sweep in the rotated frame. Each half-cell pair is given
-# as {tag node}: d = (w_A - w_B)/sqrt2 at node <node>_d runs through the
-# pattern + - + - from end to end, and the two middle parts are the lobes.
+
+# In the rotated frame d = (w_A - w_B)/sqrt2 runs through + - + - from end to
+# end, and the two middle parts are the lobes.
 proc ::ember::snm::squareSweep {tag vdd pairs {step ""}} {
     variable squareStep
     variable squareOverrun
@@ -233,12 +225,12 @@ proc ::ember::snm::squareSweep {tag vdd pairs {step ""}} {
         lappend lines "let changes = floor(mean(abs(positive\[1,points-1\] - positive\[0,points-2\])) * (points - 1) + 0.5)"
         lappend lines [echo ${prefix}_changes changes]
         lappend lines "if changes = 3"
-        lappend lines "  meas dc ${prefix}_zf1 when $d=0 fall=1"
-        lappend lines "  meas dc ${prefix}_zr1 when $d=0 rise=1"
-        lappend lines "  meas dc ${prefix}_zf2 when $d=0 fall=2"
-        lappend lines "  meas dc ${prefix}_q0 min $d from=\$&${prefix}_zf1 to=\$&${prefix}_zr1"
-        lappend lines "  meas dc ${prefix}_q1 max $d from=\$&${prefix}_zr1 to=\$&${prefix}_zf2"
-        foreach name {zf1 zr1 zf2 q0 q1} {
+        lappend lines "  meas dc ${prefix}_first_fall when $d=0 fall=1"
+        lappend lines "  meas dc ${prefix}_first_rise when $d=0 rise=1"
+        lappend lines "  meas dc ${prefix}_second_fall when $d=0 fall=2"
+        lappend lines "  meas dc ${prefix}_q0 min $d from=\$&${prefix}_first_fall to=\$&${prefix}_first_rise"
+        lappend lines "  meas dc ${prefix}_q1 max $d from=\$&${prefix}_first_rise to=\$&${prefix}_second_fall"
+        foreach name {first_fall first_rise second_fall q0 q1} {
             lappend lines "  [echo ${prefix}_$name ${prefix}_$name]"
             lappend lines "  set ${prefix}_$name = \"\$&${prefix}_$name\""
         }
@@ -247,7 +239,7 @@ proc ::ember::snm::squareSweep {tag vdd pairs {step ""}} {
     return $lines
 }
 
-# A butterfly has a lobe for each state when d changes sign three times
+# lobe count
 proc ::ember::snm::readLobeCount {results prefix what vdd} {
     set changes [::ember::spice::value $results ${prefix}_changes]
     if {$changes != 3} {
@@ -255,7 +247,7 @@ proc ::ember::snm::readLobeCount {results prefix what vdd} {
     }
 }
 
-# Both lobes of a full butterfly, as {q1 q0} in volts with q0 negative
+# both lobes, q0 negative
 proc ::ember::snm::readLobes {results prefix what vdd} {
     if {[::ember::spice::value $results ${prefix}_first] <= 0
             || [::ember::spice::value $results ${prefix}_last] >= 0} {
@@ -265,10 +257,7 @@ proc ::ember::snm::readLobes {results prefix what vdd} {
     return [list [::ember::spice::value $results ${prefix}_q1] [::ember::spice::value $results ${prefix}_q0]]
 }
 
-# Bisection on the bit-line voltage at which the old state's lobe vanishes.
-# The lobe is the positive part of d for Q = 1 and the negative part for
-# Q = 0, and the window around it comes from the butterfly <prefix> swept
-# one span above the flip.
+# vanishing-lobe bisection
 proc ::ember::snm::lobeBisection {tag prefix node source anchor oldState vdd} {
     variable squareStep
     variable bisectionSpan
@@ -279,15 +268,15 @@ proc ::ember::snm::lobeBisection {tag prefix node source anchor oldState vdd} {
     set reach [number [expr {$vdd / $sqrt2 + $squareOverrun}]]
     set d v(${node}_d)
     if {$oldState == 1} {
-        set left "\$${prefix}_zr1 - $lobeMargin"
-        set right "\$${prefix}_zf2 + $lobeMargin"
+        set left "\$${prefix}_first_rise - $lobeMargin"
+        set right "\$${prefix}_second_fall + $lobeMargin"
         set size "vecmax($d)"
-        set endsWrong "(e0 > 0) | (e1 > 0)"
+        set endsWrong "(left_end > 0) | (right_end > 0)"
     } else {
-        set left "\$${prefix}_zf1 - $lobeMargin"
-        set right "\$${prefix}_zr1 + $lobeMargin"
+        set left "\$${prefix}_first_fall - $lobeMargin"
+        set right "\$${prefix}_first_rise + $lobeMargin"
         set size "-vecmin($d)"
-        set endsWrong "(e0 < 0) | (e1 < 0)"
+        set endsWrong "(left_end < 0) | (right_end < 0)"
     }
     set lines {}
 
@@ -306,13 +295,13 @@ proc ::ember::snm::lobeBisection {tag prefix node source anchor oldState vdd} {
     set sweep [list \
         "dc vu \$${tag}_window_left \$${tag}_window_right [number $squareStep]" \
         "let side = $size" \
-        "let e0 = $d\[0\]" \
-        "let e1 = $d\[length($d)-1\]" \
+        "let left_end = $d\[0\]" \
+        "let right_end = $d\[length($d)-1\]" \
         "if $endsWrong" \
         "  set ${tag}_bad = 1" \
         "end"]
 
-    # the lobe must be gone at the lower end of the span
+    # lobe gone below the span
     lappend lines "alter $source dc = \$${tag}_low"
     lappend lines {*}$sweep
     lappend lines [echo ${tag}_below side]
@@ -343,8 +332,7 @@ proc ::ember::snm::lobeBisection {tag prefix node source anchor oldState vdd} {
     return $lines
 }
 
-# The bit-line voltage at which the old lobe of state (q1 or q0) vanishes,
-# from the butterfly <prefix> one span above the flip and the bisection <tag>
+# vanishing-lobe voltage
 proc ::ember::snm::readVanishing {results tag prefix state vdd} {
     variable bisectionSpan
     set span "[::ember::mv $bisectionSpan %.6g] mV"
