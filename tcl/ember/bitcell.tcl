@@ -120,7 +120,7 @@ proc ::ember::bitcell::benchCircuits {cell} {
     set lines {}
     lappend lines "vsup vdd 0 {vsup}"
 
-    # noise sources in series with the inverter inputs
+    # noise-source benches
     set block 0
     foreach {prefix condition} [list noise_hold hold noise_read $read] {
         incr block
@@ -133,14 +133,14 @@ proc ::ember::bitcell::benchCircuits {cell} {
         lappend lines ".endif"
     }
 
-    # write: one bit line swept, the cell closed
+    # write bench
     lappend lines "" ".if (block == 3)"
     lappend lines "vwbl wbl 0 {vsup}" "vwblb wblb 0 {vsup}"
     lappend lines "xwrite [nets $cell write {bl wbl blb wblb}] ${name}_dvt"
     lappend lines ".nodeset v(xwrite.q)={nodeset_write*vsup} v(xwrite.qb)={(1-nodeset_write)*vsup}"
     lappend lines ".endif"
 
-    # butterfly halves in the rotated frame
+    # rotated butterfly halves
     foreach {block pairs} [list 4 [list half_hold hold {} half_read $read {}] \
             5 [list half_write write {bl half_wbl blb half_wblb}]] {
         lappend lines "" ".if (block == $block)"
@@ -182,14 +182,13 @@ proc ::ember::bitcell::benchDevices {cell} {
     return $blocks
 }
 
-# every metric, both methods, one supply
+# one supply, every metric
 proc ::ember::bitcell::supplyControl {index vdd {adjust {}}} {
     set tag v$index
     set span $::ember::snm::bisectionSpan
     set lines [list "* supply $vdd V" "alterparam vsup=$vdd"]
 
-    # A sweep up from -VDD holds Q = 1 and one down from +VDD holds Q = 0, and
-    # each starts from the nodeset of the state it holds.
+    # noise sources, each state from its nodeset
     foreach condition {hold read} block {1 2} {
         foreach state {q1 q0} nodeset {1 0} from [list -$vdd $vdd] to [list $vdd -$vdd] {
             lappend lines "alterparam block=$block" "alterparam nodeset_q=$nodeset" \
@@ -302,7 +301,7 @@ proc ::ember::bitcell::noiseFigures {results tag vdd} {
     return $rows
 }
 
-# butterfly lobes and the vanishing lobe
+# butterfly and vanishing lobes
 proc ::ember::bitcell::squareFigures {results tag vdd} {
     set rows {}
     foreach condition {hold read} {
@@ -331,7 +330,7 @@ proc ::ember::bitcell::value {rows vdd metric method} {
     error "no $metric by $method at $vdd V"
 }
 
-# gap figures of the locked rows
+# gaps of the locked rows
 proc ::ember::bitcell::gaps {rows supplies} {
     set gaps {}
     foreach vdd $supplies {
@@ -347,7 +346,7 @@ proc ::ember::bitcell::gaps {rows supplies} {
     return $gaps
 }
 
-# one deck, written, run and read
+# write, run and read
 proc ::ember::bitcell::runSample {dir cell corner header supplies setName shifts {adjust {}}} {
     set deck [writeDeck $dir $cell $corner $header $supplies $setName $shifts $adjust]
     set started [clock milliseconds]

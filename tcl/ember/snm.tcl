@@ -1,7 +1,7 @@
 # Largest square, flip sweeps and write trip point
 
 namespace eval ::ember::snm {
-    # sweep steps and windows, in volts
+    # sweep steps and windows (V)
     variable coarseStep 0.01
     variable fineStep 0.0005
     variable squareStep 0.001
@@ -219,8 +219,7 @@ proc ::ember::snm::squareSweep {tag vdd pairs {step ""}} {
         lappend lines "let first = $d\[0\]"
         lappend lines "let last = $d\[length($d)-1\]"
         lappend lines [echo ${prefix}_first first] [echo ${prefix}_last last]
-        # a state without a lobe leaves fewer than three sign changes, and
-        # the lobes are measured only when all three are there
+        # lobes only when all three sign changes are there
         lappend lines "let positive = $d gt 0"
         lappend lines "let changes = floor(mean(abs(positive\[1,points-1\] - positive\[0,points-2\])) * (points - 1) + 0.5)"
         lappend lines [echo ${prefix}_changes changes]
@@ -280,7 +279,7 @@ proc ::ember::snm::lobeBisection {tag prefix node source anchor oldState vdd} {
     }
     set lines {}
 
-    # window, clipped to the full sweep
+    # window within the sweep
     lappend lines "let window_left = $left"
     lappend lines "let window_left = (window_left - $reach + abs(window_left + $reach)) / 2"
     lappend lines "let window_right = $right"
