@@ -55,6 +55,14 @@ proc brokenTable {name map} {
     return [writeBytes $path [changed [readBytes $::committedTable] $map]]
 }
 
+# Error of reading a table, with its path shown as TABLE
+proc refusal {path} {
+    if {![catch {ember::dutytable::read $path} message]} {
+        return "read without an error"
+    }
+    return [string map [list $path TABLE] $message]
+}
+
 # Shifts of a list of duties for one polarity, in millivolts
 proc shiftsMv {table polarity duties} {
     set shifts {}
@@ -221,6 +229,55 @@ test dutytable-read-12 {a table that does not end at 100% is refused} -body {
     ember::dutytable::read [brokenTable read_end [list "100\t62.99\t93.53\n" ""]]
 } -returnCodes error -match glob -result {line 7 of */duty_table.tsv ends the table at duty 90%, not 100%}
 
+test dutytable-read-13 {a shift of 1 mV is read and one of 0.999 mV is refused} -body {
+    set table [ember::dutytable::read [brokenTable read_low_inside [list "50\t33.75\t" "50\t1.000\t"]]]
+    list [lindex [dict get $table n] 0] \
+        [refusal [brokenTable read_low_past [list "50\t33.75\t" "50\t0.999\t"]]]
+} -result {0.001 {line 3 of TABLE has nmos_shift_mv 0.999, outside 1 to 1000: the column is in millivolts}}
+
+test dutytable-read-14 {a shift of 1000 mV is read and one of 1000.001 mV is refused} -body {
+    set table [ember::dutytable::read [brokenTable read_high_inside [list "100\t62.99\t93.53" "100\t62.99\t1000"]]]
+    list [lindex [dict get $table p] end] \
+        [refusal [brokenTable read_high_past [list "100\t62.99\t93.53" "100\t62.99\t1000.001"]]]
+} -result {1.0 {line 8 of TABLE has pmos_shift_mv 1000.001, outside 1 to 1000: the column is in millivolts}}
+
+test dutytable-read-15 {a table written in volts is refused at its first row} -body {
+    refusal [brokenTable read_in_volts [list \
+        "50\t33.75\t68.57" "50\t0.03375\t0.06857" "60\t36.19\t73.53" "60\t0.03619\t0.07353" \
+        "70\t38.61\t78.45" "70\t0.03861\t0.07845" "80\t41.05\t83.39" "80\t0.04105\t0.08339" \
+        "90\t43.52\t88.41" "90\t0.04352\t0.08841" "100\t62.99\t93.53" "100\t0.06299\t0.09353"]]
+} -result {line 3 of TABLE has nmos_shift_mv 0.03375, outside 1 to 1000: the column is in millivolts}
+
+test dutytable-read-16 {a shift that has lost its decimal point is refused} -body {
+    refusal [brokenTable read_no_point [list "50\t33.75\t68.57" "50\t33.75\t6857"]]
+} -result {line 3 of TABLE has pmos_shift_mv 6857, outside 1 to 1000: the column is in millivolts}
+
+test dutytable-read-17 {a negative shift is refused} -body {
+    refusal [brokenTable read_negative [list "50\t33.75\t" "50\t-33.75\t"]]
+} -result {line 3 of TABLE has nmos_shift_mv -33.75, outside 1 to 1000: the column is in millivolts}
+
+test dutytable-read-18 {an NMOS shift that falls as the duty rises is refused} -body {
+    refusal [brokenTable read_nmos_falls [list "70\t38.61\t" "70\t36.18\t"]]
+} -result {line 5 of TABLE has nmos_shift_mv 36.18, below 36.19 in line 4: the shifts must not fall as the duty rises}
+
+test dutytable-read-19 {a PMOS shift that falls as the duty rises is refused} -body {
+    refusal [brokenTable read_pmos_falls [list "80\t41.05\t83.39" "80\t41.05\t78.44"]]
+} -result {line 6 of TABLE has pmos_shift_mv 78.44, below 78.45 in line 5: the shifts must not fall as the duty rises}
+
+test dutytable-read-20 {shifts equal to the row above are read} -body {
+    set table [ember::dutytable::read [brokenTable read_equal [list "70\t38.61\t78.45" "70\t36.19\t73.53"]]]
+    concat [dict get $table n] [dict get $table p]
+} -match near -result {0.03375 0.03619 0.03619 0.04105 0.04352 0.06299 0.06857 0.07353 0.07353 0.08339 0.08841 0.09353}
+
+test dutytable-read-21 {a header separated by spaces is refused and the tabs are named} -body {
+    refusal [brokenTable read_header_spaces [list \
+        "duty_percent\tnmos_shift_mv\tpmos_shift_mv" "duty_percent nmos_shift_mv pmos_shift_mv"]]
+} -result {line 2 of TABLE separates its fields with spaces: the fields must be separated by tabs}
+
+test dutytable-read-22 {a row separated by spaces is refused and the tabs are named} -body {
+    refusal [brokenTable read_row_spaces [list "60\t36.19\t73.53" "60 36.19 73.53"]]
+} -result {line 4 of TABLE separates its fields with spaces: the fields must be separated by tabs}
+
 # interpolation
 
 test dutytable-shift-1 {no stress, the first row and the last row} -body {
@@ -270,18 +327,13 @@ test dutytable-shift-8 {an unknown polarity is refused} -body {
     ember::dutytable::shift [ember::dutytable::read] x 0.5 xnl
 } -returnCodes error -result {device xnl has polarity 'x', not n or p}
 
-# The dip case falls from 60% to 70% for the NMOS and from 50% to 60% for the PMOS:
-#   NMOS 0.65 = 40.00 + 0.5 * (35.00 - 40.00) = 37.5
-#   NMOS 0.62 = 40.00 + 0.2 * (35.00 - 40.00) = 39.0
-#   NMOS 0.75 = 35.00 + 0.5 * (45.00 - 35.00) = 40.0
-#   PMOS 0.55 = 70.00 + 0.5 * (60.00 - 70.00) = 65.0
-#   PMOS 0.64 = 60.00 + 0.4 * (65.00 - 60.00) = 62.0
-test dutytable-shift-9 {rows that fall still interpolate in their own interval} -body {
+# The dip case falls from 60% to 70% for the NMOS and from 50% to 60% for the
+# PMOS. The PMOS fall comes first in the file.
+test dutytable-shift-9 {a table whose shifts fall is refused at its first fall} -body {
     set out [file join [scratch dutytable_dip] duty_table.tsv]
     lassign [runTool extract_duty_table.tcl [file join $here cases duty_dip.md] $out] code output
     if {$code} {
         error "the extractor refused the dip case: $output"
     }
-    set table [ember::dutytable::read $out]
-    concat [shiftsMv $table n {0.65 0.62 0.75}] [shiftsMv $table p {0.55 0.64}]
-} -match near -result {37.5 39.0 40.0 65.0 62.0}
+    refusal $out
+} -result {line 4 of TABLE has pmos_shift_mv 60.00, below 70.00 in line 3: the shifts must not fall as the duty rises}

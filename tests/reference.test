@@ -24,6 +24,16 @@ test reference-row-3 {a table without the 50% row or its shift columns fails} -b
         [string match "*no_column.tsv has no column nmos_shift_mv" $message]
 } -result {1 1 1 1}
 
+test reference-row-4 {a table with the 50% row twice fails, naming the path, the duty and both lines} -body {
+    set text [ember::readFile $table]
+    set twice [string map [list "60\t36.19\t73.53" "50\t36.19\t73.53"] $text]
+    if {$twice eq $text} {
+        error "the duty table has no 60% row to change"
+    }
+    set path [writeText [file join [scratch reference_twice] duty_table.tsv] $twice]
+    list [catch {ember::reference::nominalRow $path} message] [string map [list $path TABLE] $message]
+} -result {1 {reference: duty table TABLE has the 50% row twice, in lines 3 and 4}}
+
 test reference-shifts-1 {storage-node gates take the 50:50 row of their polarity, word-line gates none} -body {
     list [inMv [ember::reference::shifts [file join $here .. cells sram6t.sp] sram6t $table]] \
         [inMv [ember::reference::shifts [file join $here .. cells sram8t.sp] sram8t $table]]

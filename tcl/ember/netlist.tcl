@@ -97,12 +97,12 @@ proc ::ember::netlist::parse {path cell} {
 
 proc ::ember::netlist::polarity {model} {
     set model [string tolower $model]
-    set isN [string match *nmos* $model]
-    set isP [string match *pmos* $model]
-    if {$isN == $isP} {
+    set isNmos [string match *nmos* $model]
+    set isPmos [string match *pmos* $model]
+    if {$isNmos == $isPmos} {
         error "model $model is neither an NMOS nor a PMOS"
     }
-    return [expr {$isN ? "n" : "p"}]
+    return [expr {$isNmos ? "n" : "p"}]
 }
 
 proc ::ember::netlist::parameter {device} {

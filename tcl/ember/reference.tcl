@@ -1,16 +1,16 @@
-# Independent end-of-life reference, from the duty table and the cell netlist alone
+# Independent end-of-life reference
 
-# The reference netlist is written without the ageing code or netlist.tcl,
-# so that a wrong polarity, sign or unit in the product path shows up as a
-# difference between the product deck and the reference deck. Only the
-# measurement, in check, is shared with the product.
+# We read the table and write the aged netlist here without the ageing code
+# or netlist.tcl, so that a wrong polarity, sign or unit in the product path
+# shows up as a difference between the two decks. Only the measurement is
+# shared, and check takes the product side from its caller as a command.
 namespace eval ::ember::reference {
     variable storageNets {q qb}
     variable wordLineNets {wl wwl rwl}
     variable nominalDuty 50
 }
 
-# The 50:50 row of the duty table, in volts by polarity
+# The 50% row in volts
 proc ::ember::reference::nominalRow {path} {
     variable nominalDuty
     if {![file isfile $path] || ![file readable $path]} {
@@ -18,6 +18,7 @@ proc ::ember::reference::nominalRow {path} {
     }
     set header {}
     set row {}
+    set rowLine 0
     set number 0
     foreach line [split [::ember::readFile $path] \n] {
         incr number
@@ -45,8 +46,9 @@ proc ::ember::reference::nominalRow {path} {
         }
         if {$field(duty_percent) == $nominalDuty} {
             if {[llength $row]} {
-                error "reference: duty table $path has the $nominalDuty% row twice"
+                error "reference: duty table $path has the $nominalDuty% row twice, in lines $rowLine and $number"
             }
+            set rowLine $number
             set row [list n [expr {$field(nmos_shift_mv) / 1000.0}] p [expr {$field(pmos_shift_mv) / 1000.0}]]
         }
     }
@@ -56,8 +58,7 @@ proc ::ember::reference::nominalRow {path} {
     return $row
 }
 
-# Subcircuit lines of one cell: {ports devices}, each device a dict of
-# name, drain, gate, source, bulk, model and parameters
+# Transistors of a subcircuit
 proc ::ember::reference::cell {path name} {
     if {![file isfile $path] || ![file readable $path]} {
         error "reference: netlist $path cannot be read"
@@ -111,16 +112,15 @@ proc ::ember::reference::cell {path name} {
 }
 
 proc ::ember::reference::polarity {model device} {
-    set isN [string match *nmos* $model]
-    set isP [string match *pmos* $model]
-    if {$isN == $isP} {
+    set isNmos [string match *nmos* $model]
+    set isPmos [string match *pmos* $model]
+    if {$isNmos == $isPmos} {
         error "reference: the model $model of $device is neither an nmos nor a pmos"
     }
-    return [expr {$isN ? "n" : "p"}]
+    return [expr {$isNmos ? "n" : "p"}]
 }
 
-# Expected shift of every device at the nominal profile, in volts: a
-# storage-node gate takes the 50:50 row of its polarity, a word-line gate none
+# Nominal-profile shifts by device
 proc ::ember::reference::shifts {netlist name table} {
     variable storageNets
     variable wordLineNets
@@ -142,8 +142,8 @@ proc ::ember::reference::shifts {netlist name table} {
     return $shifts
 }
 
-# The cell with each transistor wrapped in a subcircuit of its own that
-# holds its gate source, so the cell itself keeps transistor instances only
+# Each transistor is wrapped in a subcircuit that holds its gate source,
+# because the product bench measures a cell of transistor instances only.
 proc ::ember::reference::agedNetlist {netlist name table} {
     set shifts [shifts $netlist $name $table]
     lassign [cell $netlist $name] ports devices
@@ -173,11 +173,7 @@ proc ::ember::reference::agedNetlist {netlist name table} {
     return [join $lines \n]\n
 }
 
-# Product against reference figures, each {metric method value} in volts,
-# with exactly one figure of each name on either side. Returns every
-# difference in mV, the largest first. Differences are rounded to the
-# nanovolt, so that figures an exact step apart do not land a hair either
-# side of a limit of the same size.
+# Differences in mV, largest first
 proc ::ember::reference::compare {product reference} {
     foreach {side rows} [list product $product reference $reference] {
         set seen {}
@@ -207,13 +203,16 @@ proc ::ember::reference::compare {product reference} {
     foreach row $product {
         lassign $row metric method value
         set other [lindex [lsearch -inline -index 1 [lsearch -all -inline -index 0 $reference $metric] $method] 2]
+
+        # Rounded to the nanovolt, because figures one step apart would
+        # otherwise land a hair either side of a limit of the same size.
         lappend differences [list $metric $method $value $other \
             [expr {round(abs($value - $other) * 1e9) / 1e6}]]
     }
     return [lsort -real -decreasing -index 4 $differences]
 }
 
-# Cell figures of one deck's rows at one supply, as {metric method value}
+# Cell figures at one supply
 proc ::ember::reference::cellFigures {rows vdd} {
     set figures {}
     foreach row $rows {
@@ -225,10 +224,7 @@ proc ::ember::reference::cellFigures {rows vdd} {
     return $figures
 }
 
-# The product deck of the table set against the reference deck, for one
-# cell at the nominal supply of a corner. The product side is the caller's
-# command prefix, given the run folder, header and supply, so that this
-# file stays clear of the product's ageing code.
+# Product deck against reference deck
 proc ::ember::reference::check {dir name netlist table corner product} {
     file mkdir $dir
     set header [::ember::writeFile [file join $dir header.sp] [::ember::kit::spiceHeader $corner]]
@@ -241,7 +237,7 @@ proc ::ember::reference::check {dir name netlist table corner product} {
     return [compare [cellFigures $productRows $vdd] [cellFigures [dict get $referenceRun rows] $vdd]]
 }
 
-# Differences over the limit, and the largest difference
+# Failures and largest difference
 proc ::ember::reference::judge {differences limit} {
     set failures {}
     set worst ""
@@ -260,14 +256,14 @@ proc ::ember::reference::judge {differences limit} {
     return [list $failures $worst]
 }
 
-# One printed line per difference {figure method product reference mv}
+# One printed difference
 proc ::ember::reference::line {difference} {
     lassign $difference figure method product reference mv
     return [format "%s by %s: product %.2f mV, reference %.2f mV, difference %.3f mV" \
         $figure $method [expr {$product * 1000}] [expr {$reference * 1000}] $mv]
 }
 
-# The pass line, or an error naming every figure over the limit
+# Pass line or failure
 proc ::ember::reference::verdict {differences limit} {
     lassign [judge $differences $limit] failures worst
     if {[llength $failures]} {

@@ -1,7 +1,7 @@
-# Duty factor of each transistor, from the net on its gate
+# Stress profiles
 
 namespace eval ::ember::profile {
-    # probability that Q = 1 over the cell's life
+    # probability of Q high
     variable dataDuty {nominal 0.5 stored1 1.0 stored0 0.0}
 
     variable storageNodes {q qb}
@@ -13,7 +13,7 @@ proc ::ember::profile::names {} {
     return [dict keys $dataDuty]
 }
 
-# Word-line nets of a bit cell, by port role
+# Word-line nets by role
 proc ::ember::profile::wordLines {cell} {
     variable wordLineRoles
     set nets {}
@@ -25,9 +25,7 @@ proc ::ember::profile::wordLines {cell} {
     return $nets
 }
 
-# A device is under stress while its gate is high (NMOS) or low (PMOS). A
-# gate on a storage node follows the data, and a gate on a word line sits
-# at DF = 0, because the word line is low nearly all the time.
+# Duty factor by device
 proc ::ember::profile::duties {cell profile} {
     variable dataDuty
     variable storageNodes
@@ -43,6 +41,9 @@ proc ::ember::profile::duties {cell profile} {
     foreach device [dict get $cell devices] {
         set name [dict get $device name]
         set gate [dict get $device gate]
+
+        # A word-line gate sits at DF = 0, because the word line is low
+        # nearly all the time.
         if {$gate in $wordLines} {
             dict set duties $name 0.0
             continue

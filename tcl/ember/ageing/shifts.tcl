@@ -1,7 +1,7 @@
-# Shift sets: instance -> threshold shift in volts
+# Threshold shift sets
 
 namespace eval ::ember::shifts {
-    # set -> method and profile; fresh has every shift at zero
+    # method and profile by set
     variable sets {
         fresh {method none}
         table {method table profile nominal}
@@ -21,8 +21,7 @@ proc ::ember::shifts::describe {setName} {
     return [dict get $sets $setName]
 }
 
-# Table method: the NMOS row for every NMOS and the PMOS row for every
-# PMOS, at the duty its profile gives
+# Shifts from the table
 proc ::ember::shifts::table {cell profile {table ""}} {
     if {$table eq ""} {
         set table [::ember::dutytable::read]
