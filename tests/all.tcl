@@ -22,25 +22,31 @@ proc writeText {path text} {
 
 proc ::tcltest::cleanupTestsHook {} {}
 
+# The runner keeps its own state in a namespace, because the test files
+# run at the global level and may set any global name.
+namespace eval ::runner {
+    variable misses [ember::pending::misses [ember::pending::read \
+        [file join [file dirname $::here] signoff pending]]]
+    variable missed {}
+    variable problems {}
+    variable names {}
+    variable missErrors {}
+}
 # A test listed as a miss: row in signoff/pending may fail without failing
 # the run, but only by its result. A listed miss that passes or stops with
 # an error is a failure, as is a test name given twice, because a miss row
 # would then cover more than one case.
-set misses [ember::pending::misses [ember::pending::read [file join [file dirname $here] signoff pending]]]
-set missed {}
-set problems {}
-set names {}
 rename ::test {}
 proc ::test {name args} {
-    if {$name in $::names} {
-        lappend ::problems "test $name is defined twice"
+    if {$name in $::runner::names} {
+        lappend ::runner::problems "test $name is defined twice"
     }
-    lappend ::names $name
-    set listed [expr {$name in $::misses}]
+    lappend ::runner::names $name
+    set listed [expr {$name in $::runner::misses}]
     if {$listed} {
         set index [lsearch -exact $args -body]
         if {$index < 0} {
-            lappend ::problems "listed miss $name has no -body"
+            lappend ::runner::problems "listed miss $name has no -body"
         } else {
             lset args $index+1 [list ::missBody $name [lindex $args $index+1]]
         }
@@ -63,81 +69,84 @@ proc ::test {name args} {
         set report [ember::readFile $heldPath]
         file delete $heldPath
     }
-    set failedByResult [expr {$::tcltest::numTests(Failed) > $before && ![dict exists $::missErrors $name]}]
+    set failedByResult [expr {$::tcltest::numTests(Failed) > $before && ![dict exists $::runner::missErrors $name]}]
     if {$failedByResult} {
         set report [regsub -all -line {^(==== \S+.*) FAILED$} $report \
             {\1: listed miss, allowed by signoff/pending}]
     }
     puts -nonewline $channel $report
-    if {[dict exists $::missErrors $name]} {
+    if {[dict exists $::runner::missErrors $name]} {
         if {$::tcltest::numTests(Failed) > $before} {
             incr ::tcltest::numTests(Failed) -1
         }
-        lappend ::problems "listed miss $name stopped with an error: [dict get $::missErrors $name]"
+        lappend ::runner::problems "listed miss $name stopped with an error: [dict get $::runner::missErrors $name]"
     } elseif {$::tcltest::numTests(Failed) > $before} {
         incr ::tcltest::numTests(Failed) -1
-        lappend ::missed $name
+        lappend ::runner::missed $name
     } else {
         incr ::tcltest::numTests(Passed) -1
-        lappend ::problems "listed miss $name passed, so its miss: row must go"
+        lappend ::runner::problems "listed miss $name passed, so its miss: row must go"
     }
 }
 
-set missErrors {}
 proc ::missBody {name body} {
     set code [catch {uplevel 1 $body} result options]
     if {$code == 1} {
-        dict set ::missErrors $name $result
+        dict set ::runner::missErrors $name $result
     }
     return -options $options $result
 }
 
-set files [lsort [glob -directory $here *.test]]
-if {[llength $argv]} {
-    set chosen {}
-    foreach file $files {
-        foreach pattern $argv {
-            if {[string match $pattern [file tail $file]]} {
-                lappend chosen $file
+namespace eval ::runner {
+    variable files [lsort [glob -directory $::here *.test]]
+    if {[llength $::argv]} {
+        set chosen {}
+        foreach file $files {
+            foreach pattern $::argv {
+                if {[string match $pattern [file tail $file]]} {
+                    lappend chosen $file
+                }
+            }
+        }
+        set files $chosen
+    }
+    if {![llength $files]} {
+        puts "no test file matched"
+        puts "0 passed, 1 failed"
+        exit 1
+    }
+    variable crashed 0
+}
+
+foreach ::runner::file $::runner::files {
+    if {[catch {source $::runner::file} ::runner::message]} {
+        puts "[file tail $::runner::file] did not run to its end: $::runner::message"
+        incr ::runner::crashed
+    }
+}
+
+namespace eval ::runner {
+    set passed $::tcltest::numTests(Passed)
+    set failed [expr {$::tcltest::numTests(Failed) + $crashed}]
+    if {[llength $missed]} {
+        puts "listed misses that failed, as signoff/pending allows: [join $missed {, }]"
+    }
+    if {![llength $::argv]} {
+        foreach name $misses {
+            if {$name ni $names} {
+                lappend problems "miss: row $name names no test"
             }
         }
     }
-    set files $chosen
-}
-if {![llength $files]} {
-    puts "no test file matched"
-    puts "0 passed, 1 failed"
-    exit 1
-}
-
-set crashed 0
-foreach file $files {
-    if {[catch {source $file} message]} {
-        puts "[file tail $file] did not run to its end: $message"
-        incr crashed
+    foreach problem $problems {
+        puts $problem
     }
-}
-
-set passed $::tcltest::numTests(Passed)
-set failed [expr {$::tcltest::numTests(Failed) + $crashed}]
-if {[llength $missed]} {
-    puts "listed misses that failed, as signoff/pending allows: [join $missed {, }]"
-}
-if {![llength $argv]} {
-    foreach name $misses {
-        if {$name ni $names} {
-            lappend problems "miss: row $name names no test"
-        }
+    incr failed [llength $problems]
+    set skipped $::tcltest::numTests(Skipped)
+    if {$skipped} {
+        puts "skipped tests are not allowed: [array get ::tcltest::skippedBecause]"
+        incr failed $skipped
     }
+    puts "$passed passed, $failed failed"
+    exit [expr {$failed ? 1 : 0}]
 }
-foreach problem $problems {
-    puts $problem
-}
-incr failed [llength $problems]
-set skipped $::tcltest::numTests(Skipped)
-if {$skipped} {
-    puts "skipped tests are not allowed: [array get ::tcltest::skippedBecause]"
-    incr failed $skipped
-}
-puts "$passed passed, $failed failed"
-exit [expr {$failed ? 1 : 0}]

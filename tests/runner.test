@@ -50,3 +50,9 @@ test runner-miss-8 {a listed miss that stops with an error is still printed as F
     sandbox crashed_printed "test sample-3 {a crash} -body {error broken} -result 3\n" "miss:sample-3   off\n"
     lsearch -all -inline -glob [split $::sandboxOutput \n] ====*
 } -result {{==== sample-3 a crash FAILED} {==== sample-3 FAILED}}
+
+test runner-miss-9 {tests that set the runner's own names at the global level leave it working} -body {
+    set clobber "set names {}; set problems {}; set misses {}; set missed {}; set files {}; set file x"
+    sandbox clobber "$clobber\ntest sample-4 {a clobber} -body {$clobber; expr {1 + 1}} -result 3\n$right\n" \
+        "miss:sample-4   off\n"
+} -result {{listed misses that failed, as signoff/pending allows: sample-4} {1 passed, 0 failed} 0}
