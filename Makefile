@@ -11,7 +11,7 @@ CORNERS := tt ss ff sf fs
 BITCELLS := sram6t sram8t
 SOURCES := bin/ember $(wildcard tcl/ember/*.tcl tcl/ember/ageing/*.tcl) decks/bitcell.sp
 
-.PHONY: all deps bitcells report test signoff pending clean checks check-reference check-playback check-second-simulation
+.PHONY: all deps bitcells report report-sample test signoff pending clean checks check-reference check-playback check-second-simulation
 
 all: report
 
@@ -33,15 +33,24 @@ BITCELL_SAMPLES := $(foreach set,$(SETS),$(foreach corner,$(CORNERS),$(foreach c
 
 bitcells: build/bitcell/samples.tsv build/bitcell/decks.tsv
 
+# merged tables, written under a temporary name and renamed when complete
 build/bitcell/samples.tsv: $(BITCELL_SAMPLES)
-	{ head -n 1 $<; for file in $^; do tail -n +2 $$file; done; } > $@
+	@echo "merge $(words $^) sample tables into $@"
+	@set -e; { head -n 1 $<; for file in $^; do tail -n +2 $$file; done; } > $@.partial; mv $@.partial $@
 
 build/bitcell/decks.tsv: $(BITCELL_SAMPLES)
-	{ head -n 1 $(dir $<)deck.tsv; for file in $^; do tail -n +2 $$(dirname $$file)/deck.tsv; done; } > $@
+	@echo "merge $(words $^) deck tables into $@"
+	@set -e; { head -n 1 $(dir $<)deck.tsv; for file in $^; do tail -n +2 $$(dirname $$file)/deck.tsv; done; } > $@.partial; mv $@.partial $@
 
-# results table per cell, and the committed report
+# results tables per cell and the report under build/; report-sample
+# refreshes the committed sample in reports/
+REPORT_INPUTS := -in build/bitcell/samples.tsv -decks build/bitcell/decks.tsv
+
 report: build/bitcell/samples.tsv build/bitcell/decks.tsv
-	$(EMBER) report -in build/bitcell/samples.tsv -out reports/bitcells.md
+	$(EMBER) report $(REPORT_INPUTS) -out build/reports/bitcells.md
+
+report-sample: build/bitcell/samples.tsv build/bitcell/decks.tsv
+	$(EMBER) report $(REPORT_INPUTS) -out reports/bitcells.md
 
 # own checks of the shift path, each in its own folder under build/check
 checks: check-reference check-playback check-second-simulation

@@ -152,17 +152,20 @@ method     measurement
 
 For example, the first figure of the run under *Figures* is the row
 ``sram6t tt fresh 0 1.2 read_snm square 256.07``. ``make bitcells`` merges every
-``samples.tsv`` into ``build/bitcell/samples.tsv``.
+``samples.tsv`` into ``build/bitcell/samples.tsv``, and every ``deck.tsv`` (the DC points and
+seconds of one deck) into ``build/bitcell/decks.tsv``. A run clears the tables of its folder when
+it starts, and every table is written under a temporary name and renamed when complete, so a
+failed rerun never leaves the figures of an earlier run behind.
 
-``make`` ends by printing a results table for each cell and writing the tables to
-``reports/bitcells.md``. This last step is ``tclsh bin/ember report``, which ``make report``
-runs.
+``make`` ends by printing a results table for each cell and writing the report to
+``build/reports/bitcells.md``. This last step is ``tclsh bin/ember report``, which ``make report``
+runs. ``make report-sample`` writes the same report to the committed ``reports/bitcells.md``.
 
 Figures
 -------
 
 The fresh run that ``.ci/run`` made from a clean clone on 20 December 2026 (``make bitcells``,
-results in ``build/bitcell/fresh.tsv``) gave these values at tt, in mV. Largest square first,
+results then in ``build/bitcell/fresh.tsv``, now ``build/bitcell/samples.tsv``) gave these values at tt, in mV. Largest square first,
 flip sweep second.
 
 ====== ======= =============== =============== ===============

@@ -1,38 +1,54 @@
-# Tables of the bit-cell results: text for the terminal, markdown for reports/
+# Bit-cell results report
 
 namespace eval ::ember::report {
     variable columns {cell corner set sample vdd_v metric method value_mv}
+    variable deckColumns {cell corner set dc_points seconds}
     variable metrics {
         read_snm read_snm_q1 read_snm_q0 hold_snm hold_snm_q1 hold_snm_q0 wtp wtp_q1 wtp_q0
     }
     variable methods {square noise}
 
-    # the cell figures in the tables, the smaller of the two states, and their titles
+    # printed names
     variable figures {read_snm {read SNM} hold_snm {hold SNM} wtp WTP}
+    variable methodNames {square butterfly noise flip}
 
-    # aged sets and the caption of their tables
     variable agedSets {
-        table {title {table method} caption {the table's end-of-life shifts, applied at the aged point}}
+        table {
+            title {table method}
+            caption {the table's end-of-life shifts, applied at the aged point}
+            basis {The aged figures use the duty-cycle table of *Aging Degradation Impact on the
+                Stability of 6T-SRAM Bit-cell* (Section 4.2, Table 2). That table was derived for a
+                14 nm process with HSPICE's MOSRA ageing model, over a ten-year span and a 12 ns
+                period, and has no time axis. We apply its shifts to SG13G2 at 1e8 s, so the results
+                compare the two methods and do not qualify the kit.}
+        }
     }
+
+    # A change under any of these paths marks the run as having local changes.
+    # The duty table is among them, because an edited table changes every aged figure.
+    variable sourcePaths {bin tcl decks cells data Makefile}
 }
 
-# Rows of a results table, values in volts; every field is checked
-proc ::ember::report::read {path} {
-    variable columns
-    variable metrics
-    variable methods
+proc ::ember::report::tableLines {path noun columns} {
     if {![file isfile $path] || ![file readable $path]} {
-        error "results table $path cannot be read"
+        error "$noun $path cannot be read"
     }
     set text [::ember::readFile $path]
     if {[string index $text end] eq "\n"} {
         set text [string range $text 0 end-1]
     }
     if {$text eq ""} {
-        error "results table $path is empty: it has no header"
+        error "$noun $path is empty: it has no header"
     }
     set lines [split $text \n]
-    set header [split [lindex $lines 0] \t]
+    checkHeader $path [split [lindex $lines 0] \t] $columns
+    if {[llength $lines] < 2} {
+        error "$noun $path has a header but no rows"
+    }
+    return $lines
+}
+
+proc ::ember::report::checkHeader {path header columns} {
     foreach column $header {
         if {$column ni $columns} {
             error "the header of $path has an unknown column '$column': the columns are [join $columns {, }]"
@@ -46,72 +62,151 @@ proc ::ember::report::read {path} {
             error "the header of $path has no column $column"
         }
     }
-    if {[llength $lines] < 2} {
-        error "results table $path has a header but no rows"
+}
+
+# Checks every table shares
+proc ::ember::report::splitLine {path number line header} {
+    set values [split $line \t]
+    if {[llength $values] != [llength $header]} {
+        error "line $number of $path has [llength $values] fields, not the header's [llength $header]: $line"
+    }
+    set field {}
+    foreach column $header value $values {
+        dict set field $column $value
+    }
+    foreach column {cell set} {
+        if {![regexp {^[A-Za-z0-9_]+$} [dict get $field $column]]} {
+            error "line $number of $path has $column '[dict get $field $column]', which is not a name"
+        }
     }
     set corners [dict keys $::ember::kit::corners]
-    set rows {}
-    set seen {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [split $line \t]
-        if {[llength $fields] != [llength $header]} {
-            error "line $number of $path has [llength $fields] fields, not the header's [llength $header]: $line"
-        }
-        foreach column $header value $fields {
-            set field($column) $value
-        }
-        foreach column {cell set} {
-            if {![regexp {^[A-Za-z0-9_]+$} $field($column)]} {
-                error "line $number of $path has $column '$field($column)', which is not a name"
-            }
-        }
-        if {$field(corner) ni $corners} {
-            error "line $number of $path has corner '$field(corner)', not one of [join $corners {, }]"
-        }
-        if {![string is digit -strict $field(sample)]} {
-            error "line $number of $path has sample '$field(sample)', which is not a whole number"
-        }
-        if {$field(metric) ni $metrics} {
-            error "line $number of $path has metric '$field(metric)', not one of [join $metrics {, }]"
-        }
-        if {$field(method) ni $methods} {
-            error "line $number of $path has method '$field(method)', not square or noise"
-        }
-        foreach column {vdd_v value_mv} {
-            if {![::ember::isNumber $field($column)]} {
-                error "line $number of $path has $column '$field($column)', which is not a finite number"
-            }
-        }
-        set vdd [expr {double($field(vdd_v))}]
-        if {$vdd <= 0} {
-            error "line $number of $path has vdd_v $field(vdd_v), which is not a positive supply"
-        }
-        set key [list $field(cell) $field(corner) $field(set) [scan $field(sample) %d] $vdd \
-            $field(metric) $field(method)]
-        if {[dict exists $seen $key]} {
-            error "line $number of $path repeats the row of line [dict get $seen $key]: [join $key { }]"
-        }
-        dict set seen $key $number
-        lappend rows [dict create cell $field(cell) corner $field(corner) set $field(set) \
-            sample [lindex $key 3] vdd $vdd metric $field(metric) method $field(method) \
-            value [expr {$field(value_mv) / 1000.0}] line $number]
+    if {[dict get $field corner] ni $corners} {
+        error "line $number of $path has corner '[dict get $field corner]', not one of [join $corners {, }]"
     }
-    # each metric by both methods
+    return $field
+}
+
+proc ::ember::report::row {path number field} {
+    variable metrics
+    variable methods
+    dict with field {}
+    if {![string is digit -strict $sample]} {
+        error "line $number of $path has sample '$sample', which is not a whole number"
+    }
+    if {$metric ni $metrics} {
+        error "line $number of $path has metric '$metric', not one of [join $metrics {, }]"
+    }
+    if {$method ni $methods} {
+        error "line $number of $path has method '$method', not square or noise"
+    }
+    foreach column {vdd_v value_mv} {
+        if {![::ember::isNumber [dict get $field $column]]} {
+            error "line $number of $path has $column '[dict get $field $column]', which is not a finite number"
+        }
+    }
+    set vdd [expr {double($vdd_v)}]
+    if {$vdd <= 0} {
+        error "line $number of $path has vdd_v $vdd_v, which is not a positive supply"
+    }
+    return [dict create cell $cell corner $corner set $set sample [scan $sample %d] vdd $vdd \
+        metric $metric method $method value [expr {$value_mv / 1000.0}] line $number]
+}
+
+proc ::ember::report::rowKey {row {method ""}} {
+    if {$method eq ""} {
+        set method [dict get $row method]
+    }
+    return [list {*}[lmap name {cell corner set sample vdd metric} {dict get $row $name}] $method]
+}
+
+# Each metric by both methods
+proc ::ember::report::checkMethods {path rows seen} {
     foreach row $rows {
         set other [expr {[dict get $row method] eq "square" ? "noise" : "square"}]
-        set key [list {*}[lmap name {cell corner set sample vdd metric} {dict get $row $name}] $other]
-        if {![dict exists $seen $key]} {
+        if {![dict exists $seen [rowKey $row $other]]} {
             error "line [dict get $row line] of $path: [dict get $row metric] of [dict get $row cell]\
                 [dict get $row corner] [dict get $row set] sample [dict get $row sample] at\
                 [format %g [dict get $row vdd]] V has the [dict get $row method] method only, no $other"
         }
     }
+}
+
+# Results rows in volts
+proc ::ember::report::read {path} {
+    variable columns
+    set lines [tableLines $path "results table" $columns]
+    set header [split [lindex $lines 0] \t]
+    set rows {}
+    set seen {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set row [row $path $number [splitLine $path $number $line $header]]
+        set key [rowKey $row]
+        if {[dict exists $seen $key]} {
+            error "line $number of $path repeats the row of line [dict get $seen $key]: [join $key { }]"
+        }
+        dict set seen $key $number
+        lappend rows $row
+    }
+    checkMethods $path $rows $seen
     return $rows
 }
 
-# set -> cell -> corner -> supply -> metric -> method -> value, one sample a supply
+# Rows of a deck table
+proc ::ember::report::readDecks {path} {
+    variable deckColumns
+    set lines [tableLines $path "deck table" $deckColumns]
+    set header [split [lindex $lines 0] \t]
+    set decks {}
+    set seen {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set field [splitLine $path $number $line $header]
+        dict with field {}
+        if {![string is digit -strict $dc_points]} {
+            error "line $number of $path has dc_points '$dc_points', which is not a whole number"
+        }
+        if {![::ember::isNumber $seconds] || $seconds <= 0} {
+            error "line $number of $path has seconds '$seconds', which is not a positive finite number"
+        }
+        set key [list $cell $corner $set]
+        if {[dict exists $seen $key]} {
+            error "line $number of $path repeats the deck of line [dict get $seen $key]: [join $key { }]"
+        }
+        dict set seen $key $number
+        lappend decks [dict create cell $cell corner $corner set $set \
+            points [scan $dc_points %d] seconds [expr {double($seconds)}] line $number]
+    }
+    return $decks
+}
+
+# Same runs in both tables
+proc ::ember::report::checkDecks {decks rows} {
+    set sampled {}
+    foreach row $rows {
+        set key [lmap name {cell corner set} {dict get $row $name}]
+        if {![dict exists $sampled $key]} {
+            dict set sampled $key [dict get $row line]
+        }
+    }
+    set decked {}
+    foreach deck $decks {
+        dict set decked [lmap name {cell corner set} {dict get $deck $name}] [dict get $deck line]
+    }
+    dict for {key line} $sampled {
+        if {![dict exists $decked $key]} {
+            error "[join $key { }] has samples (line $line of the results table) but no row in the deck table"
+        }
+    }
+    dict for {key line} $decked {
+        if {![dict exists $sampled $key]} {
+            error "line $line of the deck table, [join $key { }], has no samples in the results table"
+        }
+    }
+}
+
 proc ::ember::report::grid {rows} {
     if {![llength $rows]} {
         error "there are no result rows to report"
@@ -132,9 +227,7 @@ proc ::ember::report::grid {rows} {
     return $grid
 }
 
-# Table lines of one cell and set in corner order and ascending supply:
-# corner, supply, then square and noise of each cell figure, in volts. A
-# corner without rows gives no lines; the markdown report requires every corner.
+# Fresh lines in volts
 proc ::ember::report::lines {grid setName cell} {
     variable figures
     if {![dict exists $grid $setName $cell]} {
@@ -161,10 +254,17 @@ proc ::ember::report::lines {grid setName cell} {
     return $lines
 }
 
-# Printed fields of one table line: corner, supply, then square, noise and
-# gap |square - noise| of each cell figure, in mV
-proc ::ember::report::fields {line} {
-    set fields [list [lindex $line 0] [format %g [lindex $line 1]]]
+proc ::ember::report::temperatures {} {
+    set temperatures {}
+    foreach corner [dict keys $::ember::kit::corners] {
+        dict set temperatures $corner [format %g [::ember::kit::temperature $corner]]
+    }
+    return $temperatures
+}
+
+proc ::ember::report::fields {line temperatures} {
+    set corner [lindex $line 0]
+    set fields [list $corner [dict get $temperatures $corner] [format %g [lindex $line 1]]]
     foreach {square noise} [lrange $line 2 end] {
         lappend fields [::ember::mv $square] [::ember::mv $noise] [::ember::mv [expr {abs($square - $noise)}]]
     }
@@ -173,15 +273,19 @@ proc ::ember::report::fields {line} {
 
 proc ::ember::report::titles {} {
     variable figures
-    set titles {corner {VDD (V)}}
+    variable methodNames
+    set titles {corner {T (C)} {VDD (V)}}
     foreach title [dict values $figures] {
-        lappend titles "$title square" noise gap
+        foreach method [dict values $methodNames] {
+            lappend titles "$title $method"
+        }
+        lappend titles "$title diff"
     }
     return $titles
 }
 
-# The largest gap of one cell figure over the table lines, as printed: its
-# value in mV and every place "corner vdd" that has it
+# Diffs are compared as printed, so that the places named in the text agree
+# with the table where the volts differ in digits that it does not print.
 proc ::ember::report::largestGap {lines figure} {
     variable figures
     set index [expr {2 + 2 * [lsearch -exact [dict keys $figures] $figure]}]
@@ -206,12 +310,11 @@ proc ::ember::report::largestGap {lines figure} {
     return [dict create gap $largest places $places count [llength $lines]]
 }
 
-# Cells of a set, by name
 proc ::ember::report::cells {grid setName} {
     return [lsort [dict keys [dict get $grid $setName]]]
 }
 
-# Columns padded to their widest field: the first to the left, the rest to the right
+# Terminal columns
 proc ::ember::report::align {table} {
     set widths [lrepeat [llength [lindex $table 0]] 0]
     foreach row $table {
@@ -235,7 +338,6 @@ proc ::ember::report::align {table} {
     return [join $text \n]
 }
 
-# Sets of the rows: fresh must be there, and every other set must be a known aged one
 proc ::ember::report::checkSets {grid} {
     variable agedSets
     foreach setName [dict keys $grid] {
@@ -256,37 +358,38 @@ proc ::ember::report::agedSetsOf {grid} {
     }]
 }
 
-# Text tables: the fresh figures of each cell, then each aged set by cell and figure
+# Terminal tables
 proc ::ember::report::tables {rows} {
     variable figures
     variable agedSets
     set grid [grid $rows]
     checkSets $grid
+    set temperatures [temperatures]
     set blocks {}
     foreach cell [cells $grid fresh] {
         set table [list [titles]]
         foreach line [lines $grid fresh $cell] {
-            lappend table [fields $line]
+            lappend table [fields $line $temperatures]
         }
         lappend blocks "$cell, fresh set, in mV\n[align $table]"
     }
     foreach setName [agedSetsOf $grid] {
+        set title [dict get $agedSets $setName title]
+        lappend blocks "Aged by the $title, from [dict get $agedSets $setName caption]"
         foreach cell [cells $grid $setName] {
-            dict for {figure title} $figures {
+            dict for {figure figureTitle} $figures {
                 set table [list [agedTitles]]
                 foreach line [agedLines $grid $setName $cell $figure] {
-                    lappend table [agedFields $line]
+                    lappend table [agedFields $line $temperatures]
                 }
-                lappend blocks "$cell $title, [dict get $agedSets $setName title]\
-                    ([dict get $agedSets $setName caption]), in mV\n[align $table]"
+                lappend blocks "$cell $figureTitle, $title, in mV\n[align $table]"
             }
         }
     }
     return [join $blocks \n\n]\n
 }
 
-# Lines {corner vdd freshSquare freshNoise agedSquare agedNoise} of one
-# figure, in volts, for every corner and supply of the aged set
+# Fresh and aged lines
 proc ::ember::report::agedLines {grid setName cell figure} {
     if {![dict exists $grid $setName $cell]} {
         error "there are no rows of $cell in set $setName"
@@ -312,22 +415,34 @@ proc ::ember::report::agedLines {grid setName cell figure} {
 }
 
 proc ::ember::report::agedTitles {} {
-    return {corner {VDD (V)} {fresh square} noise {aged square} noise gap
-        {change square} % {change noise} %}
+    variable methodNames
+    set titles {corner {T (C)} {VDD (V)}}
+    foreach state {fresh aged} {
+        foreach method [dict values $methodNames] {
+            lappend titles "$state $method"
+        }
+    }
+    lappend titles {aged diff}
+    foreach method [dict values $methodNames] {
+        lappend titles "$method change (mV)" "$method (%)"
+    }
+    return $titles
 }
 
-# Printed fields of one aged line: fresh and aged by both methods, the aged
-# gap, and the change of each method from fresh in mV and %
-proc ::ember::report::agedFields {line} {
+proc ::ember::report::agedFields {line temperatures} {
     lassign $line corner vdd freshSquare freshNoise agedSquare agedNoise
-    return [list $corner [format %g $vdd] [::ember::mv $freshSquare] [::ember::mv $freshNoise] \
-        [::ember::mv $agedSquare] [::ember::mv $agedNoise] [::ember::mv [expr {abs($agedSquare - $agedNoise)}]] \
-        [format %+.2f [expr {($agedSquare - $freshSquare) * 1000.0}]] [format %+.2f [::ember::changePercent $freshSquare $agedSquare]] \
-        [format %+.2f [expr {($agedNoise - $freshNoise) * 1000.0}]] [format %+.2f [::ember::changePercent $freshNoise $agedNoise]]]
+    set fields [list $corner [dict get $temperatures $corner] [format %g $vdd]]
+    foreach value [list $freshSquare $freshNoise $agedSquare $agedNoise [expr {abs($agedSquare - $agedNoise)}]] {
+        lappend fields [::ember::mv $value]
+    }
+    foreach fresh [list $freshSquare $freshNoise] aged [list $agedSquare $agedNoise] {
+        lappend fields [::ember::mv [expr {$aged - $fresh}] %+.2f] \
+            [format %+.2f [::ember::changePercent $fresh $aged]]
+    }
+    return $fields
 }
 
-# Whether a figure rose or fell from fresh, in one plain sentence over
-# every line and both methods, as printed
+# Rose or fell, as printed
 proc ::ember::report::direction {lines title} {
     set rose 0
     set fell 0
@@ -336,7 +451,7 @@ proc ::ember::report::direction {lines title} {
     foreach line $lines {
         lassign $line corner vdd freshSquare freshNoise agedSquare agedNoise
         foreach fresh [list $freshSquare $freshNoise] aged [list $agedSquare $agedNoise] {
-            set change [format %.2f [expr {($aged - $fresh) * 1000.0}]]
+            set change [::ember::mv [expr {$aged - $fresh}]]
             lappend changes $change
             if {$change > 0} {
                 incr rose
@@ -363,8 +478,8 @@ proc ::ember::report::direction {lines title} {
         the $count figures (both methods at every corner and supply, $range)."
 }
 
-# The supplies of a cell's rows must be the kit's at every corner, so that
-# the report can say where they come from
+# The opening text names the kit's supplies for every cell. Other supplies
+# fail here rather than print under that description.
 proc ::ember::report::checkSupplies {lines cell} {
     foreach corner [dict keys $::ember::kit::corners] {
         set found [lmap line $lines {
@@ -400,90 +515,191 @@ proc ::ember::report::supplyWords {} {
     return [join $words ", "]
 }
 
+proc ::ember::report::andList {words} {
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+}
+
+# Corners that share a Liberty file take its first corner's temperature
+proc ::ember::report::temperatureWords {temperatures} {
+    set owners {}
+    set sharers {}
+    dict for {corner description} $::ember::kit::corners {
+        set liberty [dict get $description liberty]
+        if {[dict exists $owners $liberty]} {
+            dict lappend sharers [dict get $owners $liberty] $corner
+        } else {
+            dict set owners $liberty $corner
+        }
+    }
+    set owned [lmap corner [dict values $owners] {
+        string cat $corner " " [dict get $temperatures $corner] " C"
+    }]
+    set text "Every corner runs at the nominal temperature of its Liberty header\
+        ([andList $owned]), shown as T in the tables."
+    if {[dict size $sharers]} {
+        set taken [lmap {owner corners} $sharers {
+            string cat [andList $corners] " take the header of " $owner
+        }]
+        append text " The kit ships Liberty for [andList [dict values $owners]] only, so\
+            [andList $taken]."
+    }
+    return $text
+}
+
+proc ::ember::report::grouped {count} {
+    while {[regsub {^(\d+)(\d{3})} $count {\1,\2} count]} {}
+    return $count
+}
+
+# Point range of a set
+proc ::ember::report::pointRange {decks setName} {
+    set counts [lsort -integer [lmap deck $decks {
+        if {[dict get $deck set] ne $setName} continue
+        dict get $deck points
+    }]]
+    if {![llength $counts]} {
+        error "there are no decks of set $setName"
+    }
+    return [dict create least [lindex $counts 0] most [lindex $counts end] count [llength $counts]]
+}
+
+proc ::ember::report::deckWords {decks setName} {
+    set range [pointRange $decks $setName]
+    dict with range {}
+    if {$count == 1} {
+        return "The $setName deck held [grouped $least] DC points."
+    }
+    if {$least == $most} {
+        return "The $setName decks, one per cell and corner, held [grouped $least] DC points each."
+    }
+    return "The $setName decks, one per cell and corner, held [grouped $least] to [grouped $most] DC points."
+}
+
 proc ::ember::report::placeWords {largest} {
     set places [dict get $largest places]
     if {[llength $places] == [dict get $largest count] && [llength $places] > 1} {
         return "at every corner and supply"
     }
-    set places [lmap place $places {string cat $place " V"}]
-    if {[llength $places] == 1} {
-        return "at [lindex $places 0]"
-    }
-    return "at [join [lrange $places 0 end-1] {, }] and [lindex $places end]"
+    return "at [andList [lmap place $places {string cat $place " V"}]]"
 }
 
-# The markdown report; runName names the build it reads
-proc ::ember::report::markdown {rows runName} {
+proc ::ember::report::markdownTable {header lines} {
+    set rule [lmap title $header {expr {$title eq "corner" ? "---" : "---:"}}]
+    set text "| [join $header { | }] |\n| [join $rule { | }] |\n"
+    foreach line $lines {
+        append text "| [join $line { | }] |\n"
+    }
+    return $text
+}
+
+# Braced paragraph as one line
+proc ::ember::report::prose {text} {
+    return [string trim [regsub -all {\s+} $text { }]]
+}
+
+proc ::ember::report::legend {} {
+    set items {
+        {*butterfly* is the side of the largest square in the smaller lobe of the butterfly
+            curves. For the WTP it is the bit-line voltage at which the lobe of the old state
+            vanishes.}
+        {*flip* is the noise voltage at which the cell flips, with two opposite DC noise sources
+            in series with the inverter inputs. For the WTP it is the bit-line voltage at which
+            the cell flips.}
+        {*diff* is |butterfly - flip|, the difference of the two methods.}
+    }
+    set rules {Each figure is the smaller of the cell's two states, and each WTP the lower of its
+        two write directions. A higher WTP is an easier write. The 8T read SNM equals its hold SNM
+        because the read port leaves the storage nodes alone.}
+    set text "All figures are in mV, and the columns name the method.\n\n"
+    foreach item $items {
+        append text "- [prose $item]\n"
+    }
+    return "$text\n[prose $rules]\n"
+}
+
+# Markdown report
+proc ::ember::report::markdown {rows decks runName} {
     variable figures
+    variable agedSets
     if {[string trim $runName] eq "" || [string first \n $runName] >= 0} {
         error "the run name must be one line of text, not '$runName'"
     }
     set grid [grid $rows]
     checkSets $grid
+    checkDecks $decks $rows
+    set temperatures [temperatures]
     set cells [cells $grid fresh]
     set corners [dict keys $::ember::kit::corners]
     set supplyCount [lindex {none one two three four five} [llength $::ember::kit::supplyFactors]]
-    set text "Generated by `tclsh bin/ember report` (run by `make report`) from $runName.\n\n"
-    append text "# Bit-cell margins\n\n"
-    append text "The figures come from the fresh decks of [join $cells { and }] at every corner\
+
+    # opening text
+    set text "# Bit-cell margins\n\n"
+    append text "Generated by `tclsh bin/ember report` from $runName.\n"
+    foreach setName [agedSetsOf $grid] {
+        append text "\n[prose [dict get $agedSets $setName basis]]\n"
+    }
+    append text "\nThe fresh figures come from the decks of [andList $cells] at every corner\
         ([join $corners {, }]) and the $supplyCount supplies per corner ([supplyWords]).\
-        Each figure is the smaller of the cell's two states, or the lower of its two write\
-        directions, in mV. The gap is |square - noise|.\n"
-    set header [titles]
-    set rule [lmap title $header {expr {$title eq "corner" ? "---" : "---:"}}]
+        [temperatureWords $temperatures] [deckWords $decks fresh]\n\n"
+    append text [legend]
+
     foreach cell $cells {
         set lines [lines $grid fresh $cell]
         checkSupplies $lines $cell
         append text "\n## $cell\n\n"
-        append text "| [join $header { | }] |\n| [join $rule { | }] |\n"
-        foreach line $lines {
-            append text "| [join [fields $line] { | }] |\n"
-        }
+        append text [markdownTable [titles] [lmap line $lines {fields $line $temperatures}]]
         set words {}
         dict for {figure title} $figures {
             set largest [largestGap $lines $figure]
             lappend words "[dict get $largest gap] mV for the $title [placeWords $largest]"
         }
-        append text "\nThe largest gaps are [join [lrange $words 0 end-1] {, }] and [lindex $words end].\n"
+        append text "\nThe methods differ most by [andList $words].\n"
     }
     foreach setName [agedSetsOf $grid] {
-        append text [agedMarkdown $grid $setName $runName]
+        append text [agedMarkdown $grid $decks $setName $temperatures]
     }
     return $text
 }
 
-# Aged tables of one set, a cell and figure each, with the caption and run
-proc ::ember::report::agedMarkdown {grid setName runName} {
+proc ::ember::report::agedMarkdown {grid decks setName temperatures} {
     variable figures
     variable agedSets
     set title [dict get $agedSets $setName title]
-    set caption [dict get $agedSets $setName caption]
-    set text "\n# [string toupper [string index $title 0]][string range $title 1 end]\n\n"
-    append text "Each table gives the fresh figures beside those of the $title, the aged gap\
-        |square - noise| and the change from fresh by each method. The table has no time axis.\
-        Its source gives the shifts for ten years, and they are applied at the aged point that\
-        the specification names (1e8 s).\n"
-    set header [agedTitles]
-    set rule [lmap column $header {expr {$column eq "corner" ? "---" : "---:"}}]
+    set text "\n# Aged by the $title\n\n"
+    append text "The aged figures of every table below come from\
+        [dict get $agedSets $setName caption]. Each table gives them beside the fresh figures,\
+        with the aged diff and the change from fresh by each method. [deckWords $decks $setName]\n"
     foreach cell [cells $grid $setName] {
         dict for {figure figureTitle} $figures {
             set lines [agedLines $grid $setName $cell $figure]
             checkSupplies $lines $cell
             append text "\n## $cell $figureTitle\n\n"
-            append text "| [join $header { | }] |\n| [join $rule { | }] |\n"
-            foreach line $lines {
-                append text "| [join [agedFields $line] { | }] |\n"
-            }
-            append text "\n$cell $figureTitle, $title: $caption. From $runName.\n\n"
-            append text "[direction $lines $figureTitle]\n"
+            append text [markdownTable [agedTitles] [lmap line $lines {agedFields $line $temperatures}]]
+            append text "\n[direction $lines $figureTitle]\n"
         }
     }
     return $text
 }
 
-# Writes the markdown report to path and returns the path
-proc ::ember::report::write {path rows runName} {
-    set text [markdown $rows $runName]
+proc ::ember::report::write {path rows decks runName} {
+    set text [markdown $rows $decks $runName]
     file mkdir [file dirname $path]
     return [::ember::writeFile $path $text]
+}
+
+# Run name
+proc ::ember::report::runName {root table} {
+    variable sourcePaths
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        error "report: git cannot name the commit of $root, so give the run with -run"
+    }
+    set date [clock format [file mtime $table] -format %Y-%m-%d]
+    set name "the make run of $date at commit $commit"
+    if {[exec git -C $root status --porcelain --untracked-files=no -- {*}$sourcePaths] ne ""} {
+        append name ", with local changes"
+    }
+    return $name
 }

@@ -25,8 +25,10 @@ make test     # unit tests, hand calculations and a docutils parse of doc/*.rst,
 
 `make` uses every core by default, because the Makefile adds `-j$(nproc)` to `MAKEFLAGS`. Each
 ngspice run is held to one thread, so one deck takes one core, and `make -j1` runs one deck at a
-time. `make` ends by printing a results table for each cell and writing the tables to
-`reports/bitcells.md`. That step is `tclsh bin/ember report`, which `make report` runs.
+time. `make` ends by printing a results table for each cell and writing the report to
+`build/reports/bitcells.md`. That step is `tclsh bin/ember report`, which `make report` runs.
+`make` leaves every tracked file as it was. The committed sample `reports/bitcells.md` is
+refreshed from the same tables by `make report-sample`.
 
 The machine must also provide ngspice 45 and the ihp-sg13g2 kit under `$PDK_ROOT`. ember sets
 `PDK=ihp-sg13g2` itself for every ngspice run. The default environment of this machine points
@@ -58,7 +60,7 @@ threshold playback (`make check-playback`) and the `delvto` second simulation
 | `cells/` | the bit cells |
 | `signoff/` | signoff configuration, locked limits and the pending list |
 | `tests/` | tcltest files, `tests/cases/` for inputs we write, `tests/fixtures/` for the source documents, `tests/faults/` for deliberate test bugs |
-| `reports/` | `bitcells.md`, written by `make report` |
+| `reports/` | `bitcells.md`, the committed sample of the report, refreshed by `make report-sample` |
 | `doc/` | design notes and the design review |
 
 Results go to `build/bitcell/<corner>/<cell>/<set>/` (`samples.tsv`, `deck.tsv` and the run
