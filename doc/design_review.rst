@@ -1,10 +1,14 @@
 Design review
 =============
 
-The project's findings are the rows of the tables below. Each row gives the case that failed,
-its severity, the fix and the test or run that now covers it. Every case was run where the part
-exists. A finding on a part that is not built yet gives its rule as the fix and names its
-pending row as the cover.
+ember-margin measures the read SNM, hold SNM and write trip point of its 6T and 8T bit cells by
+two independent methods in one ngspice deck, ages the cells with a threshold shift on every
+transistor through a series gate source, and guards that shift path with checks that share no
+code with it. Each part was tried against its requirements with concrete cases, and the faults
+that were found are the rows of the tables below. Each row gives the case that failed, its
+severity, the fix and the test or run that now covers it. Every case was run where the part
+exists. A finding on a part that is not built yet gives its rule as the fix and names its pending
+row as the cover.
 
 Bit-cell stability decks
 ------------------------
@@ -359,3 +363,87 @@ fixed.
      - low
      - a test gives the summary the worse device first and last
      - ``playback-summary-1``
+
+Input checks and results
+------------------------
+
+A second review tried the table method as a new user would and ran a seeded draw of 16 code
+changes (seed 7331) against the tests. Two of the changes survived (D8 and D9). The findings
+below were fixed. D10 is a fault of the first version of the fix for D6, found by its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - A duty table written in volts (0.03375 under ``nmos_shift_mv``) was read, and the aged run
+       gave near-fresh figures with exit status 0. A negative shift was read too.
+     - high
+     - the reader refuses a shift outside 1 to 1000 mV with the file, line, column and value
+     - ``dutytable-read-13`` to ``-15`` and ``-17``
+   * - D2
+     - A shift that had lost its decimal point (6857) failed only in the deck, as a butterfly that
+       changes sign five times.
+     - medium
+     - the same bound, so it fails at the table's line
+     - ``dutytable-read-16``
+   * - D3
+     - Shifts that fall as the duty rises were read and interpolated.
+     - low
+     - the reader refuses a fall per polarity, naming both lines; equal neighbours are read
+     - ``dutytable-read-18`` to ``-20``, ``dutytable-shift-9``
+   * - D4
+     - A table whose tabs were turned into spaces failed with "... which is not in percent".
+     - low
+     - a header or row that splits into the right count on spaces names the separator
+     - ``dutytable-read-21``, ``-22``
+   * - D5
+     - The report's "with local changes" stamp did not look at ``data/``, so a report made from an
+       edited duty table looked clean.
+     - medium
+     - ``data`` is among the stamp's paths
+     - ``report-run-1``
+   * - D6
+     - After a good run, a failing rerun in the same folder left the old ``samples.tsv`` and
+       ``deck.tsv`` beside the new failing deck, so a later merge could take stale figures.
+     - high
+     - a run clears its tables when it starts, and every file is written under a temporary name
+       and renamed when complete, the merges of the Makefile included
+     - ``cli-bitcell-4``, ``files-write-1``
+   * - D7
+     - ``make`` on a clean clone rewrote the committed ``reports/bitcells.md`` (its stamp line), so
+       ``git status`` was dirty.
+     - low
+     - ``make`` writes its report under ``build/``, and ``make report-sample`` refreshes the
+       committed sample
+     - ``.ci/run``, which fails when ``make`` changes ``git status``
+   * - D8
+     - Dropping ``dc_points`` from the header of ``deck.tsv`` went unnoticed, because no test read
+       the header of a real run and nothing read ``build/bitcell/decks.tsv``.
+     - low
+     - the report reads the merged deck table strictly, checks that it covers the same runs as
+       the samples, and prints the DC points per set
+     - ``report-decks-1`` to ``-7``, ``make report``
+   * - D9
+     - The reference's error for a table with the 50% row twice could swap its path and duty, and
+       no test noticed.
+     - low
+     - a test of the repeated row with the exact message, which now names both lines
+     - ``reference-row-4``
+   * - D10
+     - With the temporary name of D6, a file written onto a name taken by a folder was moved into
+       that folder by the rename, and the write reported success.
+     - low
+     - a write onto a folder is refused before anything is written
+     - ``files-write-2``
+   * - D11
+     - ``make test`` printed the listed miss as ``FAILED`` just above "0 failed".
+     - low
+     - the runner prints a listed miss that fails by its result as a listed miss, and one that
+       stops with an error still as ``FAILED``
+     - ``runner-miss-7``, ``runner-miss-8``
