@@ -164,9 +164,10 @@ runs. ``make report-sample`` writes the same report to the committed ``reports/b
 Figures
 -------
 
-The fresh run that ``.ci/run`` made from a clean clone on 20 December 2026 (``make bitcells``,
-results then in ``build/bitcell/fresh.tsv``, now ``build/bitcell/samples.tsv``) gave these values at tt, in mV. Largest square first,
-flip sweep second.
+The fresh decks of the ``make`` run at commit 7cbfd4c on 20 December 2026 (results in
+``build/bitcell/samples.tsv``) gave these values at tt, in mV. Every row of that table, aged rows
+included, is the same to the last digit as in the clean-clone CI run at commit 322e7c9. Largest
+square first, flip sweep second.
 
 ====== ======= =============== =============== ===============
 cell   VDD (V) read SNM        hold SNM        WTP
@@ -188,5 +189,6 @@ sram8t 0.23 (ss, 1.35) 0.23 (ss, 1.35) 0.25
 ====== =============== =============== ==================
 
 The WTP gap is 0.25 mV everywhere because the flip sweep reports the middle of a 0.5 mV step and
-the bisection the middle of a 0.5 mV bracket. A deck holds 26,577 (ss) to 30,960 (ff) DC points
-and took 5.4 to 7.6 s with ten decks sharing eight cores, and 3.7 to 4.3 s alone.
+the bisection the middle of a 0.5 mV bracket. A fresh deck holds 26,577 (ss) to 30,960 (ff) DC
+points. In the first clean-clone run of the fresh decks one took 5.4 to 7.6 s with ten decks
+sharing eight cores, and 3.7 to 4.3 s alone.
