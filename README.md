@@ -27,8 +27,11 @@ make test     # unit tests, hand calculations and a docutils parse of doc/*.rst,
 ngspice run is held to one thread, so one deck takes one core, and `make -j1` runs one deck at a
 time. `make` ends by printing a results table for each cell and writing the report to
 `build/reports/bitcells.md`. That step is `tclsh bin/ember report`, which `make report` runs.
-`make` leaves every tracked file as it was. The committed sample `reports/bitcells.md` is
-refreshed from the same tables by `make report-sample`.
+The report reads the merged `samples.tsv` and `decks.tsv` (`-in`, `-decks`), names the commit
+of the run and marks it "with local changes" when anything under `bin`, `tcl`, `decks`,
+`cells`, `data` or the Makefile differs from that commit. `make` leaves every tracked file as it
+was. The committed sample `reports/bitcells.md` is refreshed from the same tables by
+`make report-sample`.
 
 The machine must also provide ngspice 45 and the ihp-sg13g2 kit under `$PDK_ROOT`. ember sets
 `PDK=ihp-sg13g2` itself for every ngspice run. The default environment of this machine points
