@@ -45,14 +45,14 @@ test playback-judge-6 {a device without an expected shift or a measured rise fai
 
 test playback-geometry-1 {widths and lengths read with SPICE suffixes} -body {
     set cell [ember::netlist::parse [file join $here .. cells sram6t.sp] sram6t]
-    list [ember::playback::geometry [lindex [dict get $cell devices] 1]] \
-        [ember::playback::number 130n] [ember::playback::number 1e-6] [ember::playback::number 2MEG] \
+    list [ember::netlist::geometry [lindex [dict get $cell devices] 1]] \
+        [ember::netlist::number 130n] [ember::netlist::number 1e-6] [ember::netlist::number 2MEG] \
         [format %.4e [ember::playback::targetCurrent [lindex [dict get $cell devices] 1]]]
 } -result {{4.5e-7 1.3e-7} 1.3e-7 1e-6 2000000.0 3.4615e-07}
 
 test playback-geometry-2 {a device without a length or with a garbled width fails} -body {
-    list [catch {ember::playback::geometry {name xa params {w=1u}}} message] $message \
-        [catch {ember::playback::geometry {name xa params {w=1uu l=0.13u}}} message] $message
+    list [catch {ember::netlist::geometry {name xa params {w=1u}}} message] $message \
+        [catch {ember::netlist::geometry {name xa params {w=1uu l=0.13u}}} message] $message
 } -result {1 {device xa has no l=} 1 {device xa has w=1uu, which is not a SPICE number}}
 
 test playback-bench-1 {a device with its gate on its drain cannot be biased} -body {
@@ -118,13 +118,15 @@ test playback-table-1 {a reference table that differs from the product's fails t
     }] [catch {ember::playback::summary $rows} message] $message
 } -result {{xpl xpr} 1 {playback failed on 2 of 6 devices: sram6t xpl off by -3.430 mV; sram6t xpr off by -3.430 mV}}
 
-test playback-command-1 {the table sets of both cells play back at tt} -body {
+test playback-command-1 {the table sets and occupancy samples 1 to 3 at both ages of both cells play back at tt} -body {
     set out [scratch playback_command]
     set status [catch {exec tclsh [file join $here .. bin ember] playback -out $out} message]
     set lines [split [string trim $message] \n]
+
+    # 14 devices times 7 sets, and the summary
     list $status [llength $lines] [string match "playback passed: worst *" [lindex $lines end]] \
         [lsort -unique [lmap line [lrange $lines 0 end-1] {lindex $line 0}]]
-} -result {0 15 1 {sram6t sram8t}}
+} -result {0 99 1 {sram6t sram8t}}
 
 test playback-command-2 {an unknown cell is named before any run} -body {
     set out [file join [scratch playback_unknown] run]
@@ -148,3 +150,16 @@ test playback-deck-1 {the shifted sweep reads the set from the .param lines, and
     list [lsearch -inline -glob $lines {.param dvt_xnl=*}] [expr {$firstSweep < $firstAlter}] \
         [lsort -unique [lmap line [lsearch -all -inline -glob $lines {alterparam *}] {lindex [split $line =] 1}]]
 } -result {{.param dvt_xnl=0.03375} 1 0}
+
+test playback-sample-1 {an occupancy sample needs an age in seconds} -body {
+    list [catch {ember::playback::checkSample [scratch playback_sample_age] sram6t tt 1 soon} message] $message \
+        [catch {ember::playback::checkSample [scratch playback_sample_age] sram6t tt 1 -1} message] $message
+} -result {1 {playback: an occupancy sample needs an age in seconds, not 'soon'} 1 {playback: an occupancy sample needs an age in seconds, not '-1'}}
+
+test playback-sample-2 {sample 1 of the 6T at 1e8 s plays back within the bound, every device of it} -body {
+    set rows [ember::playback::checkSample [scratch playback_sample] sram6t tt 1 1e8]
+    set expected [dict get [ember::occupancy::shifts [ember::bitcell::describe sram6t] nominal 1 {1e8}] 1e8]
+    list [llength $rows] [lsort -unique [lmap row $rows {lindex $row 9}]] \
+        [lsort -unique [lmap row $rows {expr {[lindex $row 4] == [dict get $expected [lindex $row 1]]}}]] \
+        [lindex $rows 0 0]
+} -result {6 1 1 {sram6t occupancy 1 at 1e8 s}}

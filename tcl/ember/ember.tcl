@@ -1,5 +1,6 @@
 package require Tcl 8.6
 package provide ember 0.1
+package require math::statistics
 
 namespace eval ::ember {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -109,6 +110,6 @@ proc ::ember::checkLimit {command limit} {
     return $limit
 }
 
-foreach part {kit spice netlist ageing/dutytable ageing/profile ageing/shifts snm bitcell pending report reference playback delvto} {
+foreach part {kit spice netlist ageing/dutytable ageing/profile ageing/occupancy ageing/shifts stats snm bitcell pending report reference playback delvto} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }

@@ -12,6 +12,9 @@ namespace eval ::ember::kit {
         fs {process fs liberty sg13g2_stdcell_typ_1p20V_25C.lib}
     }
 
+    # typical model card by polarity
+    variable oxideCards {n sg13g2_lv_nmos_psp p sg13g2_lv_pmos_psp}
+
     # supplies as factors of nominal
     variable supplyFactors {1.0 1.125 1.25}
 
@@ -162,4 +165,90 @@ proc ::ember::kit::spiceHeader {corner} {
     lappend lines ".lib [modelLibrary] [section $corner]"
     lappend lines ".temp [temperature $corner]"
     return [join $lines \n]\n
+}
+
+# Oxide of the typical model card of one polarity, as thickness_m and
+# permittivity. The card gives TOXO as a number times a corner factor,
+# which the mos_tt section sets.
+proc ::ember::kit::oxide {polarity {parameters ""} {corners ""}} {
+    variable oxideCards
+    if {![dict exists $oxideCards $polarity]} {
+        error "no model card is known for polarity '$polarity': the polarities are n and p"
+    }
+    set model [dict get $oxideCards $polarity]
+    if {$parameters eq ""} {
+        set parameters [file join [root] libs.tech ngspice models sg13g2_moslv_parm.lib]
+    }
+    if {$corners eq ""} {
+        set corners [modelLibrary]
+    }
+    foreach path [list $parameters $corners] {
+        if {![file readable $path]} {
+            error "model file $path cannot be read"
+        }
+    }
+
+    # the card's lines
+    set card ""
+    set inside 0
+    foreach line [split [::ember::readFile $parameters] \n] {
+        if {!$inside} {
+            if {[regexp -nocase "^\\s*\\.model\\s+$model\\s" $line]} {
+                set inside 1
+                append card $line\n
+            }
+            continue
+        }
+        if {![regexp {^\s*\+} $line]} {
+            break
+        }
+        append card $line\n
+    }
+    if {!$inside} {
+        error "[file tail $parameters] has no model card $model"
+    }
+
+    set values {}
+    foreach name {toxo epsroxo} {
+        if {![regexp -nocase "\[\\s+\]$name\\s*=\\s*('\[^'\]*'|\\S+)" $card -> value]} {
+            error "model card $model in [file tail $parameters] has no $name"
+        }
+        dict set values $name [string trim $value ']
+    }
+
+    # corner factor
+    set thickness [dict get $values toxo]
+    if {[regexp {^\s*([^*\s]+)\s*\*\s*(\w+)\s*$} $thickness -> number factorName]} {
+        set factor [typicalParameter $corners $factorName]
+    } else {
+        set number $thickness
+        set factor 1.0
+    }
+    if {$factor <= 0} {
+        error "section mos_tt of [file tail $corners] sets $factorName to $factor, which is not above zero"
+    }
+    foreach {name value} [list toxo $number epsroxo [dict get $values epsroxo]] {
+        if {![::ember::isNumber $value] || $value <= 0} {
+            error "model card $model in [file tail $parameters] has $name '$value', which is not a positive number"
+        }
+    }
+    return [dict create thickness_m [expr {$number * $factor}] permittivity [dict get $values epsroxo]]
+}
+
+# A .param of the mos_tt section
+proc ::ember::kit::typicalParameter {path name} {
+    set inside 0
+    foreach line [split [::ember::readFile $path] \n] {
+        if {[regexp -nocase {^\s*\.lib\s+mos_tt\s*$} $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\s*\.endl} $line]} {
+            break
+        } elseif {$inside && [regexp -nocase "^\\s*\\.param\\s+$name\\s*=\\s*(\\S+)\\s*$" $line -> value]} {
+            if {![::ember::isNumber $value]} {
+                error "$name in section mos_tt of [file tail $path] is not a number: $value"
+            }
+            return $value
+        }
+    }
+    error "section mos_tt of [file tail $path] sets no $name"
 }

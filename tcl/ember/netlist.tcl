@@ -1,6 +1,8 @@
 # Subcircuit reading and gate-source templates
 
-namespace eval ::ember::netlist {}
+namespace eval ::ember::netlist {
+    variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+}
 
 # logical lines, includes read in place
 proc ::ember::netlist::lines {path {depth 0}} {
@@ -190,4 +192,40 @@ proc ::ember::netlist::onNet {cell net} {
         }
     }
     return $names
+}
+
+# SPICE number with an optional scale suffix, in SI units
+proc ::ember::netlist::number {text} {
+    variable suffixes
+    if {[regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} \
+            $text -> mantissa suffix]} {
+        set scale 1.0
+        if {$suffix ne ""} {
+            set scale [dict get $suffixes [string tolower $suffix]]
+        }
+        return [expr {$mantissa * $scale}]
+    }
+    error "$text is not a SPICE number"
+}
+
+proc ::ember::netlist::geometry {device} {
+    set values {}
+    foreach param [dict get $device params] {
+        lassign [split [string tolower $param] =] key value
+        dict set values $key $value
+    }
+    set result {}
+    foreach key {w l} {
+        if {![dict exists $values $key]} {
+            error "device [dict get $device name] has no $key="
+        }
+        if {[catch {number [dict get $values $key]} size]} {
+            error "device [dict get $device name] has $key=[dict get $values $key], which is not a SPICE number"
+        }
+        if {$size <= 0} {
+            error "device [dict get $device name] has $key=[dict get $values $key], which is not positive"
+        }
+        lappend result $size
+    }
+    return $result
 }

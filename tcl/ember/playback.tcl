@@ -6,50 +6,19 @@ namespace eval ::ember::playback {
     variable step 0.001
     variable absoluteLimit 0.0005
     variable relativeLimit 0.02
-    variable sets {table}
 
-    variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-}
-
-# SPICE number with an optional scale suffix, in SI units
-proc ::ember::playback::number {text} {
-    variable suffixes
-    if {[regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} \
-            $text -> mantissa suffix]} {
-        set scale 1.0
-        if {$suffix ne ""} {
-            set scale [dict get $suffixes [string tolower $suffix]]
-        }
-        return [expr {$mantissa * $scale}]
+    # sets played back by make check-playback, each {set sample age_s}
+    variable sets {
+        {table {} {}}
+        {occupancy 1 1e8} {occupancy 1 3.156e8}
+        {occupancy 2 1e8} {occupancy 2 3.156e8}
+        {occupancy 3 1e8} {occupancy 3 3.156e8}
     }
-    error "$text is not a SPICE number"
-}
-
-proc ::ember::playback::geometry {device} {
-    set values {}
-    foreach param [dict get $device params] {
-        lassign [split [string tolower $param] =] key value
-        dict set values $key $value
-    }
-    set result {}
-    foreach key {w l} {
-        if {![dict exists $values $key]} {
-            error "device [dict get $device name] has no $key="
-        }
-        if {[catch {number [dict get $values $key]} size]} {
-            error "device [dict get $device name] has $key=[dict get $values $key], which is not a SPICE number"
-        }
-        if {$size <= 0} {
-            error "device [dict get $device name] has $key=[dict get $values $key], which is not positive"
-        }
-        lappend result $size
-    }
-    return $result
 }
 
 proc ::ember::playback::targetCurrent {device} {
     variable currentPerSquare
-    lassign [geometry $device] width length
+    lassign [::ember::netlist::geometry $device] width length
     return [expr {$currentPerSquare * $width / $length}]
 }
 
@@ -192,7 +161,7 @@ proc ::ember::playback::judge {measured expected} {
     return [dict create rows $rows worst $worst failures $failures]
 }
 
-# Set of one cell played back against the reference reading of the table
+# Table set of one cell played back against the reference reading of the table
 proc ::ember::playback::check {dir name corner setName {table ""} {netlist ""}} {
     if {$setName ne "table"} {
         error "playback: set $setName has no reference reading, only the table set has"
@@ -203,10 +172,24 @@ proc ::ember::playback::check {dir name corner setName {table ""} {netlist ""}} 
     set cell [::ember::bitcell::describe $name $netlist]
     set shifts [::ember::shifts::forSet $cell $setName]
     set expected [::ember::reference::shifts [dict get $cell path] $name $table]
-    set thresholds [measure $dir $cell $shifts $corner]
+    return [rows $name $cell [measure $dir $cell $shifts $corner] $expected]
+}
+
+# Occupancy sample of one cell played back against its own shifts at one
+# age, because a draw has no second reading
+proc ::ember::playback::checkSample {dir name corner sample age {netlist ""}} {
+    if {![::ember::isNumber $age] || $age < 0} {
+        error "playback: an occupancy sample needs an age in seconds, not '$age'"
+    }
+    set cell [::ember::bitcell::describe $name $netlist]
+    set profile [dict get [::ember::shifts::describe occupancy] profile]
+    set shifts [dict get [::ember::occupancy::shifts $cell $profile $sample [list $age]] $age]
+    return [rows "$name occupancy $sample at $age s" $cell [measure $dir $cell $shifts $corner] $shifts]
+}
+
+proc ::ember::playback::rows {label cell thresholds expected} {
     set rises [dict map {device values} $thresholds {lindex $values 2}]
     set verdict [judge $rises $expected]
-
     set polarities {}
     foreach device [dict get $cell devices] {
         dict set polarities [dict get $device name] [dict get $device polarity]
@@ -214,7 +197,7 @@ proc ::ember::playback::check {dir name corner setName {table ""} {netlist ""}} 
     set rows {}
     foreach row [dict get $verdict rows] {
         set device [lindex $row 0]
-        lappend rows [list $name $device [dict get $polarities $device] \
+        lappend rows [list $label $device [dict get $polarities $device] \
             [lindex [dict get $thresholds $device] 0] {*}[lrange $row 1 end]]
     }
     return $rows
@@ -260,9 +243,15 @@ proc ::ember::playback::command {arguments} {
 
     set rows {}
     foreach name $names {
-        foreach setName $sets {
-            set dir [file join [dict get $option out] $corner $name $setName]
-            foreach row [check $dir $name $corner $setName] {
+        foreach entry $sets {
+            lassign $entry setName sample age
+            set dir [file join [dict get $option out] $corner $name $setName {*}$sample {*}$age]
+            if {$setName eq "table"} {
+                set found [check $dir $name $corner $setName]
+            } else {
+                set found [checkSample $dir $name $corner $sample $age]
+            }
+            foreach row $found {
                 puts [line $row]
                 lappend rows $row
             }
