@@ -11,7 +11,7 @@ CORNERS := tt ss ff sf fs
 BITCELLS := sram6t sram8t
 SOURCES := bin/ember $(wildcard tcl/ember/*.tcl tcl/ember/ageing/*.tcl) decks/bitcell.sp
 
-.PHONY: all deps bitcells report report-sample test signoff pending clean checks check-reference check-playback check-second-simulation
+.PHONY: all deps bitcells report report-sample test signoff pending clean checks check-reference check-playback check-second-simulation cet-map
 
 all: report
 
@@ -63,6 +63,10 @@ check-playback:
 
 check-second-simulation:
 	$(EMBER) delvto
+
+# CET map of the occupancy method, refitted outside CI
+cet-map: | deps
+	$(TCLSH) tools/fit_cet_map.tcl
 
 test: | deps
 	$(TCLSH) tests/all.tcl
