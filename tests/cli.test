@@ -12,7 +12,7 @@ test cli-command-1 {no command prints the usage} -body {
 
 test cli-command-2 {an unknown command is named} -body {
     ember bogus
-} -result {1 {ember: unknown command bogus (the commands are bitcell, bench, pending, report, reference, playback, delvto)}}
+} -result {1 {ember: unknown command bogus (the commands are bitcell, bench, pending, report, reference, playback, delvto, occupancy)}}
 
 test cli-options-1 {a missing option is named} -body {
     ember bitcell -cell sram6t
@@ -20,7 +20,7 @@ test cli-options-1 {a missing option is named} -body {
 
 test cli-options-2 {an unknown option is named} -body {
     ember bitcell -bogus 1
-} -result {1 {ember: bitcell: unknown option -bogus (the options are -cell, -corner, -set, -out)}}
+} -result {1 {ember: bitcell: unknown option -bogus (the options are -cell, -corner, -set, -sample, -out)}}
 
 test cli-options-3 {an option without its value is named} -body {
     ember bitcell -corner tt -cell
@@ -43,7 +43,25 @@ test cli-bitcell-2 {an unknown cell leaves no run folder behind} -body {
 test cli-bitcell-3 {an unknown shift set is named and leaves no run folder behind} -body {
     set out [file join [scratch cli_set] run]
     list [ember bitcell -cell sram6t -corner tt -set nominal -out $out] [file exists $out]
-} -result {{1 {ember: unknown shift set nominal: the sets are fresh, table}} 0}
+} -result {{1 {ember: unknown shift set nominal: the sets are fresh, table, occupancy}} 0}
+
+test cli-bitcell-5 {an occupancy set without a sample, or a sample on another set, leaves no run folder behind} -body {
+    set dir [scratch cli_sample]
+    list [ember bitcell -cell sram6t -corner tt -set occupancy -out [file join $dir a]] \
+        [ember bitcell -cell sram6t -corner tt -set table -sample 1 -out [file join $dir b]] \
+        [ember bitcell -cell sram6t -corner tt -set fresh -sample 1 -out [file join $dir c]] \
+        [glob -nocomplain -directory $dir *]
+} -result {{1 {ember: set occupancy needs a sample number}} {1 {ember: set table has no samples, so -sample 1 does not apply}} {1 {ember: set fresh has no samples, so -sample 1 does not apply}} {}}
+
+test cli-bitcell-6 {a sample that is not a whole number from 1 is refused before any run} -body {
+    set dir [scratch cli_sample_number]
+    set results {}
+    foreach sample {0 -1 1.5 a} {
+        lappend results [ember bitcell -cell sram6t -corner tt -set occupancy -sample $sample \
+            -out [file join $dir $sample]]
+    }
+    lappend results [glob -nocomplain -directory $dir *]
+} -result {{1 {ember: an occupancy sample is a whole number from 1, not '0'}} {1 {ember: bitcell: option -sample needs a value}} {1 {ember: an occupancy sample is a whole number from 1, not '1.5'}} {1 {ember: an occupancy sample is a whole number from 1, not 'a'}} {}}
 
 test cli-parse-1 {options take their defaults and given values} -body {
     ember::parseOptions demo {-b 2} {{a 0 one} {b 1 ""}}

@@ -55,4 +55,4 @@ test shifts-stored-1 {a stored 1 puts the 100:0 rows on the stressed pair only} 
 
 test shifts-set-1 {fresh has no shift, an unknown set fails} -body {
     list [ember::shifts::forSet $six fresh] [catch {ember::shifts::forSet $six aged} message] $message
-} -result {{} 1 {unknown shift set aged: the sets are fresh, table}}
+} -result {{} 1 {unknown shift set aged: the sets are fresh, table, occupancy}}

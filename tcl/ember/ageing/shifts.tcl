@@ -5,6 +5,7 @@ namespace eval ::ember::shifts {
     variable sets {
         fresh {method none}
         table {method table profile nominal}
+        occupancy {method occupancy profile nominal}
     }
 }
 
@@ -37,14 +38,28 @@ proc ::ember::shifts::table {cell profile {table ""}} {
     return $shifts
 }
 
-proc ::ember::shifts::forSet {cell setName} {
+# An occupancy set takes a sample number and gives the shifts at the aged
+# point. The other sets take none.
+proc ::ember::shifts::forSet {cell setName {sample ""}} {
     set set [describe $setName]
-    switch -- [dict get $set method] {
+    set method [dict get $set method]
+    if {$method ne "occupancy" && $sample ne ""} {
+        error "set $setName has no samples, so -sample $sample does not apply"
+    }
+    switch -- $method {
         none {
             return {}
         }
         table {
             return [table $cell [dict get $set profile]]
+        }
+        occupancy {
+            if {$sample eq ""} {
+                error "set $setName needs a sample number"
+            }
+            set time $::ember::occupancy::agedTime
+            return [dict get [::ember::occupancy::shifts $cell [dict get $set profile] $sample \
+                [list $time]] $time]
         }
     }
 }
