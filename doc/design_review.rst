@@ -116,9 +116,10 @@ that is not built yet gives its rule as the fix and names the pending row that h
        first factor tends to 0.75, but 1 - exp(-x) cancels for x near 1e-17: tau_c = 1e7 s gives
        0.833, 1e8 s gives 0.0 and 1e9 s a domain error. Tcl has no expm1.
      - high
-     - not built yet. One proc computes 1 - exp(-x) as 2 sinh(x/2) exp(-x/2) for all three factors,
-       tested at 1e8 and 1e12 Hz with tau up to 1e10 s.
-     - pending ``unbuilt:test_eq1_limits`` and ``unbuilt:method_a_occupancy``
+     - one proc computes 1 - exp(-x) for all three factors, as 2 sinh(x/2) exp(-x/2) below x = 1
+       (see R25 for the range above), tested at 1e8 and 1e12 Hz with tau from 1e-6 to 1e10 s
+     - ``eq1-full-1`` to ``-3``, ``eq1-high-1`` to ``-6``, ``eq1-oneminusexp-1`` to ``-6``, and the
+       fault ``tauc_taue_swapped``, which ``eq1-high-1`` catches
    * - R2
      - A library of the six named periphery cells cannot map any design, because Yosys ``abc
        -liberty`` asserts without a two-input gate.
@@ -288,6 +289,50 @@ that is not built yet gives its rule as the fix and names the pending row that h
      - ``profile-nominal-1``, ``shifts-nominal-1`` and ``-2``, ``bitcell-profile-sign-1`` and
        ``-2``, and the reference deck, which derives the duty from the gate net on its own
        (``reference-shifts-1``, ``make check-reference``)
+   * - R25
+     - The sinh form of 1 - exp(-x) overflows past x = 1421, and tclsh gives a domain error at
+       x = 1500. At DF 0.5 and 1e8 s the third factor of Eq. 1 passes that for every trap with a
+       time constant below 3.5e4 s, which nearly every device carries, while tests with tau up to
+       1e10 s never reach it.
+     - high
+     - the sinh form below x = 1 and the plain form above, where nothing cancels
+     - ``eq1-oneminusexp-1`` to ``-6`` (x = 1e-17, 0.5, 1, 1e3, 1e6 and both sides of 1), and
+       ``eq1-high-6`` (tau_c = 1 s at 1e8 s)
+   * - R26
+     - With the calibration at 1e8 s on the table's ten-year rows, the assumed t^(1/6) growth would
+       put the occupancy method's ten-year PMOS mean at 83.0 mV against the row's 68.57 mV
+       (68.57 x 3.156^(1/6)), a difference made by the calibration alone.
+     - medium
+     - the calibration sits at ten years (3.156e8 s, DF 0.5), where the table holds, and the
+       1e8 s figures follow from the time axis at 0.826 of the ten-year shift
+     - ``occupancy-calibration-1`` and ``-2``, and the map's ``time_1e8`` target
+       (``occupancy-targets-1`` and ``-2``)
+   * - R27
+     - Seeds keyed by cell, corner, sample and device give each corner and each cell its own
+       traps, so a corner, supply or 6T/8T difference would mix the sampling spread into the
+       effect, and one shift set at every corner would not hold.
+     - medium
+     - the seed of a device comes from the base seed, the sample number and the instance name
+       only, so corners, supplies and the common 6T/8T core are paired
+     - ``occupancy-sets-3`` (sample 7 alone and in a run of ten), ``occupancy-sets-4`` (tt and
+       ss), ``occupancy-sets-6`` (6T and 8T core)
+   * - R28
+     - A calibration bound of two standard errors fails a correct calibration about one time in
+       22 per polarity, and under a fixed seed it fails for good. On a large draw it tests the
+       quadrature rather than the calibration.
+     - low
+     - a fixed 1% bound on a draw of at least 10,000 devices per polarity, which still fails a
+       factor of 2 and the NMOS oxide in place of the PMOS one (13.7%)
+     - ``occupancy-calibration-1`` and ``-2`` (10,000 devices each), ``occupancy-amplitude-1``
+   * - R29
+     - The bench budget counted 8 s a deck, but an occupancy deck holds two ages. A count of
+       135,700 DC points a deck did not match the 26,269 to 31,058 points of one age at three
+       supplies in the landed decks (the bit-cell report of the 7cbfd4c run).
+     - medium
+     - not built yet. The point limit is per age (60,000 for a two-age deck), the budget counts
+       two-age decks, and ``make`` in CI runs occupancy samples 1 to 3 only, because the signoff
+       benches run the full counts.
+     - pending ``unbuilt:method_a_occupancy``
 
 Guards of the shift path
 ------------------------
