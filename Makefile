@@ -11,7 +11,7 @@ CORNERS := tt ss ff sf fs
 BITCELLS := sram6t sram8t
 SOURCES := bin/ember $(wildcard tcl/ember/*.tcl tcl/ember/ageing/*.tcl) decks/bitcell.sp
 
-.PHONY: all deps bitcells report report-sample test signoff pending clean checks check-reference check-playback check-second-simulation cet-map
+.PHONY: all deps bitcells report report-sample test signoff pending clean checks check-reference check-playback check-second-simulation cet-map check-cet-map
 
 all: report
 
@@ -64,9 +64,15 @@ check-playback:
 check-second-simulation:
 	$(EMBER) delvto
 
-# CET map of the occupancy method, refitted outside CI
+# CET map of the occupancy method, refitted outside CI; check-cet-map
+# refits it under build/ and fails unless the committed file comes back
 cet-map: | deps
 	$(TCLSH) tools/fit_cet_map.tcl
+
+check-cet-map: | deps
+	@mkdir -p build/check
+	$(TCLSH) tools/fit_cet_map.tcl -out build/check/cet_map.tcl
+	cmp build/check/cet_map.tcl data/cet_map.tcl
 
 test: | deps
 	$(TCLSH) tests/all.tcl
