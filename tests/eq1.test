@@ -286,3 +286,83 @@ test eq1-accept-3 {DF exactly 1 gives 1 - exp(-t/tau_c)} -body {
     set value [string range [eq1Call DF 1] [string length "accepted: "] end]
     eq1Near $value [expr {1.0 - exp(-10.0)}] 1e-12
 } -result 1
+
+# Traps that cycle within a period
+
+# End-of-stress occupancy after a whole number of periods, started empty, by
+# the two-state recursion that Eq. 1 solves: capture only during the stress
+# part DF/f, emission only during the relaxed part (1 - DF)/f.
+proc eq1Recursion {tauCapture tauEmission cycles duty frequency} {
+    set stress [expr {$duty / $frequency}]
+    set relax [expr {(1.0 - $duty) / $frequency}]
+    set occupancy 0.0
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        if {$cycle > 0} {
+            set occupancy [expr {$occupancy * exp(-$relax / $tauEmission)}]
+        }
+        set occupancy [expr {1.0 - (1.0 - $occupancy) * exp(-$stress / $tauCapture)}]
+    }
+    return $occupancy
+}
+
+# f tau from 0.01 to 10 at the workload frequency, where the first factor
+# is neither its high-frequency limit nor 1. The recursion loses no digits
+# there (its smallest exponent is 0.005), so the bound is a relative 1e-12.
+proc eq1Cycling {} {
+    set frequency [expr {1.0 / 12e-9}]
+    set misses {}
+    set points 0
+    foreach captureProduct {0.01 0.1 1 10} {
+        foreach emissionProduct {0.01 0.1 1 10} {
+            foreach duty {0.3 0.5 0.9} {
+                foreach cycles {1 3 100} {
+                    set tauCapture [expr {$captureProduct / $frequency}]
+                    set tauEmission [expr {$emissionProduct / $frequency}]
+                    set time [expr {$cycles / $frequency}]
+                    set value [ember::occupancy::probability $tauCapture $tauEmission $time $duty $frequency]
+                    set hand [eq1Recursion $tauCapture $tauEmission $cycles $duty $frequency]
+                    incr points
+                    if {abs($value - $hand) > 1e-12 * $hand} {
+                        lappend misses [format "f tau_c %g, f tau_e %g, DF %g, %d periods: %.12g against %.12g" \
+                            $captureProduct $emissionProduct $duty $cycles $value $hand]
+                    }
+                }
+            }
+        }
+    }
+    return [list $points [lrange $misses 0 2]]
+}
+
+test eq1-cycling-1 {traps with f tau from 0.01 to 10 follow the two-state recursion period by period} -body {
+    eq1Cycling
+} -result {144 {}}
+
+test eq1-cycling-2 {at low frequency the first factor is 1, so P_occ is the third factor alone} -body {
+    set misses {}
+    foreach frequency {1e2 1e4} {
+        foreach duty {0.3 0.5 0.9} {
+            # DF/(f tau_c) of 30 or more leaves exp(-x) below 1e-13 of the first factor
+            set tauCapture [expr {$duty / (30.0 * $frequency) / 10.0}]
+            set tauEmission [expr {3.0 * $tauCapture}]
+            set rate [expr {$duty / $tauCapture + (1.0 - $duty) / $tauEmission}]
+            set time [expr {0.2 / $rate}]
+            set value [ember::occupancy::probability $tauCapture $tauEmission $time $duty $frequency]
+            set hand [eq1OneMinusExp [expr {$time * $rate}]]
+            if {abs($value - $hand) > 1e-12 * $hand} {
+                lappend misses "f $frequency, DF $duty: $value against $hand"
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test eq1-cycling-3 {the recursion tells the high-frequency limit from Eq. 1 at f tau = 1} -body {
+    # The first factor's high-frequency limit (DF/tau_c) / (DF/tau_c + (1-DF)/tau_e)
+    # differs from the recursion by several percent here, so a first factor
+    # written as its limit would fail eq1-cycling-1.
+    set frequency [expr {1.0 / 12e-9}]
+    set tau [expr {1.0 / $frequency}]
+    set hand [eq1Recursion $tau [expr {3.0 * $tau}] 100 0.5 $frequency]
+    set limit [expr {(0.5 / $tau) / (0.5 / $tau + 0.5 / (3.0 * $tau))}]
+    expr {abs($limit - $hand) / $hand > 0.02}
+} -result 1

@@ -6,9 +6,13 @@ namespace eval ::ember {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-# A finite number; Tcl takes nan and inf as doubles
+# A finite number. Tcl takes nan and inf as doubles, and 1e400 too, which
+# it then reads as Inf.
 proc ::ember::isNumber {value} {
-    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        return 0
+    }
+    return [expr {abs(double($value)) <= 1.7976931348623157e308}]
 }
 
 # Text files are UTF-8 whatever the locale, which CI leaves unset
