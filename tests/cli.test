@@ -56,12 +56,12 @@ test cli-bitcell-5 {an occupancy set without a sample, or a sample on another se
 test cli-bitcell-6 {a sample that is not a whole number from 1 is refused before any run} -body {
     set dir [scratch cli_sample_number]
     set results {}
-    foreach sample {0 -1 1.5 a} {
+    foreach sample {0 -1 1.5 a 00} {
         lappend results [ember bitcell -cell sram6t -corner tt -set occupancy -sample $sample \
             -out [file join $dir $sample]]
     }
     lappend results [glob -nocomplain -directory $dir *]
-} -result {{1 {ember: an occupancy sample is a whole number from 1, not '0'}} {1 {ember: bitcell: option -sample needs a value}} {1 {ember: an occupancy sample is a whole number from 1, not '1.5'}} {1 {ember: an occupancy sample is a whole number from 1, not 'a'}} {}}
+} -result {{1 {ember: an occupancy sample is a whole number from 1, not '0'}} {1 {ember: bitcell: option -sample needs a value}} {1 {ember: an occupancy sample is a whole number from 1, not '1.5'}} {1 {ember: an occupancy sample is a whole number from 1, not 'a'}} {1 {ember: an occupancy sample is a whole number from 1, not '00'}} {}}
 
 test cli-parse-1 {options take their defaults and given values} -body {
     ember::parseOptions demo {-b 2} {{a 0 one} {b 1 ""}}
@@ -100,3 +100,32 @@ test cli-bitcell-4 {a failing rerun clears the figures of the earlier run} -body
         [lsort [glob -nocomplain -tails -directory $out *]] \
         [glob -nocomplain -directory $out -tails *.partial* deck/*.partial*]
 } -result {1 1 {deck header.sp} {}}
+
+# The bit-cell command stops at the stand-in simulator, after the deck and
+# its shifts are written, so the shifts of two corners can be compared as
+# the decks take them.
+proc shiftsWritten {dir corner sample} {
+    set out [file join $dir $corner]
+    set path $::env(PATH)
+    set ::env(PATH) [failingSimulator $dir]:$path
+    try {
+        lassign [ember bitcell -cell sram6t -corner $corner -set occupancy -sample $sample -out $out] status
+    } finally {
+        set ::env(PATH) $path
+    }
+    if {!$status} {
+        error "the bit-cell command ran through the stand-in simulator"
+    }
+    return [ember::readFile [file join $out deck shifts.sp]]
+}
+
+test cli-bitcell-7 {the decks of sample 7 at tt and at ss take the same shifts, and sample 07 is sample 7} -body {
+    set dir [scratch cli_corners]
+    set tt [shiftsWritten $dir tt 7]
+    set ss [shiftsWritten $dir ss 07]
+    set lines [lmap line [split [string trim $tt] \n] {
+        if {![string match ".param dvt_*" $line]} continue
+        set line
+    }]
+    list [llength $lines] [expr {$tt eq $ss}] [llength [lsearch -all $lines "*=0"]]
+} -result {6 1 2}

@@ -74,7 +74,7 @@ proc occupancyReadGarbled {name old new} {
 # 1/1000 adds nothing to speak of), a standard error of
 # 1000 sqrt(2 / 3999) = 22.4, so 4 of them allow 89.
 test occupancy-poisson-1 {mean and variance at a mean of 1000, past the single-product limit} -body {
-    expr {srand(4021)}
+    ember::occupancy::reseed poisson-1
     set draws {}
     for {set i 0} {$i < 4000} {incr i} {
         lappend draws [ember::occupancy::poisson 1000]
@@ -89,7 +89,7 @@ test occupancy-poisson-1 {mean and variance at a mean of 1000, past the single-p
 # sqrt(1e5 / 20) = 70.7, so 4 of them allow 283. One draw has a standard
 # deviation of 316, so each draw must lie within 10 of them (3162).
 test occupancy-poisson-2 {a mean of 1e5 holds: no zero, every draw near the mean, the mean right} -body {
-    expr {srand(7561)}
+    ember::occupancy::reseed poisson-2
     set start [clock milliseconds]
     set draws {}
     for {set i 0} {$i < 20} {incr i} {
@@ -114,7 +114,7 @@ test occupancy-poisson-2 {a mean of 1e5 holds: no zero, every draw near the mean
 # zeros, exp(-3) = 0.0498, sqrt(0.0498 * 0.9502 / 20000) = 0.00154 (4 of
 # them allow 0.0062).
 test occupancy-poisson-3 {a small mean of 3: mean, variance and the share of zeros} -body {
-    expr {srand(1187)}
+    ember::occupancy::reseed poisson-3
     set draws {}
     set zeros 0
     for {set i 0} {$i < 20000} {incr i} {
@@ -133,7 +133,7 @@ test occupancy-poisson-3 {a small mean of 3: mean, variance and the share of zer
 } -result {1 1 1}
 
 test occupancy-poisson-4 {a mean of zero gives zero} -body {
-    expr {srand(5)}
+    ember::occupancy::reseed poisson-4
     list [ember::occupancy::poisson 0] [ember::occupancy::poisson 0.0]
 } -result {0 0}
 
@@ -294,8 +294,10 @@ proc occupancyTrapMoments {traps amplitude} {
         [occupancyMoments $etas] [expr {double($above) / $count}]]
 }
 
-test occupancy-traps-1 {a seed gives the same traps whatever rand() did before, another seed other traps} -body {
+test occupancy-traps-1 {a key gives the same traps whatever was drawn before, another key other traps} -body {
     set first [ember::occupancy::traps $occupancyGood p 0.15e-6 0.13e-6 424242]
+    ember::occupancy::reseed elsewhere
+    ember::occupancy::uniforms 3
     expr {srand(99)}
     expr {rand() + rand()}
     set again [ember::occupancy::traps $occupancyGood p 0.15e-6 0.13e-6 424242]
@@ -553,15 +555,15 @@ test occupancy-map-5 {a spread of 0 or -1 fails} -body {
         [occupancyReadGarbled ratio_negative "ratio_decades 1" "ratio_decades -1"]
 } -result {{CET map cet_map_capture_zero.tcl has spreads capture_decades 0, which is not above zero} {CET map cet_map_capture_negative.tcl has spreads capture_decades -1, which is not above zero} {CET map cet_map_ratio_zero.tcl has spreads ratio_decades 0, which is not above zero} {CET map cet_map_ratio_negative.tcl has spreads ratio_decades -1, which is not above zero}}
 
-test occupancy-map-6 {a mu_c just past either end of -6 to 12 fails} -body {
-    list [occupancyReadGarbled capture_high "first \{mu_c 7.0" "first \{mu_c 12.001"] \
-        [occupancyReadGarbled capture_low "second \{mu_c 10.0" "second \{mu_c -6.001"]
-} -result {{CET map cet_map_capture_high.tcl has nmos first mu_c 12.001, outside -6.0 to 12.0} {CET map cet_map_capture_low.tcl has pmos second mu_c -6.001, outside -6.0 to 12.0}}
+test occupancy-map-6 {a mu_c just past either end of -14 to 10 fails} -body {
+    list [occupancyReadGarbled capture_high "first \{mu_c 7.0" "first \{mu_c 10.001"] \
+        [occupancyReadGarbled capture_low "second \{mu_c 10.0" "second \{mu_c -14.001"]
+} -result {{CET map cet_map_capture_high.tcl has nmos first mu_c 10.001, outside -14.0 to 10.0} {CET map cet_map_capture_low.tcl has pmos second mu_c -14.001, outside -14.0 to 10.0}}
 
-test occupancy-map-7 {mu_c at 12 and at -6 is accepted} -body {
-    list [dict get [ember::occupancy::readMap [occupancyGarbled capture_top "first \{mu_c 7.0" "first \{mu_c 12"]] nmos first mu_c] \
-        [dict get [ember::occupancy::readMap [occupancyGarbled capture_bottom "second \{mu_c 10.0" "second \{mu_c -6"]] pmos second mu_c]
-} -result {12 -6}
+test occupancy-map-7 {mu_c at 10 and at -14 is accepted} -body {
+    list [dict get [ember::occupancy::readMap [occupancyGarbled capture_top "first \{mu_c 7.0" "first \{mu_c 10"]] nmos first mu_c] \
+        [dict get [ember::occupancy::readMap [occupancyGarbled capture_bottom "second \{mu_c 10.0" "second \{mu_c -14"]] pmos second mu_c]
+} -result {10 -14}
 
 test occupancy-map-8 {a delta just past either end of -6 to 6 fails} -body {
     list [occupancyReadGarbled delta_high "delta 1.0" "delta 6.001"] \
@@ -717,7 +719,7 @@ proc occupancyCalibrationMean {polarity device} {
     set key [ember::occupancy::polarityKey $polarity]
     set sum 0.0
     for {set i 1} {$i <= 10000} {incr i} {
-        set traps [ember::occupancy::traps $map $polarity $width $length [ember::occupancy::seed calibration/$key/$i]]
+        set traps [ember::occupancy::traps $map $polarity $width $length calibration/$key/$i]
         set sum [expr {$sum + [ember::occupancy::deviceShift $traps 0.5 [list $time] $frequency]}]
     }
     set mean [expr {$sum / 10000.0}]

@@ -39,3 +39,10 @@ test summary-count-1 {fewer than two samples, or a count that is not a whole num
     list [catch {ember::occupancy::summary $cell nominal 1 $summaryMap} message] $message \
         [catch {ember::occupancy::summary $cell nominal 2.5 $summaryMap} message] $message
 } -result {1 {occupancy: the sample count must be a whole number from 2, not '1'} 1 {occupancy: the sample count must be a whole number from 2, not '2.5'}}
+
+test summary-sample-1 {sample numbers are read as decimal: 07 is sample 7, 08 is sample 8} -body {
+    set cell [ember::bitcell::describe sram6t]
+    list [ember::occupancy::sampleNumber 07] [ember::occupancy::sampleNumber 08] [ember::occupancy::sampleNumber 010] \
+        [expr {[ember::occupancy::shifts $cell nominal 07 {1e8} $summaryMap] eq [ember::occupancy::shifts $cell nominal 7 {1e8} $summaryMap]}] \
+        [catch {ember::occupancy::sampleNumber 00} message] $message
+} -result {7 8 10 1 1 {an occupancy sample is a whole number from 1, not '00'}}

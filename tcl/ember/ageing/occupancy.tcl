@@ -13,14 +13,17 @@ namespace eval ::ember::occupancy {
     # Quadrature grid over log10 tau_c and log10(tau_e / tau_c), in decades.
     # It reaches six spreads past the widest means that a map may hold.
     variable step 0.25
-    variable captureRange {-18.0 24.0}
+    variable captureRange {-26.0 22.0}
     variable ratioRange {-12.0 12.0}
-    variable meanRange {capture {-6.0 12.0} ratio {-6.0 6.0}}
+    variable meanRange {capture {-14.0 10.0} ratio {-6.0 6.0}}
     variable reach 6.0
 
     # Uniforms are multiplied in chunks, because exp(-mean) underflows past
     # a mean of about 745.
     variable poissonChunk 500.0
+
+    # generator state, set by reseed
+    variable state {1 1}
 }
 
 namespace eval ::ember::occupancy::tcl::mathfunc {}
@@ -364,22 +367,31 @@ proc ::ember::occupancy::poisson {mean} {
     if {![::ember::isNumber $mean] || $mean < 0} {
         error "a Poisson mean must be a number not below zero, not '$mean'"
     }
+
+    # Uniforms come in blocks of about a chunk's need, and what a chunk
+    # leaves of its block is dropped, so every draw takes a fixed path.
     set count 0
     set left [expr {double($mean)}]
     while {$left > 0} {
         set part [expr {min($left, $poissonChunk)}]
         set left [expr {$left - $part}]
         set limit [expr {exp(-$part)}]
-        set product [expr {rand()}]
+        set block [uniforms [expr {int($part) + 16}]]
+        set index 0
+        set product [lindex $block 0]
         while {$product > $limit} {
             incr count
-            set product [expr {$product * rand()}]
+            if {[incr index] == [llength $block]} {
+                set block [uniforms [expr {int($part) + 16}]]
+                set index 0
+            }
+            set product [expr {$product * [lindex $block $index]}]
         }
     }
     return $count
 }
 
-# FNV-1a of the key, as a seed for srand
+# FNV-1a of a key, from 1 to 2147483646
 proc ::ember::occupancy::seed {key} {
     set hash 2166136261
     foreach character [split $key ""] {
@@ -389,11 +401,38 @@ proc ::ember::occupancy::seed {key} {
     return [expr {$hash % 2147483646 + 1}]
 }
 
+# The draws come from L'Ecuyer's combined generator of two multiplicative
+# congruential generators (period about 2.3e18), started from two hashes of
+# the key. Tcl's rand() has a cycle of 2^31 - 2, on which the streams of a
+# few thousand devices already overlap.
+proc ::ember::occupancy::reseed {key} {
+    variable state
+    set state [list [expr {[seed $key] % 2147483562 + 1}] [expr {[seed $key/second] % 2147483398 + 1}]]
+    return
+}
+
+# uniforms in (0, 1)
+proc ::ember::occupancy::uniforms {count} {
+    variable state
+    lassign $state first second
+    set values {}
+    for {set i 0} {$i < $count} {incr i} {
+        set first [expr {40014 * $first % 2147483563}]
+        set second [expr {40692 * $second % 2147483399}]
+        set difference [expr {$first - $second}]
+        if {$difference < 1} {
+            incr difference 2147483562
+        }
+        lappend values [expr {$difference * 4.656613057391769e-10}]
+    }
+    set state [list $first $second]
+    return $values
+}
+
 # One device's traps as a flat list of amplitude, tau_c and tau_e. The
-# generator is reseeded from the device's own seed, and every trap reads
-# its four uniforms in the same order, so a draw never depends on what
-# else is drawn.
-proc ::ember::occupancy::traps {map polarity width length seed} {
+# generator starts from the device's own key, and every trap reads its four
+# uniforms in the same order, so a draw never depends on what else is drawn.
+proc ::ember::occupancy::traps {map polarity width length key} {
     set entry [dict get $map [polarityKey $polarity]]
     set means [deviceMeans $map $polarity $width $length]
     set amplitude [dict get $means amplitude]
@@ -403,14 +442,13 @@ proc ::ember::occupancy::traps {map polarity width length seed} {
     lassign [list [dict get $entry first mu_c] [dict get $entry first delta]] firstCapture firstRatio
     lassign [list [dict get $entry second mu_c] [dict get $entry second delta]] secondCapture secondRatio
 
-    expr {srand($seed)}
+    reseed $key
     set count [poisson [dict get $means count]]
     set traps {}
-    for {set i 0} {$i < $count} {incr i} {
-        set pick [expr {rand()}]
-        set radius [expr {sqrt(-2.0 * log(rand()))}]
-        set angle [expr {6.283185307179586 * rand()}]
-        set eta [expr {-$amplitude * log(rand())}]
+    foreach {pick radiusDraw angleDraw etaDraw} [uniforms [expr {4 * $count}]] {
+        set radius [expr {sqrt(-2.0 * log($radiusDraw))}]
+        set angle [expr {6.283185307179586 * $angleDraw}]
+        set eta [expr {-$amplitude * log($etaDraw)}]
         if {$pick < $weight} {
             set capture [expr {$firstCapture + $captureSpread * $radius * cos($angle)}]
             set ratio [expr {$firstRatio + $ratioSpread * $radius * sin($angle)}]
@@ -445,11 +483,13 @@ proc ::ember::occupancy::deviceShift {traps duty times frequency} {
 
 # Shift sets
 
+# A sample number is read as decimal, because Tcl reads 08 as bad octal
+# and 07 would name a folder other than 7.
 proc ::ember::occupancy::sampleNumber {sample} {
-    if {![string is integer -strict $sample] || $sample < 1} {
+    if {![regexp {^[0-9]{1,9}$} $sample] || [scan $sample %d] < 1} {
         error "an occupancy sample is a whole number from 1, not '$sample'"
     }
-    return [expr {$sample}]
+    return [scan $sample %d]
 }
 
 # Every device's shift at each time, as time -> device -> volts. The seed
@@ -478,7 +518,7 @@ proc ::ember::occupancy::shifts {cell profile sample {times ""} {map ""}} {
                 error "device $name of [dict get $cell name] has m=$multiplier: the trap draw takes one device an instance"
             }
         }
-        set traps [traps $map $polarity $width $length [seed $baseSeed/$sample/$name]]
+        set traps [traps $map $polarity $width $length $baseSeed/$sample/$name]
         foreach time $times shift [deviceShift $traps [dict get $duties $name] $times $frequency] {
             dict set result $time $name $shift
         }
