@@ -10,51 +10,57 @@ calibration_duty 0.5
 # against mu_c, because both set how fast the shift grows from 1e6 s to ten
 # years, so it stays at 2 decades. A fitted ratio spread would trade
 # against delta, because both set how steeply the duty rows rise, so it
-# stays at 1 decade. The quadrature holds mu_c within -6 to 12 and delta
+# stays at 1 decade. The quadrature holds mu_c within -14 to 10 and delta
 # within -6 to 6 (decades).
+#
+# The upper bound of mu_c is a choice and not a fit. The targets do not say
+# how many traps lie out of reach of ten years, so a fit can always move
+# more of them there and raise n_T. We hold the mean capture time of a
+# component within 1e10 s, thirty times the ten-year span, and a component
+# that ends on this bound sets n_T by it.
 spreads {
     capture_decades 2
     ratio_decades 1
 }
 
 nmos {
-    weight 0.322187
-    first {mu_c -6.000000 delta -1.531874}
-    second {mu_c 9.078314 delta 2.178447}
+    weight 0.236817
+    first {mu_c -6.972150 delta -3.084366}
+    second {mu_c 9.237732 delta 0.977324}
     oxide_m 2.2404e-9
     permittivity 3.9
     row_mv 33.75
-    expected_occupancy 0.330950
-    density_per_um2 9810.45
+    expected_occupancy 0.292787
+    density_per_um2 11089.2
     residuals_pct {
         duty_50   0.0000
-        duty_60   -0.5434
-        duty_70   -0.9880
-        duty_80   -0.8253
-        duty_90   1.4150
-        duty_100  -0.0242
-        time_1e6  -0.1437
-        time_1e8  0.3448
+        duty_60   0.2293
+        duty_70   0.0650
+        duty_80   -0.1938
+        duty_90   0.0540
+        duty_100  -0.0006
+        time_1e6  0.0001
+        time_1e8  0.0031
     }
 }
 
 pmos {
-    weight 0.100818
-    first {mu_c 6.121133 delta 1.048431}
-    second {mu_c 12.000000 delta 1.064119}
+    weight 0.149342
+    first {mu_c 4.757285 delta 1.017755}
+    second {mu_c 10.000000 delta 1.034495}
     oxide_m 1.9704e-9
     permittivity 3.9
     row_mv 68.57
-    expected_occupancy 0.104780
-    density_per_um2 71582.1
+    expected_occupancy 0.274653
+    density_per_um2 27308.5
     residuals_pct {
         duty_50   0.0000
-        duty_60   0.1444
-        duty_70   -0.0791
-        duty_80   -0.4240
-        duty_90   -0.6024
-        duty_100  0.6061
-        time_1e6  0.0058
-        time_1e8  -0.1310
+        duty_60   0.1281
+        duty_70   -0.1224
+        duty_80   -0.4885
+        duty_90   -0.6599
+        duty_100  0.6859
+        time_1e6  0.0032
+        time_1e8  -0.1332
     }
 }

@@ -76,3 +76,40 @@ test cetfit-least-2 {no end, or an objective that is not a number, fails} -body 
         interp delete $tool
     }
 } -result {1 {no fit ended} 1 {a fit ended with the objective 'nan', which is not a number}}
+
+# The stored numbers are the fit's end point: a step of 0.01 decade in any
+# mean, or 0.001 in the weight, either way, raises the objective, unless
+# the step leaves the range that the map may hold.
+test cetfit-optimum-1 {the committed map is a local optimum of the fit in every number not on a bound} -body {
+    set tool [cetfitTool]
+    set map [ember::occupancy::readMap]
+    set table [ember::dutytable::read]
+    set limits $ember::occupancy::meanRange
+    set lower {}
+    try {
+        foreach polarity {n p} {
+            set entry [dict get $map [ember::occupancy::polarityKey $polarity]]
+            set numbers [list [dict get $entry weight] [dict get $entry first mu_c] [dict get $entry first delta] \
+                [dict get $entry second mu_c] [dict get $entry second delta]]
+            set centre [$tool eval [list objectiveAt $polarity $table $numbers]]
+            foreach index {0 1 2 3 4} range [list {0 1} [dict get $limits capture] [dict get $limits ratio] \
+                    [dict get $limits capture] [dict get $limits ratio]] {
+                set step [expr {$index == 0 ? 0.001 : 0.01}]
+                foreach sign {-1 1} {
+                    set value [expr {[lindex $numbers $index] + $sign * $step}]
+                    if {$value <= [lindex $range 0] || $value >= [lindex $range 1]} {
+                        continue
+                    }
+                    set moved [$tool eval [list objectiveAt $polarity $table [lreplace $numbers $index $index $value]]]
+                    if {$moved < $centre} {
+                        lappend lower [format "%s number %d by %+g: %.4g < %.4g" $polarity $index \
+                            [expr {$sign * $step}] $moved $centre]
+                    }
+                }
+            }
+        }
+    } finally {
+        interp delete $tool
+    }
+    set lower
+} -result {}

@@ -16,9 +16,9 @@ set spreads {capture_decades 2 ratio_decades 1}
 # starting points {weight mu_c delta mu_c delta}, tried in this order
 set starts {
     {0.5 3.0 1.0 9.0 -2.0}
-    {0.5 5.0 0.5 11.0 0.5}
+    {0.5 5.0 0.5 9.5 0.5}
     {0.3 2.0 -2.0 8.0 1.0}
-    {0.7 7.0 1.5 13.0 -1.0}
+    {0.7 7.0 1.5 10.0 -1.0}
     {0.5 0.0 0.0 6.0 2.0}
     {0.2 9.0 -3.0 4.0 1.0}
 }
@@ -54,6 +54,19 @@ proc objective {logit firstCapture firstRatio secondCapture secondRatio} {
         set sum [expr {$sum + $residual * $residual}]
     }
     return $sum
+}
+
+# Objective at given numbers {weight mu_c delta mu_c delta} of one polarity
+proc objectiveAt {polarity table numbers} {
+    global targets grids frequency tenYears exponent calibrationDuty
+    set targets [ember::occupancy::targets $table $polarity $tenYears $exponent $calibrationDuty]
+    set grids [ember::occupancy::targetGrids $targets $frequency]
+    lassign $numbers weight firstCapture firstRatio secondCapture secondRatio
+    if {$weight <= 0 || $weight >= 1} {
+        error "a weight of $weight has no logit"
+    }
+    return [objective [expr {log($weight / (1.0 - $weight))}] $firstCapture $firstRatio \
+        $secondCapture $secondRatio]
 }
 
 # The end point with the least objective, the first of equals
@@ -163,6 +176,12 @@ calibration_duty $calibrationDuty
 # against delta, because both set how steeply the duty rows rise, so it
 # stays at 1 decade. The quadrature holds mu_c within [bounds capture] and delta
 # within [bounds ratio] (decades).
+#
+# The upper bound of mu_c is a choice and not a fit. The targets do not say
+# how many traps lie out of reach of ten years, so a fit can always move
+# more of them there and raise n_T. We hold the mean capture time of a
+# component within 1e10 s, thirty times the ten-year span, and a component
+# that ends on this bound sets n_T by it.
 spreads \{
     capture_decades [dict get $spreads capture_decades]
     ratio_decades [dict get $spreads ratio_decades]
