@@ -492,3 +492,94 @@ below were fixed. D10 is a fault of the first version of the fix for D6, found b
      - the runner prints a listed miss that fails by its result as a listed miss, and one that
        stops with an error still as ``FAILED``
      - ``runner-miss-7``, ``runner-miss-8``
+
+Occupancy method
+----------------
+
+A fresh reader was given the requirements of the occupancy method and the change that built it,
+and ran concrete cases against the package in a copy of the project. The findings below were
+fixed except where the fix column says otherwise. The figures of the failing cases are from those
+runs, on the map that was committed at the time, and the map was refitted after O2 and O3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - O1
+     - Every Eq. 1 test had f tau of at least 100, where the first factor is its high-frequency
+       limit or 1. A first factor written as that limit passed all 28 tests, while the fitted
+       NMOS map put a component at a median tau_e of 2.5 periods, and with it E[P_occ] moved from
+       0.3310 to 0.2841. The ageing note also said that this component's traps reach their
+       equilibrium long before 1e6 s, but they fill and empty within every period.
+     - medium
+     - Eq. 1 against the two-state recursion at f tau from 0.01 to 10 (144 points), and the
+       low-frequency limit. The note says that Eq. 1 gives the occupancy at the end of a stress
+       phase, which the DC deck applies, and that a cycle average of such traps would be lower.
+       The method keeps Eq. 1 as its source gives it.
+     - ``eq1-cycling-1`` to ``-3``
+   * - O2
+     - The NMOS miss at DF 0.9 (+1.415%) came from the quadrature's bound on mu_c (-6), on which
+       the fit ended. With the bound at -14 the same starts reach mu_c -6.97, and every NMOS
+       target is met within 0.23%.
+     - medium
+     - the lower bound of mu_c is -14 and the grid reaches six spreads past it, the map was
+       refitted, and a test checks that the stored map is a local optimum in every number not
+       on a bound
+     - ``cetfit-residual-1``, ``cetfit-optimum-1``, ``make check-cet-map``
+   * - O3
+     - The PMOS fit ended on the upper bound of mu_c (12), and its trap density of 71,582 per
+       um^2 (1,396 traps in the pull-up) was set by that bound. With the second mu_c held at 10,
+       11, 13 and 16 the worst residual was 0.69, 0.64, 0.58 and 0.50%, the density 27,309,
+       40,332, 161,246 and 7,951,890 per um^2, and the ten-year spread of the shift 10.2 to 10.1%
+       of its mean. The targets do not fix how many traps lie out of reach.
+     - medium
+     - the upper bound is a stated choice, 1e10 s (thirty times the ten-year span), given with its
+       reason in the map file, and the notes say that a component on it sets n_T. The spread that
+       the method adds barely depends on the choice.
+     - ``occupancy-targets-1`` to ``-4`` on the refitted map
+   * - O4
+     - Tcl's ``rand()`` has a cycle of 2^31 - 2. Over samples 1 to 200 of both cells three pairs of
+       device streams overlapped, one of them sharing 258 of 576 traps (sample 11 xnr and sample
+       103 xrd), and 1.46% of the numbers of the PMOS calibration draw were reused.
+     - low
+     - L'Ecuyer's combined generator (period about 2.3e18), started from two FNV-1a hashes of the
+       device's key, in place of ``rand()``
+     - ``occupancy-traps-1``, ``occupancy-poisson-1`` to ``-4``
+   * - O5
+     - ``1e400`` passed as a number, because Tcl reads it as Inf. Eq. 1 took tau_c = 1e400, f =
+       1e400 ended in a bare domain error, and the Poisson draw of 1e400 never returned.
+     - low
+     - a number must be finite after it is read
+     - ``numbers-finite-1`` to ``-3``
+   * - O6
+     - ``occupancy-sets-4`` compared two calls that cannot differ, because the corner is not an
+       input of the shift set.
+     - low
+     - a test runs the bit-cell command at tt and at ss to the written deck and compares the
+       shifts that the decks take
+     - ``cli-bitcell-7``
+   * - O7
+     - ``-sample 07`` drew sample 7 but named its folder and rows 07, and ``-sample 08`` was
+       refused as bad octal.
+     - low
+     - a sample number is read as decimal and used in that form everywhere
+     - ``cli-bitcell-6``, ``cli-bitcell-7``, ``summary-sample-1``
+   * - O8
+     - The ageing note put the lower hold lobes of sample 1 down to the cell's asymmetry alone,
+       while its NMOS shifts at 1e8 s (27.98 and 27.59 mV) are also below the table's 33.75 mV,
+       and it called 0.64 standard errors "about one".
+     - low
+     - the note gives both causes and the figures as computed
+     - the ageing note, section *Occupancy method*
+   * - O9
+     - Nothing committed tied the stored numbers to the fit. A refit by hand gave the committed
+       file byte for byte.
+     - low
+     - ``make check-cet-map`` refits under ``build/`` and compares, outside CI (about 15 minutes),
+       and ``cetfit-optimum-1`` runs in CI
+     - ``make check-cet-map``, ``cetfit-optimum-1``

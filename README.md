@@ -77,5 +77,5 @@ design note *Bit-cell stability*, section *Results*, and both ageing methods in 
 *Ageing methods*. An occupancy sample goes to `build/bitcell/<corner>/<cell>/occupancy/<K>/`,
 which `make` does not build yet.
 
-`make cet-map` refits the CET map (about 14 minutes on one core) and rewrites `data/cet_map.tcl`.
+`make cet-map` refits the CET map (about 15 minutes on one core) and rewrites `data/cet_map.tcl`.
 It runs outside CI, and the tests recompute every stored residual from the committed file.
