@@ -314,8 +314,8 @@ that is not built yet gives its rule as the fix and names the pending row that h
      - medium
      - the seed of a device comes from the base seed, the sample number and the instance name
        only, so corners, supplies and the common 6T/8T core are paired
-     - ``occupancy-sets-3`` (sample 7 alone and in a run of ten), ``occupancy-sets-4`` (tt and
-       ss), ``occupancy-sets-6`` (6T and 8T core)
+     - ``occupancy-sets-3`` (sample 7 alone and in a run of ten), ``cli-bitcell-7`` (the decks
+       at tt and ss), ``occupancy-sets-6`` (6T and 8T core)
    * - R28
      - A calibration bound of two standard errors fails a correct calibration about one time in
        22 per polarity, and under a fixed seed it fails for good. On a large draw it tests the
