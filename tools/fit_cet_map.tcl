@@ -23,9 +23,10 @@ set starts {
     {0.2 9.0 -3.0 4.0 1.0}
 }
 
-proc mapOf {weight firstCapture firstRatio secondCapture secondRatio} {
+# A map of one polarity, the one being fitted
+proc mapOf {polarity weight firstCapture firstRatio secondCapture secondRatio} {
     global spreads
-    return [dict create spreads $spreads nmos [dict create weight $weight \
+    return [dict create spreads $spreads [ember::occupancy::polarityKey $polarity] [dict create weight $weight \
         first [dict create mu_c $firstCapture delta $firstRatio] \
         second [dict create mu_c $secondCapture delta $secondRatio]]]
 }
@@ -33,7 +34,7 @@ proc mapOf {weight firstCapture firstRatio secondCapture secondRatio} {
 # Sum of squared relative residuals. The weight is searched through a
 # logistic, so that every step of the search stays within 0 to 1.
 proc objective {logit firstCapture firstRatio secondCapture secondRatio} {
-    global targets grids tenYears calibrationDuty
+    global targets grids tenYears calibrationDuty fitting
     set weight [expr {1.0 / (1.0 + exp(-$logit))}]
     lassign [dict get $::ember::occupancy::meanRange capture] captureLow captureHigh
     lassign [dict get $::ember::occupancy::meanRange ratio] ratioLow ratioHigh
@@ -47,8 +48,8 @@ proc objective {logit firstCapture firstRatio secondCapture secondRatio} {
     if {$outside > 0} {
         return [expr {1e3 + $outside}]
     }
-    set residuals [ember::occupancy::residuals [mapOf $weight $firstCapture $firstRatio \
-        $secondCapture $secondRatio] n $targets $grids $tenYears $calibrationDuty]
+    set residuals [ember::occupancy::residuals [mapOf $fitting $weight $firstCapture $firstRatio \
+        $secondCapture $secondRatio] $fitting $targets $grids $tenYears $calibrationDuty]
     set sum 0.0
     dict for {name residual} $residuals {
         set sum [expr {$sum + $residual * $residual}]
@@ -58,7 +59,8 @@ proc objective {logit firstCapture firstRatio secondCapture secondRatio} {
 
 # Objective at given numbers {weight mu_c delta mu_c delta} of one polarity
 proc objectiveAt {polarity table numbers} {
-    global targets grids frequency tenYears exponent calibrationDuty
+    global targets grids frequency tenYears exponent calibrationDuty fitting
+    set fitting $polarity
     set targets [ember::occupancy::targets $table $polarity $tenYears $exponent $calibrationDuty]
     set grids [ember::occupancy::targetGrids $targets $frequency]
     lassign $numbers weight firstCapture firstRatio secondCapture secondRatio
@@ -89,7 +91,8 @@ proc least {ends} {
 
 # Nelder-Mead from each start, restarted twice from its own end point
 proc fit {polarity table startCount} {
-    global targets grids frequency tenYears exponent calibrationDuty starts
+    global targets grids frequency tenYears exponent calibrationDuty starts fitting
+    set fitting $polarity
     set targets [ember::occupancy::targets $table $polarity $tenYears $exponent $calibrationDuty]
     set grids [ember::occupancy::targetGrids $targets $frequency]
     set ends {}
@@ -124,9 +127,7 @@ proc block {polarity table numbers} {
     lassign $numbers weight firstCapture firstRatio secondCapture secondRatio
     set key [ember::occupancy::polarityKey $polarity]
     set oxide [ember::kit::oxide $polarity]
-    set map [dict create spreads $spreads $key [dict create weight $weight \
-        first [dict create mu_c $firstCapture delta $firstRatio] \
-        second [dict create mu_c $secondCapture delta $secondRatio]]]
+    set map [mapOf $polarity {*}$numbers]
     set targets [ember::occupancy::targets $table $polarity $tenYears $exponent $calibrationDuty]
     set grids [ember::occupancy::targetGrids $targets $frequency]
     set residuals [ember::occupancy::residuals $map $polarity $targets $grids $tenYears $calibrationDuty]

@@ -280,26 +280,6 @@ proc ::ember::occupancy::polarityKey {polarity} {
 # Each target as {name duty time value}: the duty rows at ten years as
 # ratios to the 50:50 row, and the growth to 1e6 s and 1e8 s under the
 # assumed power law, relative to ten years
-proc ::ember::occupancy::targets {table polarity tenYears exponent calibrationDuty} {
-    set reference ""
-    foreach duty [dict get $table duty] shift [dict get $table $polarity] {
-        if {abs($duty - $calibrationDuty) < 1e-9} {
-            set reference $shift
-        }
-    }
-    if {$reference eq ""} {
-        error "the duty table has no row at DF $calibrationDuty for the calibration"
-    }
-    set targets {}
-    foreach duty [dict get $table duty] shift [dict get $table $polarity] {
-        lappend targets [list duty_[expr {round($duty * 100)}] $duty $tenYears [expr {$shift / $reference}]]
-    }
-    foreach time {1e6 1e8} {
-        lappend targets [list time_$time $calibrationDuty $time [expr {($time / $tenYears) ** $exponent}]]
-    }
-    return $targets
-}
-
 # the calibration row, in volts
 proc ::ember::occupancy::calibrationRow {table polarity calibrationDuty} {
     foreach duty [dict get $table duty] shift [dict get $table $polarity] {
@@ -308,6 +288,18 @@ proc ::ember::occupancy::calibrationRow {table polarity calibrationDuty} {
         }
     }
     error "the duty table has no row at DF $calibrationDuty for the calibration"
+}
+
+proc ::ember::occupancy::targets {table polarity tenYears exponent calibrationDuty} {
+    set reference [calibrationRow $table $polarity $calibrationDuty]
+    set targets {}
+    foreach duty [dict get $table duty] shift [dict get $table $polarity] {
+        lappend targets [list duty_[expr {round($duty * 100)}] $duty $tenYears [expr {$shift / $reference}]]
+    }
+    foreach time {1e6 1e8} {
+        lappend targets [list time_$time $calibrationDuty $time [expr {($time / $tenYears) ** $exponent}]]
+    }
+    return $targets
 }
 
 # one grid a target
