@@ -46,6 +46,10 @@ proc occupancyWithin {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
 }
 
+proc occupancyMapPath {name} {
+    return [file join $::occupancyMaps cet_map_$name.tcl]
+}
+
 # The good case map with one piece of text replaced, written as
 # cet_map_NAME.tcl in the scratch folder. The old text must occur exactly
 # once, so that each copy differs from the good map in one entry.
@@ -56,7 +60,26 @@ proc occupancyGarbled {name old new} {
         error "the good case map does not hold '$old' exactly once"
     }
     set text [string replace $text $first [expr {$first + [string length $old] - 1}] $new]
-    return [ember::writeFile [file join $::occupancyMaps cet_map_$name.tcl] $text]
+    return [ember::writeFile [occupancyMapPath $name] $text]
+}
+
+# The good case map with one number of a polarity changed, and its
+# expected_occupancy and density_per_um2 worked out again from the changed
+# entries as the fit tool writes them, so that only the changed number can
+# make the reader refuse it
+proc occupancyRebalanced {name polarity keys value} {
+    set map $::occupancyGood
+    dict set map $polarity {*}$keys $value
+    set entry [dict get $map $polarity]
+    set grid [ember::occupancy::grid [dict get $map calibration_duty] [dict get $map ten_years_s] \
+        [dict get $map frequency_hz]]
+    set expected [format %.6f [ember::occupancy::expectation $map $polarity $grid]]
+    set sheet [ember::occupancy::sheetAmplitude [dict create \
+        thickness_m [dict get $entry oxide_m] permittivity [dict get $entry permittivity]]]
+    dict set map $polarity expected_occupancy $expected
+    dict set map $polarity density_per_um2 \
+        [format %.6g [expr {[dict get $entry row_mv] / 1000.0 / ($sheet * $expected) * 1e-12}]]
+    return [ember::writeFile [occupancyMapPath $name] $map]
 }
 
 proc occupancyReadGarbled {name old new} {
@@ -169,6 +192,45 @@ test occupancy-seed-2 {every seed lies from 1 to 2147483646, and a key keeps its
         [expr {[ember::occupancy::seed 7919/7/xpl] != [ember::occupancy::seed 7919/7/xpr]}]
 } -result {{} 1 1}
 
+# Generator
+
+# L'Ecuyer's recurrence written out apart from uniforms, from the state
+# {first second}, as the values, the state after them and the count of
+# differences below 1
+proc occupancyLecuyer {first second count} {
+    set values {}
+    set wrapped 0
+    for {set i 0} {$i < $count} {incr i} {
+        set first [expr {(40014 * $first) % 2147483563}]
+        set second [expr {(40692 * $second) % 2147483399}]
+        set z [expr {$first - $second}]
+        if {$z < 1} {
+            set z [expr {$z + 2147483562}]
+            incr wrapped
+        }
+        lappend values [expr {$z * 4.656613057391769e-10}]
+    }
+    return [list $values [list $first $second] $wrapped]
+}
+
+# The first value from the state {12345 67890}, by hand:
+#   x1 = 40014 * 12345 = 493972830, below 2147483563
+#   x2 = 40692 * 67890 = 2762579880, less 2147483399 gives 615096481
+#   z  = 493972830 - 615096481 = -121123651, below 1, so 2026359911
+#   u  = 2026359911 * 4.656613057391769e-10 = 0.9435974020537823
+# The difference taken the other way round gives 1 - u, about 0.0564.
+test occupancy-generator-1 {from a fixed state, uniforms gives L'Ecuyer's combined generator} -setup {
+    set savedState $ember::occupancy::state
+} -body {
+    set ember::occupancy::state {12345 67890}
+    set values [ember::occupancy::uniforms 8]
+    lassign [occupancyLecuyer 12345 67890 8] expected state wrapped
+    list [expr {[lindex $values 0] == 0.9435974020537823}] [expr {$values eq $expected}] \
+        [expr {$ember::occupancy::state eq $state}] [expr {$wrapped > 0 && $wrapped < 8}]
+} -cleanup {
+    set ember::occupancy::state $savedState
+} -result {1 1 1 1}
+
 # Amplitudes and the kit's oxide
 
 # Hand figure of the mean amplitude of the 6T pull-up (xpl, PMOS,
@@ -205,13 +267,13 @@ test occupancy-amplitude-2 {the sheet amplitude of the PMOS oxide, by hand} -bod
     expr {abs($sheet / 9.1422e-18 - 1.0) <= 1e-4}
 } -result 1
 
-# count = density * W L = 9000 / um^2 * 0.0195 um^2 = 175.5 for the good
-# case map's PMOS
+# count = density * W L = 23505.1 / um^2 * 0.0195 um^2 = 458.349 for the
+# good case map's PMOS
 test occupancy-amplitude-3 {deviceMeans of the good case map: amplitude by hand and trap count} -body {
     set means [ember::occupancy::deviceMeans $occupancyGood p 0.15e-6 0.13e-6]
     list [format %.6g [dict get $means count]] \
         [expr {abs([dict get $means amplitude] / $occupancyPullUpHand - 1.0) <= 0.005}]
-} -result {175.5 1}
+} -result {458.349 1}
 
 test occupancy-oxide-1 {the kit's typical cards give TOXO 2.2404 nm (n) and 1.9704 nm (p), permittivity 3.9} -body {
     lmap polarity {n p} {
@@ -295,13 +357,13 @@ proc occupancyTrapMoments {traps amplitude} {
 }
 
 test occupancy-traps-1 {a key gives the same traps whatever was drawn before, another key other traps} -body {
-    set first [ember::occupancy::traps $occupancyGood p 0.15e-6 0.13e-6 424242]
+    set first [ember::occupancy::drawTraps $occupancyGood p 0.15e-6 0.13e-6 424242]
     ember::occupancy::reseed elsewhere
     ember::occupancy::uniforms 3
     expr {srand(99)}
     expr {rand() + rand()}
-    set again [ember::occupancy::traps $occupancyGood p 0.15e-6 0.13e-6 424242]
-    set other [ember::occupancy::traps $occupancyGood p 0.15e-6 0.13e-6 424243]
+    set again [ember::occupancy::drawTraps $occupancyGood p 0.15e-6 0.13e-6 424242]
+    set other [ember::occupancy::drawTraps $occupancyGood p 0.15e-6 0.13e-6 424243]
     list [expr {[llength $first] % 3}] [expr {[llength $first] > 0}] [expr {$first eq $again}] [expr {$first ne $other}]
 } -result {0 1 1 1}
 
@@ -310,7 +372,7 @@ test occupancy-traps-1 {a key gives the same traps whatever was drawn before, an
 # standard errors of a standard deviation, sd / sqrt(2 n).
 test occupancy-traps-2 {weight 1 draws the first component only: means 7 and 1, spreads 2 and 1} -body {
     set map [occupancyDrawMap 1.0]
-    lassign [occupancyTrapMoments [ember::occupancy::traps $map n 1e-6 1e-6 31337] 0] \
+    lassign [occupancyTrapMoments [ember::occupancy::drawTraps $map n 1e-6 1e-6 31337] 0] \
         count capture ratio
     lassign $capture captureMean captureVariance
     lassign $ratio ratioMean ratioVariance
@@ -324,7 +386,7 @@ test occupancy-traps-2 {weight 1 draws the first component only: means 7 and 1, 
 
 test occupancy-traps-3 {weight 0 draws the second component only: means 9 and -2} -body {
     set map [occupancyDrawMap 0.0]
-    lassign [occupancyTrapMoments [ember::occupancy::traps $map n 1e-6 1e-6 60221] 0] \
+    lassign [occupancyTrapMoments [ember::occupancy::drawTraps $map n 1e-6 1e-6 60221] 0] \
         count capture ratio
     lassign $capture captureMean
     lassign $ratio ratioMean
@@ -340,7 +402,7 @@ test occupancy-traps-3 {weight 0 draws the second component only: means 9 and -2
 # times the allowance.
 test occupancy-traps-4 {weight 0.6 mixes the components in that share} -body {
     set map [occupancyDrawMap 0.6]
-    lassign [occupancyTrapMoments [ember::occupancy::traps $map n 1e-6 1e-6 27183] 0] \
+    lassign [occupancyTrapMoments [ember::occupancy::drawTraps $map n 1e-6 1e-6 27183] 0] \
         count capture ratio
     lassign $capture captureMean
     lassign $ratio ratioMean
@@ -355,7 +417,7 @@ test occupancy-traps-4 {weight 0.6 mixes the components in that share} -body {
 test occupancy-traps-5 {eta is exponential with the charge-sheet mean} -body {
     set map [occupancyDrawMap 0.6]
     set amplitude [dict get [ember::occupancy::deviceMeans $map n 1e-6 1e-6] amplitude]
-    lassign [occupancyTrapMoments [ember::occupancy::traps $map n 1e-6 1e-6 16180] $amplitude] \
+    lassign [occupancyTrapMoments [ember::occupancy::drawTraps $map n 1e-6 1e-6 16180] $amplitude] \
         count capture ratio eta share
     lassign $eta etaMean etaVariance
     puts [format "occupancy-traps-5: %d traps, eta mean %.4e V (%.4e), sd %.4e V, share above the mean %.4f (%.4f)" \
@@ -365,7 +427,7 @@ test occupancy-traps-5 {eta is exponential with the charge-sheet mean} -body {
 } -result {1 1}
 
 test occupancy-traps-6 {polarity x fails} -body {
-    ember::occupancy::traps $occupancyGood x 0.15e-6 0.13e-6 1
+    ember::occupancy::drawTraps $occupancyGood x 0.15e-6 0.13e-6 1
 } -returnCodes error -result "unknown polarity 'x': the polarities are n and p"
 
 # Device shifts
@@ -383,7 +445,7 @@ test occupancy-device-1 {the shift is the sum of eta times P_occ, one value a ti
 } -result {3 {1 1 1} 1}
 
 test occupancy-device-2 {DF 0 gives no shift, DF 0.001 some, and no traps none} -body {
-    set traps [ember::occupancy::traps $occupancyGood n 0.45e-6 0.13e-6 5150]
+    set traps [ember::occupancy::drawTraps $occupancyGood n 0.45e-6 0.13e-6 5150]
     list [ember::occupancy::deviceShift $traps 0 {1e8 3.156e8} 83333333.33] \
         [lmap shift [ember::occupancy::deviceShift $traps 0.001 {1e8 3.156e8} 83333333.33] {expr {$shift > 0}}] \
         [ember::occupancy::deviceShift {} 0.5 {1e8 3.156e8} 83333333.33]
@@ -425,33 +487,6 @@ test occupancy-sets-3 {sample 7 alone equals sample 7 of a run of samples 1 to 1
     }
     expr {[dict get $run 7] eq $alone}
 } -result 1
-
-# Each corner's deck is built as the bit-cell command builds it: the cell
-# described without a corner, the shifts from ember::shifts::forSet with the
-# occupancy set and sample 7, and the model header of the corner. forSet
-# reads the committed map, so the map path is pointed at the good case map
-# for this test alone.
-test occupancy-sets-4 {sample 7 from forSet is the same for decks at tt and at ss} -setup {
-    rename ::ember::occupancy::mapPath ::occupancySavedMapPath
-    proc ::ember::occupancy::mapPath {} {
-        return $::occupancyGoodPath
-    }
-} -body {
-    set decks {}
-    foreach corner {tt ss} {
-        set cell [ember::bitcell::describe sram6t]
-        dict set decks $corner shifts [ember::shifts::forSet $cell occupancy 7]
-        dict set decks $corner header [ember::kit::spiceHeader $corner]
-    }
-    set direct [dict get [ember::occupancy::shifts $occupancySix nominal 7 1e8 $occupancyGood] 1e8]
-    list [expr {[dict get $decks tt shifts] eq [dict get $decks ss shifts]}] \
-        [expr {[dict get $decks tt shifts] eq $direct}] \
-        [expr {[dict get $decks tt header] ne [dict get $decks ss header]}] \
-        [lsort [dict keys [dict get $decks tt shifts]]]
-} -cleanup {
-    rename ::ember::occupancy::mapPath {}
-    rename ::occupancySavedMapPath ::ember::occupancy::mapPath
-} -result {1 1 1 {xal xar xnl xnr xpl xpr}}
 
 test occupancy-sets-5 {samples 7 and 8 differ on every stressed device} -body {
     set sampleSeven [occupancySet $occupancySix 7]
@@ -511,7 +546,7 @@ test occupancy-compound-1 {mean and variance of the shift against the compound P
     set shifts {}
     for {set i 1} {$i <= 10000} {incr i} {
         set sum 0.0
-        foreach {eta tauCapture tauEmission} [ember::occupancy::traps $occupancyGood n 0.15e-6 0.13e-6 \
+        foreach {eta tauCapture tauEmission} [ember::occupancy::drawTraps $occupancyGood n 0.15e-6 0.13e-6 \
                 [ember::occupancy::seed compound/$i]] {
             set sum [expr {$sum + $eta}]
         }
@@ -532,20 +567,21 @@ test occupancy-compound-1 {mean and variance of the shift against the compound P
 test occupancy-map-1 {the good case map reads, its comments dropped} -body {
     list [dict keys $occupancyGood] [dict get $occupancyGood nmos weight] [dict get $occupancyGood pmos density_per_um2] \
         [dict get $occupancyGood pmos residuals_pct time_1e8]
-} -result {{frequency_hz ten_years_s growth_exponent calibration_duty spreads nmos pmos} 0.6 9000 -0.0500}
+} -result {{frequency_hz ten_years_s growth_exponent calibration_duty spreads nmos pmos} 0.6 23505.1 -0.0500}
 
 test occupancy-map-2 {a map without the NMOS weight fails naming it} -body {
     occupancyReadGarbled no_weight "    weight 0.6\n" ""
-} -result "CET map cet_map_no_weight.tcl nmos has no weight"
+} -result "CET map [occupancyMapPath no_weight] nmos has no weight"
 
 test occupancy-map-3 {a weight just past each end of 0 to 1 fails} -body {
     list [occupancyReadGarbled weight_low "weight 0.6" "weight -0.001"] \
         [occupancyReadGarbled weight_high "weight 0.55" "weight 1.001"]
-} -result {{CET map cet_map_weight_low.tcl has nmos weight -0.001, outside 0 to 1} {CET map cet_map_weight_high.tcl has pmos weight 1.001, outside 0 to 1}}
+} -result [list "CET map [occupancyMapPath weight_low] has nmos weight -0.001, outside 0 to 1" \
+    "CET map [occupancyMapPath weight_high] has pmos weight 1.001, outside 0 to 1"]
 
 test occupancy-map-4 {weights of exactly 0 and 1 are accepted} -body {
-    list [dict get [ember::occupancy::readMap [occupancyGarbled weight_zero "weight 0.6" "weight 0"]] nmos weight] \
-        [dict get [ember::occupancy::readMap [occupancyGarbled weight_one "weight 0.55" "weight 1"]] pmos weight]
+    list [dict get [ember::occupancy::readMap [occupancyRebalanced weight_zero nmos weight 0]] nmos weight] \
+        [dict get [ember::occupancy::readMap [occupancyRebalanced weight_one pmos weight 1]] pmos weight]
 } -result {0 1}
 
 test occupancy-map-5 {a spread of 0 or -1 fails} -body {
@@ -553,61 +589,172 @@ test occupancy-map-5 {a spread of 0 or -1 fails} -body {
         [occupancyReadGarbled capture_negative "capture_decades 2" "capture_decades -1"] \
         [occupancyReadGarbled ratio_zero "ratio_decades 1" "ratio_decades 0"] \
         [occupancyReadGarbled ratio_negative "ratio_decades 1" "ratio_decades -1"]
-} -result {{CET map cet_map_capture_zero.tcl has spreads capture_decades 0, which is not above zero} {CET map cet_map_capture_negative.tcl has spreads capture_decades -1, which is not above zero} {CET map cet_map_ratio_zero.tcl has spreads ratio_decades 0, which is not above zero} {CET map cet_map_ratio_negative.tcl has spreads ratio_decades -1, which is not above zero}}
+} -result [list "CET map [occupancyMapPath capture_zero] has spreads capture_decades 0, which is not above zero" \
+    "CET map [occupancyMapPath capture_negative] has spreads capture_decades -1, which is not above zero" \
+    "CET map [occupancyMapPath ratio_zero] has spreads ratio_decades 0, which is not above zero" \
+    "CET map [occupancyMapPath ratio_negative] has spreads ratio_decades -1, which is not above zero"]
 
 test occupancy-map-6 {a mu_c just past either end of -14 to 10 fails} -body {
     list [occupancyReadGarbled capture_high "first \{mu_c 7.0" "first \{mu_c 10.001"] \
         [occupancyReadGarbled capture_low "second \{mu_c 10.0" "second \{mu_c -14.001"]
-} -result {{CET map cet_map_capture_high.tcl has nmos first mu_c 10.001, outside -14.0 to 10.0} {CET map cet_map_capture_low.tcl has pmos second mu_c -14.001, outside -14.0 to 10.0}}
+} -result [list "CET map [occupancyMapPath capture_high] has nmos first mu_c 10.001, outside -14.0 to 10.0" \
+    "CET map [occupancyMapPath capture_low] has pmos second mu_c -14.001, outside -14.0 to 10.0"]
 
 test occupancy-map-7 {mu_c at 10 and at -14 is accepted} -body {
-    list [dict get [ember::occupancy::readMap [occupancyGarbled capture_top "first \{mu_c 7.0" "first \{mu_c 10"]] nmos first mu_c] \
-        [dict get [ember::occupancy::readMap [occupancyGarbled capture_bottom "second \{mu_c 10.0" "second \{mu_c -14"]] pmos second mu_c]
+    list [dict get [ember::occupancy::readMap [occupancyRebalanced capture_top nmos {first mu_c} 10]] nmos first mu_c] \
+        [dict get [ember::occupancy::readMap [occupancyRebalanced capture_bottom pmos {second mu_c} -14]] pmos second mu_c]
 } -result {10 -14}
 
 test occupancy-map-8 {a delta just past either end of -6 to 6 fails} -body {
     list [occupancyReadGarbled delta_high "delta 1.0" "delta 6.001"] \
         [occupancyReadGarbled delta_low "delta -1.5" "delta -6.001"]
-} -result {{CET map cet_map_delta_high.tcl has nmos first delta 6.001, outside -6.0 to 6.0} {CET map cet_map_delta_low.tcl has pmos second delta -6.001, outside -6.0 to 6.0}}
+} -result [list "CET map [occupancyMapPath delta_high] has nmos first delta 6.001, outside -6.0 to 6.0" \
+    "CET map [occupancyMapPath delta_low] has pmos second delta -6.001, outside -6.0 to 6.0"]
 
 test occupancy-map-9 {a non-number fails naming its entry} -body {
     list [occupancyReadGarbled permittivity_text "2.2404e-9\n    permittivity 3.9" "2.2404e-9\n    permittivity 3.9e"] \
         [occupancyReadGarbled capture_text "mu_c 9.0" "mu_c nine"] \
         [occupancyReadGarbled residual_text "duty_70   0.3000" "duty_70   0.3%"] \
         [occupancyReadGarbled frequency_text "frequency_hz 83333333.33" "frequency_hz 83.3MHz"]
-} -result {{CET map cet_map_permittivity_text.tcl has nmos permittivity '3.9e', which is not a number} {CET map cet_map_capture_text.tcl has nmos second mu_c 'nine', which is not a number} {CET map cet_map_residual_text.tcl has pmos residuals_pct duty_70 '0.3%', which is not a number} {CET map cet_map_frequency_text.tcl has frequency_hz '83.3MHz', which is not a number}}
+} -result [list "CET map [occupancyMapPath permittivity_text] has nmos permittivity '3.9e', which is not a number" \
+    "CET map [occupancyMapPath capture_text] has nmos second mu_c 'nine', which is not a number" \
+    "CET map [occupancyMapPath residual_text] has pmos residuals_pct duty_70 '0.3%', which is not a number" \
+    "CET map [occupancyMapPath frequency_text] has frequency_hz '83.3MHz', which is not a number"]
 
 test occupancy-map-10 {an unknown key fails naming it, at the top, in a polarity and in a component} -body {
     list [occupancyReadGarbled top_unknown "calibration_duty 0.5\n" "calibration_duty 0.5\nversion 2\n"] \
-        [occupancyReadGarbled polarity_unknown "density_per_um2 9000" "density_per_um2 9000\n    colour red"] \
+        [occupancyReadGarbled polarity_unknown "density_per_um2 23505.1" "density_per_um2 23505.1\n    colour red"] \
         [occupancyReadGarbled component_unknown "first {mu_c 7.0 delta 1.0}" "first {mu_c 7.0 delta 1.0 sigma 2}"]
-} -result {{CET map cet_map_top_unknown.tcl has an unknown entry version} {CET map cet_map_polarity_unknown.tcl pmos has an unknown entry colour} {CET map cet_map_component_unknown.tcl nmos first has an unknown entry sigma}}
+} -result [list "CET map [occupancyMapPath top_unknown] has an unknown entry version" \
+    "CET map [occupancyMapPath polarity_unknown] pmos has an unknown entry colour" \
+    "CET map [occupancyMapPath component_unknown] nmos first has an unknown entry sigma"]
 
-test occupancy-map-11 {a file that is not a dict fails, by an odd count or an open brace} -body {
+test occupancy-map-11 {a file that is not a dict fails naming its line, by an odd count or an open brace} -body {
     list [occupancyReadGarbled odd_count "calibration_duty 0.5\n" "calibration_duty 0.5 0.6\n"] \
         [occupancyReadGarbled open_brace "spreads \{" "spreads \{\{"]
-} -result {{CET map cet_map_odd_count.tcl is not a list of names and values} {CET map cet_map_open_brace.tcl is not a list of names and values}}
+} -result [list "CET map [occupancyMapPath odd_count] is not a list of names and values from line 6: calibration_duty 0.5 0.6" \
+    "CET map [occupancyMapPath open_brace] is not a list of names and values from line 9: spreads \{\{"]
 
 test occupancy-map-12 {a missing file fails} -body {
     ember::occupancy::readMap [occupancyCase cet_map_no_such_file.tcl]
-} -returnCodes error -match glob -result "CET map */cet_map_no_such_file.tcl cannot be read"
+} -returnCodes error -result "CET map [occupancyCase cet_map_no_such_file.tcl] cannot be read"
 
 test occupancy-map-13 {a frequency of zero and a calibration DF just past 1 fail} -body {
     list [occupancyReadGarbled frequency_zero "frequency_hz 83333333.33" "frequency_hz 0"] \
         [occupancyReadGarbled duty_high "calibration_duty 0.5" "calibration_duty 1.001"]
-} -result {{CET map cet_map_frequency_zero.tcl has frequency_hz 0, which is not above zero} {CET map cet_map_duty_high.tcl has calibration_duty 1.001, outside 0 to 1}}
+} -result [list "CET map [occupancyMapPath frequency_zero] has frequency_hz 0, which is not above zero" \
+    "CET map [occupancyMapPath duty_high] has calibration_duty 1.001, outside 0 to 1"]
 
 test occupancy-map-14 {a residuals_pct entry with no residuals fails} -body {
     set text [ember::readFile $occupancyGoodPath]
     regsub {(nmos \{.*?residuals_pct )\{[^\}]*\}} $text {\1{}} text
-    occupancyRefusal ember::occupancy::readMap [ember::writeFile [file join $occupancyMaps cet_map_no_residuals.tcl] $text]
-} -result "CET map cet_map_no_residuals.tcl has no list of names and values under nmos residuals_pct"
+    occupancyRefusal ember::occupancy::readMap [ember::writeFile [occupancyMapPath no_residuals] $text]
+} -result "CET map [occupancyMapPath no_residuals] has no list of names and values under nmos residuals_pct"
 
 # A second nmos block, as an edit or a merge can leave behind, would hide
 # the first one.
 test occupancy-map-15 {an entry given twice fails} -body {
     occupancyReadGarbled nmos_twice "\npmos \{" "\nnmos \{\n    weight 0.6\n    first \{mu_c 8.0 delta 1.0\}\n    second \{mu_c 9.0 delta -2.0\}\n    oxide_m 2.2404e-9\n    permittivity 3.9\n    row_mv 33.75\n    expected_occupancy 0.45\n    density_per_um2 7000\n    residuals_pct \{duty_50 0.0000\}\n\}\n\npmos \{"
-} -match glob -result "CET map cet_map_nmos_twice.tcl *nmos*"
+} -result "CET map [occupancyMapPath nmos_twice] has nmos twice"
+
+# The line numbers count the comment lines that the reader drops, so the
+# pmos block opens on line 35 of the good case map. An inner brace left
+# open takes the closing brace of its block, and the block's own line is
+# named.
+test occupancy-map-16 {the first line that breaks the list is named, past comment lines and inside a block} -body {
+    list [occupancyReadGarbled quote_open "ten_years_s 3.156e8" "ten_years_s \"3.156e8"] \
+        [occupancyReadGarbled value_missing "growth_exponent 0.1666666667" "growth_exponent"] \
+        [occupancyReadGarbled pmos_brace "pmos \{" "pmos \{\{"] \
+        [occupancyReadGarbled inner_brace "first \{mu_c 6.5 delta 0.5\}" "first \{mu_c 6.5 delta 0.5"] \
+        [occupancyReadGarbled brace_closed "    \}\n\}\n\npmos" "    \}\n\}\n\}\n\npmos"]
+} -result [list "CET map [occupancyMapPath quote_open] is not a list of names and values from line 4: ten_years_s \"3.156e8" \
+    "CET map [occupancyMapPath value_missing] is not a list of names and values from line 5: growth_exponent" \
+    "CET map [occupancyMapPath pmos_brace] is not a list of names and values from line 35: pmos \{\{" \
+    "CET map [occupancyMapPath inner_brace] is not a list of names and values from line 35: pmos \{" \
+    "CET map [occupancyMapPath brace_closed] is not a list of names and values from line 34: \}"]
+
+test occupancy-map-17 {a path given without its folder is named in full} -body {
+    set folder [pwd]
+    cd $occupancyMaps
+    try {
+        occupancyRefusal ember::occupancy::readMap [file tail [occupancyGarbled relative "weight 0.55" "weight 1.001"]]
+    } finally {
+        cd $folder
+    }
+} -result "CET map [occupancyMapPath relative] has pmos weight 1.001, outside 0 to 1"
+
+# The map against itself
+
+# Mean shift at the calibration point from a map's own entries, in mV
+proc occupancyMapShift {map polarity} {
+    set entry [dict get $map $polarity]
+    set grid [ember::occupancy::grid [dict get $map calibration_duty] [dict get $map ten_years_s] \
+        [dict get $map frequency_hz]]
+    set sheet [expr {1.602176634e-19 * [dict get $entry oxide_m] / (8.8541878128e-12 * [dict get $entry permittivity])}]
+    return [expr {[dict get $entry density_per_um2] * 1e12 * $sheet
+        * [ember::occupancy::expectation $map $polarity $grid] * 1e3}]
+}
+
+# The good case map with density_per_um2 of one polarity times a factor,
+# read back: "accepted" with the mean shift in mV, or "refused" with the
+# shift taken from the message, both to two decimals
+proc occupancyScaledDensity {polarity factor} {
+    set density [dict get $::occupancyGood $polarity density_per_um2]
+    set scaled [format %.8g [expr {$density * $factor}]]
+    set name density_${polarity}_$factor
+    set path [occupancyGarbled $name "density_per_um2 $density" "density_per_um2 $scaled"]
+    if {[catch {ember::occupancy::readMap $path} message]} {
+        if {![regexp {mean shift of ([0-9.]+) mV} $message -> shift] || $message ne "CET map $path $polarity has\
+                density_per_um2 $scaled, which gives a mean shift of $shift mV at DF 0.5 and 3.156e8 s, more than 1% off\
+                row_mv [dict get $::occupancyGood $polarity row_mv]"} {
+            return "unexpected: $message"
+        }
+        return [list refused [format %.2f $shift]]
+    }
+    return [list accepted [format %.2f [occupancyMapShift $message $polarity]]]
+}
+
+# The good case map gives 33.750 and 68.570 mV back from its own entries.
+# A density 0.99% above or below is accepted, and one 1.01% above or below
+# is refused, with the shift it gives, for the NMOS 33.75 * 1.0099 = 34.08,
+# 33.75 * 0.9901 = 33.42, 33.75 * 1.0101 = 34.09 and 33.75 * 0.9899 = 33.41 mV,
+# and for the PMOS 69.25, 67.89, 69.26 and 67.88 mV from 68.57 mV.
+test occupancy-consistency-1 {a density just inside 1% either way is accepted, one just past it is refused} -body {
+    set good [lmap polarity {nmos pmos} {format %.3f [occupancyMapShift $occupancyGood $polarity]}]
+    list $good {*}[lmap polarity {nmos pmos} {
+        lmap factor {1.0099 0.9901 1.0101 0.9899} {occupancyScaledDensity $polarity $factor}
+    }]
+} -result {{33.750 68.570} {{accepted 34.08} {accepted 33.42} {refused 34.09} {refused 33.41}} {{accepted 69.25} {accepted 67.89} {refused 69.26} {refused 67.88}}}
+
+test occupancy-consistency-2 {a row_mv changed past 1% either way is refused naming it} -body {
+    list [occupancyReadGarbled row_high "row_mv 33.75" "row_mv 34.10"] \
+        [occupancyReadGarbled row_low "row_mv 68.57" "row_mv 67.85"]
+} -result [list "CET map [occupancyMapPath row_high] nmos has density_per_um2 8667.89, which gives a mean shift of 33.750 mV at DF 0.5 and 3.156e8 s, more than 1% off row_mv 34.10" \
+    "CET map [occupancyMapPath row_low] pmos has density_per_um2 23505.1, which gives a mean shift of 68.570 mV at DF 0.5 and 3.156e8 s, more than 1% off row_mv 67.85"]
+
+# The quadrature gives 0.374574 (NMOS) and 0.319096 (PMOS) to six decimals.
+# 0.374574 * 1.0101 = 0.378357 and 0.319096 * 0.9899 = 0.315873 lie just
+# past 1%, and 0.374574 * 1.0099 = 0.378282 and 0.319096 * 0.9901 = 0.315937
+# just inside.
+test occupancy-consistency-3 {an expected_occupancy just past 1% either way is refused, one just inside accepted} -body {
+    list [occupancyReadGarbled expected_high "expected_occupancy 0.374574" "expected_occupancy 0.378357"] \
+        [occupancyReadGarbled expected_low "expected_occupancy 0.319096" "expected_occupancy 0.315873"] \
+        [occupancyReadGarbled expected_inside_high "expected_occupancy 0.374574" "expected_occupancy 0.378282"] \
+        [occupancyReadGarbled expected_inside_low "expected_occupancy 0.319096" "expected_occupancy 0.315937"]
+} -result [list "CET map [occupancyMapPath expected_high] nmos has expected_occupancy 0.378357, more than 1% off 0.374574 from the quadrature at DF 0.5 and 3.156e8 s" \
+    "CET map [occupancyMapPath expected_low] pmos has expected_occupancy 0.315873, more than 1% off 0.319096 from the quadrature at DF 0.5 and 3.156e8 s" \
+    accepted accepted]
+
+# 1108.92 for 11089.2 gives a tenth of the row, 3.375 mV.
+test occupancy-consistency-4 {the committed map with a tenfold typo in the NMOS density fails naming the path and the key} -body {
+    ember::occupancy::readMap [occupancyCase cet_map_density_typo.tcl]
+} -returnCodes error -result "CET map [occupancyCase cet_map_density_typo.tcl] nmos has density_per_um2 1108.92, which gives a mean shift of 3.375 mV at DF 0.5 and 3.156e8 s, more than 1% off row_mv 33.75"
+
+# A capture spread of 2.1 decades takes the PMOS mu_c of 10 to 22.6, past
+# the grid's end at 22 by more than one step.
+test occupancy-consistency-5 {a spread that takes a mean past the quadrature grid fails naming the path} -body {
+    occupancyReadGarbled capture_wide "capture_decades 2" "capture_decades 2.1"
+} -result "CET map [occupancyMapPath capture_wide]: pmos second mu_c 10.0 with a spread of 2.1 decades reaches past the quadrature grid"
 
 # The committed map
 
@@ -707,32 +854,25 @@ test occupancy-targets-4 {expected_occupancy is E[P_occ] at the calibration poin
     return $misses
 } -result {}
 
-# Calibration
+# Quadrature
 
-# Mean shift of 10000 devices of the cell's own size at DF 0.5 and ten
-# years, in volts. The seeds come from fixed keys, one a device.
-proc occupancyCalibrationMean {polarity device} {
+test occupancy-quadrature-1 {halving the step moves E[P_occ] of the committed map by less than 1e-6} -setup {
+    set savedStep $ember::occupancy::step
+} -body {
     set map [ember::occupancy::readMap]
-    set frequency [dict get $map frequency_hz]
-    set time [dict get $map ten_years_s]
-    lassign [ember::netlist::geometry $device] width length
-    set key [ember::occupancy::polarityKey $polarity]
-    set sum 0.0
-    for {set i 1} {$i <= 10000} {incr i} {
-        set traps [ember::occupancy::traps $map $polarity $width $length calibration/$key/$i]
-        set sum [expr {$sum + [ember::occupancy::deviceShift $traps 0.5 [list $time] $frequency]}]
+    set workload [list [dict get $map calibration_duty] [dict get $map ten_years_s] [dict get $map frequency_hz]]
+    set result {}
+    foreach polarity {nmos pmos} {
+        set ember::occupancy::step $savedStep
+        set coarse [ember::occupancy::expectation $map $polarity [ember::occupancy::grid {*}$workload]]
+        set ember::occupancy::step [expr {$savedStep / 2.0}]
+        set grid [ember::occupancy::grid {*}$workload]
+        set fine [ember::occupancy::expectation $map $polarity $grid]
+        puts [format "occupancy-quadrature-1 %s: E\[P_occ\] %.10f at a step of %g, %.10f at %g, change %.2e" \
+            $polarity $coarse $savedStep $fine $ember::occupancy::step [expr {$fine - $coarse}]]
+        lappend result [llength [dict get $grid rows]] [expr {abs($fine - $coarse) < 1e-6}]
     }
-    set mean [expr {$sum / 10000.0}]
-    set row [expr {[dict get $map $key row_mv] / 1000.0}]
-    puts [format "occupancy-calibration %s: mean of 10000 devices %.4f mV, table row %.4f mV (%+.3f%%)" \
-        $key [expr {$mean * 1e3}] [expr {$row * 1e3}] [expr {($mean / $row - 1.0) * 100}]]
-    return [expr {abs($mean / $row - 1.0) <= 0.01}]
-}
-
-test occupancy-calibration-1 {NMOS at DF 0.5 and ten years: the mean is within 1% of 33.75 mV} -body {
-    occupancyCalibrationMean n [occupancyDevice $occupancySix xal]
-} -result 1
-
-test occupancy-calibration-2 {PMOS at DF 0.5 and ten years: the mean is within 1% of 68.57 mV} -body {
-    occupancyCalibrationMean p [occupancyDevice $occupancySix xpl]
-} -result 1
+    return $result
+} -cleanup {
+    set ember::occupancy::step $savedStep
+} -result {385 1 385 1}

@@ -29,10 +29,10 @@ test summary-rows-3 {the mean trap count and amplitude follow the device area} -
     set rows [ember::occupancy::summary [ember::bitcell::describe sram6t] nominal 2 $summaryMap]
     set pullUp [lsearch -inline -index 0 $rows xpl]
     set pullDown [lsearch -inline -index 0 $rows xnl]
-    # 9000 and 7000 traps per um2 on 0.15 x 0.13 and 0.45 x 0.13 um
+    # 23505.1 and 8667.89 traps per um2 on 0.15 x 0.13 and 0.45 x 0.13 um
     list [format %.2f [lindex $pullUp 3]] [format %.2f [lindex $pullDown 3]] \
         [format %.4f [expr {[lindex $pullUp 4] * 1000}]]
-} -result {175.50 409.50 0.4688}
+} -result {458.35 507.07 0.4688}
 
 test summary-count-1 {fewer than two samples, or a count that is not a whole number, fail} -body {
     set cell [ember::bitcell::describe sram6t]

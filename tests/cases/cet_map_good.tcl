@@ -1,4 +1,5 @@
-# Test input for the CET map reader and the shift sets: a well-formed map with round numbers, not a fit
+# Test input for the CET map reader and the shift sets: a well-formed map with round components, not a fit
+# expected_occupancy is ember::occupancy::expectation at DF 0.5 and ten years, and density_per_um2 is row_mv / (q/C_ox x expected_occupancy), as the fit tool writes them
 frequency_hz 83333333.33
 ten_years_s 3.156e8
 growth_exponent 0.1666666667
@@ -17,8 +18,8 @@ nmos {
     oxide_m 2.2404e-9
     permittivity 3.9
     row_mv 33.75
-    expected_occupancy 0.45
-    density_per_um2 7000
+    expected_occupancy 0.374574
+    density_per_um2 8667.89
     residuals_pct {
         duty_50   0.0000
         duty_60   0.2500
@@ -38,8 +39,8 @@ pmos {
     oxide_m 1.9704e-9
     permittivity 3.9
     row_mv 68.57
-    expected_occupancy 0.4
-    density_per_um2 9000
+    expected_occupancy 0.319096
+    density_per_um2 23505.1
     residuals_pct {
         duty_50   0.0000
         duty_60   -0.2000

@@ -1,28 +1,31 @@
-# Occupancy method: Eq. 1, the CET map, trap draws and shift sets
+# Occupancy ageing method
 
 namespace eval ::ember::occupancy {
     variable charge 1.602176634e-19
     variable vacuumPermittivity 8.8541878128e-12
 
-    # ages of the shift sets, in seconds
+    # shift set ages (s)
     variable agedTime 1e8
     variable tenYears 3.156e8
 
     variable baseSeed 7919
 
-    # Quadrature grid over log10 tau_c and log10(tau_e / tau_c), in decades.
-    # It reaches six spreads past the widest means that a map may hold.
+    # The quadrature grid, in decades, reaches six spreads past the widest
+    # means that a map may hold.
     variable step 0.25
     variable captureRange {-26.0 22.0}
     variable ratioRange {-12.0 12.0}
     variable meanRange {capture {-14.0 10.0} ratio {-6.0 6.0}}
     variable reach 6.0
 
+    # grids by workload and setting
+    variable storedGrids {}
+
     # Uniforms are multiplied in chunks, because exp(-mean) underflows past
     # a mean of about 745.
     variable poissonChunk 500.0
 
-    # generator state, set by reseed
+    # generator state
     variable state {1 1}
 }
 
@@ -52,7 +55,7 @@ proc ::ember::occupancy::occupied {tauCapture tauEmission time duty frequency} {
         / oneMinusExp($rate / $frequency) * oneMinusExp($time * $rate)}]
 }
 
-# Eq. 1 with its arguments checked
+# Eq. 1, arguments checked
 proc ::ember::occupancy::probability {tauCapture tauEmission time duty frequency} {
     foreach {name value} [list tau_c $tauCapture tau_e $tauEmission t $time DF $duty f $frequency] {
         if {![::ember::isNumber $value]} {
@@ -73,14 +76,21 @@ proc ::ember::occupancy::probability {tauCapture tauEmission time duty frequency
     return [occupied $tauCapture $tauEmission $time $duty $frequency]
 }
 
-# Quadrature
+# The quadrature
 
-# Eq. 1 on the grid, as one list a capture node
+# Eq. 1 over the grid
 proc ::ember::occupancy::grid {duty time frequency} {
     variable step
     variable captureRange
     variable ratioRange
+    variable storedGrids
     probability 1.0 1.0 $time $duty $frequency
+    set key [list $duty $time $frequency $step $captureRange $ratioRange]
+    if {[dict exists $storedGrids $key]} {
+        return [dict get $storedGrids $key]
+    }
+
+    # one row per capture node
     lassign $captureRange captureLow captureHigh
     lassign $ratioRange ratioLow ratioHigh
     set captureCount [expr {int(round(($captureHigh - $captureLow) / $step)) + 1}]
@@ -95,20 +105,23 @@ proc ::ember::occupancy::grid {duty time frequency} {
         }
         lappend rows $row
     }
-    return [dict create duty $duty time $time frequency $frequency rows $rows]
+
+    set grid [dict create duty $duty time $time frequency $frequency rows $rows]
+    dict set storedGrids $key $grid
+    return $grid
 }
 
-# Normal weights over the nodes within reach of the mean, as the first
-# node's index and the weights, summing to one
-proc ::ember::occupancy::weights {mean spread low count what} {
+# normal weights near a mean
+proc ::ember::occupancy::weights {mean spread low count description} {
     variable step
     variable reach
     set first [expr {max(0, int(ceil(($mean - $reach * $spread - $low) / $step)))}]
     set last [expr {min($count - 1, int(floor(($mean + $reach * $spread - $low) / $step)))}]
     if {$low + $first * $step > $mean - $reach * $spread + $step
             || $low + $last * $step < $mean + $reach * $spread - $step} {
-        error "$what $mean with a spread of $spread decades reaches past the quadrature grid"
+        error "$description $mean with a spread of $spread decades reaches past the quadrature grid"
     }
+
     set weights {}
     set sum 0.0
     for {set i $first} {$i <= $last} {incr i} {
@@ -120,7 +133,7 @@ proc ::ember::occupancy::weights {mean spread low count what} {
     return [list $first [lmap weight $weights {expr {$weight / $sum}}]]
 }
 
-# E[P_occ] of one polarity's map on a grid
+# E[P_occ] of one polarity
 proc ::ember::occupancy::expectation {map polarity grid} {
     variable captureRange
     variable ratioRange
@@ -130,6 +143,7 @@ proc ::ember::occupancy::expectation {map polarity grid} {
     set rows [dict get $grid rows]
     set entry [dict get $map $polarity]
     set weight [dict get $entry weight]
+
     set total 0.0
     foreach component {first second} share [list $weight [expr {1.0 - $weight}]] {
         if {$share == 0} {
@@ -140,6 +154,7 @@ proc ::ember::occupancy::expectation {map polarity grid} {
         lassign [weights [dict get $entry $component delta] $ratioSpread \
             [lindex $ratioRange 0] [llength [lindex $rows 0]] "$polarity $component delta"] ratioFirst ratioWeights
         set ratioLast [expr {$ratioFirst + [llength $ratioWeights] - 1}]
+
         set sum 0.0
         set index $captureFirst
         foreach captureWeight $captureWeights {
@@ -161,69 +176,133 @@ proc ::ember::occupancy::mapPath {} {
     return [file join $::ember::root data cet_map.tcl]
 }
 
-# The map as a dict. Comment lines are dropped, and every entry that the
-# draws or the quadrature use is checked.
+# CET map as a dict
 proc ::ember::occupancy::readMap {{path ""}} {
+    variable meanRange
     if {$path eq ""} {
         set path [mapPath]
     }
+    set path [file normalize $path]
     if {![file readable $path]} {
         error "CET map $path cannot be read"
     }
-    set text [join [lmap line [split [::ember::readFile $path] \n] {
-        if {[regexp {^\s*#} $line]} continue
-        set line
-    }] \n]
-    set file [file tail $path]
-    if {[catch {dict size $text}]} {
-        error "CET map $file is not a list of names and values"
+
+    # text without comment lines
+    set lines {}
+    set number 0
+    foreach line [split [::ember::readFile $path] \n] {
+        incr number
+        if {![regexp {^\s*#} $line]} {
+            lappend lines $number $line
+        }
     }
-    checkKeys $text {frequency_hz ten_years_s growth_exponent calibration_duty spreads nmos pmos} $file
+    set map [join [lmap {number line} $lines {set line}] \n]
+    if {[catch {dict size $map}]} {
+        lassign [breakingLine $lines] number line
+        error "CET map $path is not a list of names and values from line $number: $line"
+    }
+
+    # top level
+    checkKeys $map {frequency_hz ten_years_s growth_exponent calibration_duty spreads nmos pmos} $path
     foreach key {frequency_hz ten_years_s growth_exponent} {
-        positive [dict get $text $key] $key $file
+        positive [dict get $map $key] $key $path
     }
-    fraction [dict get $text calibration_duty] calibration_duty $file
-    checkKeys [dict get $text spreads] {capture_decades ratio_decades} "$file spreads"
+    fraction [dict get $map calibration_duty] calibration_duty $path
+    checkKeys [dict get $map spreads] {capture_decades ratio_decades} "$path spreads"
     foreach key {capture_decades ratio_decades} {
-        positive [dict get $text spreads $key] "spreads $key" $file
+        positive [dict get $map spreads $key] "spreads $key" $path
     }
-    variable meanRange
+
+    # each polarity
     foreach polarity {nmos pmos} {
-        set entry [dict get $text $polarity]
+        set entry [dict get $map $polarity]
         checkKeys $entry {weight first second oxide_m permittivity row_mv expected_occupancy
-            density_per_um2 residuals_pct} "$file $polarity"
-        fraction [dict get $entry weight] "$polarity weight" $file
+            density_per_um2 residuals_pct} "$path $polarity"
+        fraction [dict get $entry weight] "$polarity weight" $path
         foreach component {first second} {
-            checkKeys [dict get $entry $component] {mu_c delta} "$file $polarity $component"
+            checkKeys [dict get $entry $component] {mu_c delta} "$path $polarity $component"
             foreach {key range} [list mu_c [dict get $meanRange capture] delta [dict get $meanRange ratio]] {
                 set value [dict get $entry $component $key]
-                number $value "$polarity $component $key" $file
+                number $value "$polarity $component $key" $path
                 lassign $range low high
                 if {$value < $low || $value > $high} {
-                    error "CET map $file has $polarity $component $key $value, outside $low to $high"
+                    error "CET map $path has $polarity $component $key $value, outside $low to $high"
                 }
             }
         }
         foreach key {oxide_m permittivity row_mv expected_occupancy density_per_um2} {
-            positive [dict get $entry $key] "$polarity $key" $file
+            positive [dict get $entry $key] "$polarity $key" $path
         }
         set residuals [dict get $entry residuals_pct]
         if {[catch {dict size $residuals}] || ![dict size $residuals]} {
-            error "CET map $file has no list of names and values under $polarity residuals_pct"
+            error "CET map $path has no list of names and values under $polarity residuals_pct"
         }
-        once $residuals "$file $polarity residuals_pct"
+        checkUnique $residuals "$path $polarity residuals_pct"
         dict for {key value} $residuals {
-            number $value "$polarity residuals_pct $key" $file
+            number $value "$polarity residuals_pct $key" $path
         }
     }
-    return $text
+
+    checkCalibration $map $path
+    return $map
+}
+
+# first breaking line
+proc ::ember::occupancy::breakingLine {lines} {
+    set text ""
+    set start {}
+    foreach {number line} $lines {
+        if {$start eq "" && [string trim $line] ne ""} {
+            set start [list $number [string trim $line]]
+        }
+        append text $line \n
+        if {[string is list $text] && [llength $text] % 2 == 0} {
+            set start {}
+        }
+    }
+    return $start
+}
+
+# A tenfold typo in one entry still reads as a plausible number, so the
+# entries must give row_mv back at the calibration point, within 1%.
+proc ::ember::occupancy::checkCalibration {map path} {
+    set duty [dict get $map calibration_duty]
+    set time [dict get $map ten_years_s]
+    set grid [grid $duty $time [dict get $map frequency_hz]]
+    set quadrature {}
+    foreach polarity {nmos pmos} {
+        if {[catch {expectation $map $polarity $grid} value]} {
+            error "CET map $path: $value"
+        }
+        dict set quadrature $polarity $value
+    }
+
+    foreach polarity {nmos pmos} {
+        set entry [dict get $map $polarity]
+        set expected [dict get $quadrature $polarity]
+        set stored [dict get $entry expected_occupancy]
+        if {abs($stored - $expected) > 0.01 * $expected} {
+            error [format "CET map %s %s has expected_occupancy %s, more than 1%% off %.6f from the quadrature\
+                at DF %s and %s s" $path $polarity $stored $expected $duty $time]
+        }
+
+        set sheet [sheetAmplitude [dict create thickness_m [dict get $entry oxide_m] \
+            permittivity [dict get $entry permittivity]]]
+        set shift [expr {[dict get $entry density_per_um2] * 1e12 * $sheet * $expected}]
+        set row [expr {[dict get $entry row_mv] / 1000.0}]
+        if {abs($shift - $row) > 0.01 * $row} {
+            error [format "CET map %s %s has density_per_um2 %s, which gives a mean shift of %.3f mV\
+                at DF %s and %s s, more than 1%% off row_mv %s" $path $polarity \
+                [dict get $entry density_per_um2] [expr {$shift * 1e3}] $duty $time [dict get $entry row_mv]]
+        }
+    }
 }
 
 proc ::ember::occupancy::checkKeys {entry keys where} {
     if {[catch {dict size $entry}]} {
         error "CET map $where is not a list of names and values"
     }
-    once $entry $where
+    checkUnique $entry $where
     foreach key $keys {
         if {![dict exists $entry $key]} {
             error "CET map $where has no $key"
@@ -236,8 +315,9 @@ proc ::ember::occupancy::checkKeys {entry keys where} {
     }
 }
 
-# A dict keeps the last of two equal names and drops the first unseen.
-proc ::ember::occupancy::once {entry where} {
+# A dict keeps only the last of two equal names, so a repeated name is
+# looked for in the list before it is read as a dict.
+proc ::ember::occupancy::checkUnique {entry where} {
     set seen {}
     foreach {key value} $entry {
         if {$key in $seen} {
@@ -247,23 +327,23 @@ proc ::ember::occupancy::once {entry where} {
     }
 }
 
-proc ::ember::occupancy::number {value name file} {
+proc ::ember::occupancy::number {value name path} {
     if {![::ember::isNumber $value]} {
-        error "CET map $file has $name '$value', which is not a number"
+        error "CET map $path has $name '$value', which is not a number"
     }
 }
 
-proc ::ember::occupancy::positive {value name file} {
-    number $value $name $file
+proc ::ember::occupancy::positive {value name path} {
+    number $value $name $path
     if {$value <= 0} {
-        error "CET map $file has $name $value, which is not above zero"
+        error "CET map $path has $name $value, which is not above zero"
     }
 }
 
-proc ::ember::occupancy::fraction {value name file} {
-    number $value $name $file
+proc ::ember::occupancy::fraction {value name path} {
+    number $value $name $path
     if {$value < 0 || $value > 1} {
-        error "CET map $file has $name $value, outside 0 to 1"
+        error "CET map $path has $name $value, outside 0 to 1"
     }
 }
 
@@ -277,10 +357,7 @@ proc ::ember::occupancy::polarityKey {polarity} {
 
 # Fit targets
 
-# Each target as {name duty time value}: the duty rows at ten years as
-# ratios to the 50:50 row, and the growth to 1e6 s and 1e8 s under the
-# assumed power law, relative to ten years
-# the calibration row, in volts
+# calibration row (V)
 proc ::ember::occupancy::calibrationRow {table polarity calibrationDuty} {
     foreach duty [dict get $table duty] shift [dict get $table $polarity] {
         if {abs($duty - $calibrationDuty) < 1e-9} {
@@ -290,6 +367,9 @@ proc ::ember::occupancy::calibrationRow {table polarity calibrationDuty} {
     error "the duty table has no row at DF $calibrationDuty for the calibration"
 }
 
+# Each target is {name duty time value}. The duty rows at ten years are
+# ratios to the calibration row, and the growth to 1e6 s and 1e8 s follows
+# the assumed power law relative to ten years.
 proc ::ember::occupancy::targets {table polarity tenYears exponent calibrationDuty} {
     set reference [calibrationRow $table $polarity $calibrationDuty]
     set targets {}
@@ -302,7 +382,7 @@ proc ::ember::occupancy::targets {table polarity tenYears exponent calibrationDu
     return $targets
 }
 
-# one grid a target
+# one grid per target
 proc ::ember::occupancy::targetGrids {targets frequency} {
     set grids {}
     foreach target $targets {
@@ -312,7 +392,7 @@ proc ::ember::occupancy::targetGrids {targets frequency} {
     return $grids
 }
 
-# Relative residual of each target, as name -> fraction
+# relative residual per target
 proc ::ember::occupancy::residuals {map polarity targets grids tenYears calibrationDuty} {
     set key [polarityKey $polarity]
     set reference [expectation $map $key [calibrationGrid $grids $targets $tenYears $calibrationDuty]]
@@ -325,6 +405,7 @@ proc ::ember::occupancy::residuals {map polarity targets grids tenYears calibrat
     return $result
 }
 
+# grid of the calibration point
 proc ::ember::occupancy::calibrationGrid {grids targets tenYears calibrationDuty} {
     foreach target $targets {
         lassign $target name duty time
@@ -337,7 +418,7 @@ proc ::ember::occupancy::calibrationGrid {grids targets tenYears calibrationDuty
 
 # Traps and amplitudes
 
-# q / C_ox, in V m^2
+# q / C_ox (V m^2)
 proc ::ember::occupancy::sheetAmplitude {oxide} {
     variable charge
     variable vacuumPermittivity
@@ -345,7 +426,7 @@ proc ::ember::occupancy::sheetAmplitude {oxide} {
         / ($vacuumPermittivity * [dict get $oxide permittivity])}]
 }
 
-# Mean amplitude and mean trap count of one device, from its area
+# mean amplitude and trap count
 proc ::ember::occupancy::deviceMeans {map polarity width length} {
     set entry [dict get $map [polarityKey $polarity]]
     set area [expr {$width * $length}]
@@ -383,11 +464,10 @@ proc ::ember::occupancy::poisson {mean} {
     return $count
 }
 
-# FNV-1a of a key, from 1 to 2147483646
+# FNV-1a of a key
 proc ::ember::occupancy::seed {key} {
     set hash 2166136261
-    foreach character [split $key ""] {
-        scan $character %c code
+    foreach code [scan $key [string repeat %c [string length $key]]] {
         set hash [expr {(($hash ^ $code) * 16777619) & 0xFFFFFFFF}]
     }
     return [expr {$hash % 2147483646 + 1}]
@@ -407,24 +487,23 @@ proc ::ember::occupancy::reseed {key} {
 proc ::ember::occupancy::uniforms {count} {
     variable state
     lassign $state first second
-    set values {}
-    for {set i 0} {$i < $count} {incr i} {
+    set values [lmap i [lrepeat $count 0] {
         set first [expr {40014 * $first % 2147483563}]
         set second [expr {40692 * $second % 2147483399}]
         set difference [expr {$first - $second}]
         if {$difference < 1} {
             incr difference 2147483562
         }
-        lappend values [expr {$difference * 4.656613057391769e-10}]
-    }
+        expr {$difference * 4.656613057391769e-10}
+    }]
     set state [list $first $second]
     return $values
 }
 
-# One device's traps as a flat list of amplitude, tau_c and tau_e. The
-# generator starts from the device's own key, and every trap reads its four
-# uniforms in the same order, so a draw never depends on what else is drawn.
-proc ::ember::occupancy::traps {map polarity width length key} {
+# One device's traps as a flat list of eta, tau_c and tau_e. The generator
+# starts from the device's own key and every trap reads its four uniforms
+# in the same order, so a draw never depends on what else is drawn.
+proc ::ember::occupancy::drawTraps {map polarity width length key} {
     set entry [dict get $map [polarityKey $polarity]]
     set means [deviceMeans $map $polarity $width $length]
     set amplitude [dict get $means amplitude]
@@ -454,7 +533,7 @@ proc ::ember::occupancy::traps {map polarity width length key} {
     return $traps
 }
 
-# Shift of a device at each time, in volts
+# device shift per time (V)
 proc ::ember::occupancy::deviceShift {traps duty times frequency} {
     probability 1.0 1.0 0.0 $duty $frequency
     set shifts {}
@@ -484,9 +563,7 @@ proc ::ember::occupancy::sampleNumber {sample} {
     return [scan $sample %d]
 }
 
-# Every device's shift at each time, as time -> device -> volts. The seed
-# of a device depends on the sample and the instance name only, so every
-# corner and supply, and the 6T and 8T cores, share their traps.
+# shifts by time and device
 proc ::ember::occupancy::shifts {cell profile sample {times ""} {map ""}} {
     variable baseSeed
     variable agedTime
@@ -500,17 +577,21 @@ proc ::ember::occupancy::shifts {cell profile sample {times ""} {map ""}} {
     }
     set frequency [dict get $map frequency_hz]
     set duties [::ember::profile::duties $cell $profile]
+
     set result [dict create]
     foreach device [dict get $cell devices] {
         set name [dict get $device name]
         set polarity [dict get $device polarity]
         lassign [::ember::netlist::geometry $device] width length
-        foreach param [dict get $device params] {
-            if {[regexp -nocase {^m=(.*)$} $param -> multiplier] && $multiplier ne "1"} {
+        foreach parameter [dict get $device params] {
+            if {[regexp -nocase {^m=(.*)$} $parameter -> multiplier] && $multiplier ne "1"} {
                 error "device $name of [dict get $cell name] has m=$multiplier: the trap draw takes one device an instance"
             }
         }
-        set traps [traps $map $polarity $width $length $baseSeed/$sample/$name]
+
+        # The key holds the sample and the instance name only, so every
+        # corner and supply, and the 6T and 8T cores, share their traps.
+        set traps [drawTraps $map $polarity $width $length $baseSeed/$sample/$name]
         foreach time $times shift [deviceShift $traps [dict get $duties $name] $times $frequency] {
             dict set result $time $name $shift
         }
@@ -518,8 +599,7 @@ proc ::ember::occupancy::shifts {cell profile sample {times ""} {map ""}} {
     return $result
 }
 
-# Per-device figures over samples 1 to count, each row {device polarity
-# duty count amplitude {mean sd} at each age}, in volts
+# per-device figures over samples
 proc ::ember::occupancy::summary {cell profile count {map ""}} {
     variable agedTime
     variable tenYears
@@ -530,6 +610,8 @@ proc ::ember::occupancy::summary {cell profile count {map ""}} {
         set map [readMap]
     }
     set times [list $agedTime $tenYears]
+
+    # shifts of every sample
     set values {}
     for {set sample 1} {$sample <= $count} {incr sample} {
         dict for {time devices} [shifts $cell $profile $sample $times $map] {
@@ -538,6 +620,8 @@ proc ::ember::occupancy::summary {cell profile count {map ""}} {
             }
         }
     }
+
+    # one row per device
     set duties [::ember::profile::duties $cell $profile]
     set rows {}
     foreach device [dict get $cell devices] {
@@ -563,12 +647,13 @@ proc ::ember::occupancy::command {arguments} {
     set cell [::ember::bitcell::describe [dict get $option cell]]
     set count [dict get $option samples]
     set rows [summary $cell [dict get $option profile] $count]
+
     puts "# occupancy shifts of [dict get $cell name] over samples 1 to $count, profile [dict get $option profile], in mV"
     puts [join [list device polarity duty traps_mean amplitude_mv \
         mean_${agedTime}_s sd_${agedTime}_s mean_${tenYears}_s sd_${tenYears}_s] \t]
     foreach row $rows {
-        lassign $row name polarity duty traps amplitude aged tenYear
-        puts [join [list $name $polarity $duty [format %.1f $traps] [::ember::mv $amplitude %.4f] \
-            {*}[lmap value [concat $aged $tenYear] {::ember::mv $value}]] \t]
+        lassign $row name polarity duty meanTraps amplitude agedMoments tenYearsMoments
+        puts [join [list $name $polarity $duty [format %.1f $meanTraps] [::ember::mv $amplitude %.4f] \
+            {*}[lmap value [concat $agedMoments $tenYearsMoments] {::ember::mv $value}]] \t]
     }
 }
