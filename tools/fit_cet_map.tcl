@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Fits the CET map of the occupancy method to the duty table and writes data/cet_map.tcl
+# CET map fit for the occupancy method
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
@@ -13,7 +13,7 @@ set exponent [expr {1.0 / 6.0}]
 set calibrationDuty 0.5
 set spreads {capture_decades 2 ratio_decades 1}
 
-# starting points {weight mu_c delta mu_c delta}, tried in this order
+# starting points
 set starts {
     {0.5 3.0 1.0 9.0 -2.0}
     {0.5 5.0 0.5 9.5 0.5}
@@ -23,7 +23,7 @@ set starts {
     {0.2 9.0 -3.0 4.0 1.0}
 }
 
-# A map of one polarity, the one being fitted
+# map of the fitted polarity
 proc mapOf {polarity weight firstCapture firstRatio secondCapture secondRatio} {
     global spreads
     return [dict create spreads $spreads [ember::occupancy::polarityKey $polarity] [dict create weight $weight \
@@ -31,11 +31,14 @@ proc mapOf {polarity weight firstCapture firstRatio secondCapture secondRatio} {
         second [dict create mu_c $secondCapture delta $secondRatio]]]
 }
 
-# Sum of squared relative residuals. The weight is searched through a
-# logistic, so that every step of the search stays within 0 to 1.
+# The simplex moves the logit of the weight and not the weight itself,
+# because a step on the weight could leave 0 to 1.
 proc objective {logit firstCapture firstRatio secondCapture secondRatio} {
     global targets grids tenYears calibrationDuty fitting
     set weight [expr {1.0 / (1.0 + exp(-$logit))}]
+
+    # A mean past its range scores 1e3 plus the distance and skips the
+    # quadrature, because the grid reaches only six spreads past the range.
     lassign [dict get $::ember::occupancy::meanRange capture] captureLow captureHigh
     lassign [dict get $::ember::occupancy::meanRange ratio] ratioLow ratioHigh
     set outside 0.0
@@ -48,6 +51,8 @@ proc objective {logit firstCapture firstRatio secondCapture secondRatio} {
     if {$outside > 0} {
         return [expr {1e3 + $outside}]
     }
+
+    # sum of squared residuals
     set residuals [ember::occupancy::residuals [mapOf $fitting $weight $firstCapture $firstRatio \
         $secondCapture $secondRatio] $fitting $targets $grids $tenYears $calibrationDuty]
     set sum 0.0
@@ -57,7 +62,7 @@ proc objective {logit firstCapture firstRatio secondCapture secondRatio} {
     return $sum
 }
 
-# Objective at given numbers {weight mu_c delta mu_c delta} of one polarity
+# objective at given numbers
 proc objectiveAt {polarity table numbers} {
     global targets grids frequency tenYears exponent calibrationDuty fitting
     set fitting $polarity
@@ -71,8 +76,8 @@ proc objectiveAt {polarity table numbers} {
         $secondCapture $secondRatio]
 }
 
-# The end point with the least objective, the first of equals
-proc least {ends} {
+# least objective, first of equals
+proc bestEnd {ends} {
     if {![llength $ends]} {
         error "no fit ended"
     }
@@ -89,12 +94,13 @@ proc least {ends} {
     return $best
 }
 
-# Nelder-Mead from each start, restarted twice from its own end point
+# three Nelder-Mead rounds a start
 proc fit {polarity table startCount} {
     global targets grids frequency tenYears exponent calibrationDuty starts fitting
     set fitting $polarity
     set targets [ember::occupancy::targets $table $polarity $tenYears $exponent $calibrationDuty]
     set grids [ember::occupancy::targetGrids $targets $frequency]
+
     set ends {}
     foreach start [lrange $starts 0 [expr {$startCount - 1}]] {
         lassign $start weight
@@ -110,7 +116,8 @@ proc fit {polarity table startCount} {
             $polarity $start $value [dict get $result nIter] [dict get $result status]]
         lappend ends [list $point $value]
     }
-    lassign [lindex [least $ends] 0] logit firstCapture firstRatio secondCapture secondRatio
+
+    lassign [lindex [bestEnd $ends] 0] logit firstCapture firstRatio secondCapture secondRatio
     return [list [format %.6f [expr {1.0 / (1.0 + exp(-$logit))}]] \
         [format %.6f $firstCapture] [format %.6f $firstRatio] \
         [format %.6f $secondCapture] [format %.6f $secondRatio]]
@@ -121,8 +128,9 @@ proc bounds {name} {
     return "[format %g $low] to [format %g $high]"
 }
 
-# One polarity's block, every figure computed from the rounded numbers
-proc block {polarity table numbers} {
+# Every figure of a block is computed from the rounded numbers, so that
+# the file agrees with itself when the numbers are read back.
+proc polarityBlock {polarity table numbers} {
     global frequency tenYears exponent calibrationDuty spreads
     lassign $numbers weight firstCapture firstRatio secondCapture secondRatio
     set key [ember::occupancy::polarityKey $polarity]
@@ -152,17 +160,9 @@ proc block {polarity table numbers} {
     return [join $lines \n]
 }
 
-proc main {arguments} {
-    global root starts usage frequency tenYears exponent calibrationDuty spreads
-    set option [ember::parseOptions fit_cet_map $arguments [list \
-        [list table 0 [file join $root data duty_table.tsv]] \
-        [list out 0 [file join $root data cet_map.tcl]] {starts 0 6}]]
-    set startCount [dict get $option starts]
-    if {![string is integer -strict $startCount] || $startCount < 1 || $startCount > [llength $starts]} {
-        error "-starts must be from 1 to [llength $starts]\n$usage"
-    }
-    set table [ember::dutytable::read [dict get $option table]]
-
+# text of the map file
+proc mapText {table fitted} {
+    global frequency tenYears exponent calibrationDuty spreads
     set text "# generated by tools/fit_cet_map.tcl from the duty table and the kit's typical model cards
 # The CET map of the occupancy method. Per polarity, each of two components has log10 tau_c
 # normal with mean mu_c and log10(tau_e / tau_c) normal with mean delta, in decades of seconds.
@@ -189,13 +189,31 @@ spreads \{
 \}
 "
     foreach polarity {n p} {
-        append text "\n[block $polarity $table [fit $polarity $table $startCount]]\n"
+        append text "\n[polarityBlock $polarity $table [dict get $fitted $polarity]]\n"
     }
-    ember::writeFile [dict get $option out] $text
+    return $text
+}
+
+proc main {arguments} {
+    global root starts usage
+    set option [ember::parseOptions fit_cet_map $arguments [list \
+        [list table 0 [file join $root data duty_table.tsv]] \
+        [list out 0 [file join $root data cet_map.tcl]] {starts 0 6}]]
+    set startCount [dict get $option starts]
+    if {![string is integer -strict $startCount] || $startCount < 1 || $startCount > [llength $starts]} {
+        error "-starts must be from 1 to [llength $starts]\n$usage"
+    }
+    set table [ember::dutytable::read [dict get $option table]]
+
+    set fitted {}
+    foreach polarity {n p} {
+        dict set fitted $polarity [fit $polarity $table $startCount]
+    }
+    ember::writeFile [dict get $option out] [mapText $table $fitted]
     puts "CET map written to [dict get $option out]"
 }
 
-# run as a script, not sourced for its procs
+# stop here when sourced
 if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize [info script]]} {
     return
 }
