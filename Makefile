@@ -74,8 +74,21 @@ check-cet-map: | deps
 	$(TCLSH) tools/fit_cet_map.tcl -out build/check/cet_map.tcl
 	cmp build/check/cet_map.tcl data/cet_map.tcl
 
+# one interpreter a test file, run side by side, then one summary
+# The slowest files start first.
+TEST_SLOW := calibration.test occupancy.test bitcell.test playback.test
+TEST_FILES := $(TEST_SLOW) $(filter-out $(TEST_SLOW),$(notdir $(wildcard tests/*.test)))
+TEST_RESULTS := build/tests/results
+
 test: | deps
-	$(TCLSH) tests/all.tcl
+	@rm -rf $(TEST_RESULTS)
+	@mkdir -p $(TEST_RESULTS)
+	@$(MAKE) --no-print-directory -k $(addprefix $(TEST_RESULTS)/,$(TEST_FILES:.test=.record)) || true
+	$(TCLSH) tests/all.tcl -collect $(TEST_RESULTS) $(TEST_FILES)
+
+$(TEST_RESULTS)/%.record: tests/%.test
+	@echo "test $*.test"
+	@$(TCLSH) tests/all.tcl -record $@ $*.test > $(TEST_RESULTS)/$*.out 2>&1 || true
 
 signoff: bitcells
 	@command -v signoff >/dev/null || { echo "signoff is not installed" >&2; exit 1; }

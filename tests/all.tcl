@@ -1,4 +1,4 @@
-# Runs every tests/*.test in this interpreter and ends with "N passed, N failed"
+# Runs tests/*.test and ends with "N passed, N failed"
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -97,8 +97,30 @@ proc ::missBody {name body} {
     return -options $options $result
 }
 
+# Options: -record PATH keeps one run's counts and names for -collect DIR,
+# which joins the records of test files that ran side by side.
+namespace eval ::runner {
+    variable record ""
+    variable collect ""
+    while {[string index [lindex $::argv 0] 0] eq "-"} {
+        set ::argv [lassign $::argv option value]
+        if {$option ni {-record -collect} || $value eq ""} {
+            puts "usage: tclsh tests/all.tcl ?-record PATH | -collect DIR? ?FILE.test ...?"
+            puts "0 passed, 1 failed"
+            exit 1
+        }
+        set [string range $option 1 end] $value
+    }
+}
+
+if {$::runner::collect ne ""} {
+    source [file join $here collect.tcl]
+    exit [::runner::collectRecords $::runner::collect $::argv]
+}
+
 namespace eval ::runner {
     variable files [lsort [glob -directory $::here *.test]]
+    variable started [clock milliseconds]
     if {[llength $::argv]} {
         set chosen {}
         foreach file $files {
@@ -131,7 +153,7 @@ namespace eval ::runner {
     if {[llength $missed]} {
         puts "listed misses that failed, as signoff/pending allows: [join $missed {, }]"
     }
-    if {![llength $::argv]} {
+    if {![llength $::argv] && $record eq ""} {
         foreach name $misses {
             if {$name ni $names} {
                 lappend problems "miss: row $name names no test"
@@ -146,6 +168,11 @@ namespace eval ::runner {
     if {$skipped} {
         puts "skipped tests are not allowed: [array get ::tcltest::skippedBecause]"
         incr failed $skipped
+    }
+    if {$record ne ""} {
+        ember::writeFile $record [list files [lmap file $files {file tail $file}] \
+            passed $passed failed $failed names $names missed $missed \
+            seconds [expr {([clock milliseconds] - $started) / 1000.0}]]\n
     }
     puts "$passed passed, $failed failed"
     exit [expr {$failed ? 1 : 0}]
