@@ -135,7 +135,7 @@ test bitcell-bench-2 {the bench refuses a corner the kit lacks} -setup {
     foreach name [array names ::env SIGNOFF_*] {
         unset ::env($name)
     }
-} -returnCodes error -match glob -result "*unknown corner nokit*"
+} -returnCodes error -match glob -result "*unknown corner 'nokit'*"
 
 test bitcell-bench-3 {the bench refuses a supply that is not the header's} -setup {
     set dir [scratch bitcell_bench_supply]
@@ -243,6 +243,9 @@ test bitcell-profile-sign-1 {every device at 50:50 raises the 6T read SNM} -body
             [ember::dutytable::shift $table [dict get $device polarity] 0.5 [dict get $device name]]
     }
     set aged [ttFigures every_device $shifts]
+    puts [format "bitcell-profile-sign-1: read SNM %s mV against %s mV fresh, WTP %s mV against %s mV (largest square)" \
+        [ember::mv [dict get $aged read_snm square]] [ember::mv [dict get $ttFresh read_snm square]] \
+        [ember::mv [dict get $aged wtp square]] [ember::mv [dict get $ttFresh wtp square]]]
     lmap method {square noise} {
         expr {[dict get $aged read_snm $method] > [dict get $ttFresh read_snm $method]}
     }

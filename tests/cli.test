@@ -7,12 +7,24 @@ proc ember {args} {
 
 test cli-command-1 {no command prints the usage} -body {
     lassign [ember] status message
-    list $status [lindex [split $message \n] 0] [string match "*usage: ember bitcell*" $message]
+    list $status [lindex [split $message \n] 0] [string match "*usage: ember COMMAND*ember bitcell -cell*" $message]
 } -result {1 {ember: no command given} 1}
 
 test cli-command-2 {an unknown command is named} -body {
     ember bogus
-} -result {1 {ember: unknown command bogus (the commands are bitcell, bench, pending, report, reference, playback, delvto, occupancy)}}
+} -result {1 {ember: unknown command bogus (the commands are bitcell, bench, pending, report, reference, playback, delvto, occupancy, and help)}}
+
+test cli-command-3 {help and -h print the usage and exit 0, and the usage gives the build/ defaults} -body {
+    lmap word {help -h} {
+        lassign [ember $word] status message
+        list $status [lindex [split $message \n] 0] [string match "*defaults to a path under build/ in the current folder*" $message]
+    }
+} -result {{0 {usage: ember COMMAND ?OPTION VALUE ...?} 1} {0 {usage: ember COMMAND ?OPTION VALUE ...?} 1}}
+
+test cli-options-5 {an option followed by another option name and an empty corner both name what was given} -body {
+    set out [file join [scratch cli_empty_corner] run]
+    list [ember bitcell -cell -corner tt] [ember bitcell -cell sram6t -corner "" -out $out] [file exists $out]
+} -result {{1 {ember: bitcell: option -cell needs a value, but -corner follows it}} {1 {ember: unknown corner '': the corners are tt, ss, ff, sf, fs}} 0}
 
 test cli-options-1 {a missing option is named} -body {
     ember bitcell -cell sram6t
@@ -24,7 +36,7 @@ test cli-options-2 {an unknown option is named} -body {
 
 test cli-options-3 {an option without its value is named} -body {
     ember bitcell -corner tt -cell
-} -result {1 {ember: bitcell: option -cell needs a value}}
+} -result {1 {ember: bitcell: option -cell needs a value, and none was given}}
 
 test cli-options-4 {an option given twice and a stray word are named} -body {
     list [ember bitcell -cell sram6t -cell sram8t] [ember bitcell sram6t]
@@ -33,7 +45,7 @@ test cli-options-4 {an option given twice and a stray word are named} -body {
 test cli-bitcell-1 {an unknown corner leaves no run folder behind} -body {
     set out [file join [scratch cli_corner] run]
     list [ember bitcell -cell sram6t -corner xx -out $out] [file exists $out]
-} -result {{1 {ember: unknown corner xx: the corners are tt, ss, ff, sf, fs}} 0}
+} -result {{1 {ember: unknown corner 'xx': the corners are tt, ss, ff, sf, fs}} 0}
 
 test cli-bitcell-2 {an unknown cell leaves no run folder behind} -body {
     set out [file join [scratch cli_cell] run]
@@ -61,7 +73,7 @@ test cli-bitcell-6 {a sample that is not a whole number from 1 is refused before
             -out [file join $dir $sample]]
     }
     lappend results [glob -nocomplain -directory $dir *]
-} -result {{1 {ember: an occupancy sample is a whole number from 1, not '0'}} {1 {ember: bitcell: option -sample needs a value}} {1 {ember: an occupancy sample is a whole number from 1, not '1.5'}} {1 {ember: an occupancy sample is a whole number from 1, not 'a'}} {1 {ember: an occupancy sample is a whole number from 1, not '00'}} {}}
+} -result {{1 {ember: an occupancy sample is a whole number from 1, not '0'}} {1 {ember: an occupancy sample is a whole number from 1, not '-1'}} {1 {ember: an occupancy sample is a whole number from 1, not '1.5'}} {1 {ember: an occupancy sample is a whole number from 1, not 'a'}} {1 {ember: an occupancy sample is a whole number from 1, not '00'}} {}}
 
 test cli-parse-1 {options take their defaults and given values} -body {
     ember::parseOptions demo {-b 2} {{a 0 one} {b 1 ""}}

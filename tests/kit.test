@@ -24,7 +24,7 @@ test kit-root-2 {an install without the kit fails} -setup {
 
 test kit-corner-1 {an unknown corner fails} -body {
     ember::kit::corner nokit
-} -returnCodes error -match glob -result "unknown corner nokit*"
+} -returnCodes error -match glob -result "unknown corner 'nokit'*"
 
 test kit-section-1 {each corner maps to its model section} -body {
     lmap corner {tt ss ff sf fs} {ember::kit::section $corner}

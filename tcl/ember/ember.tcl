@@ -90,8 +90,12 @@ proc ::ember::parseOptions {command arguments spec} {
         if {$word in $given} {
             error "$command: option $word is given twice"
         }
-        if {![llength $arguments] || [string index [lindex $arguments 0] 0] eq "-"} {
-            error "$command: option $word needs a value"
+        # A value may start with a minus (-sample -1), but not be an option name.
+        if {![llength $arguments]} {
+            error "$command: option $word needs a value, and none was given"
+        }
+        if {[lindex $arguments 0] in $names} {
+            error "$command: option $word needs a value, but [lindex $arguments 0] follows it"
         }
         set arguments [lassign $arguments value]
         lappend given $word

@@ -74,7 +74,7 @@ proc ::ember::kit::modelLibrary {} {
 proc ::ember::kit::corner {corner} {
     variable corners
     if {![dict exists $corners $corner]} {
-        error "unknown corner $corner: the corners are [join [dict keys $corners] {, }]"
+        error "unknown corner '$corner': the corners are [join [dict keys $corners] {, }]"
     }
     return [dict get $corners $corner]
 }

@@ -29,7 +29,9 @@ make test     # unit tests, hand calculations and a docutils parse of doc/*.rst,
 
 `make` uses every core by default, because the Makefile adds `-j$(nproc)` to `MAKEFLAGS`. Each
 ngspice run is held to one thread, so one deck takes one core, and `make -j1` runs one deck at a
-time. `make` ends by printing a results table for each cell and writing the report to
+time. `make test` runs each test file in its own tclsh in the same way, keeps each file's output
+and counts under `build/tests/results/`, and then prints them in file order with one summary line
+(`tclsh tests/all.tcl -collect`). `tclsh tests/all.tcl NAME.test` runs one file in the foreground. `make` ends by printing a results table for each cell and writing the report to
 `build/reports/bitcells.md`. That step is `tclsh bin/ember report`, which `make report` runs.
 The report reads the merged `samples.tsv` and `decks.tsv` (`-in`, `-decks`), names the commit
 of the run and marks it "with local changes" when anything under `bin`, `tcl`, `decks`,
@@ -69,6 +71,9 @@ threshold playback (`make check-playback`) and the `delvto` second simulation
 | `tests/` | tcltest files, `tests/cases/` for inputs we write, `tests/fixtures/` for the source documents, `tests/faults/` for deliberate test bugs |
 | `reports/` | `bitcells.md`, the committed sample of the report, refreshed by `make report-sample` |
 | `doc/` | design notes and the design review |
+
+`ember help` prints the usage of every command. Every `-in`, `-decks` and `-out` option defaults to a
+path under `build/` in the current folder, so the commands are run from the project's root.
 
 Results go to `build/bitcell/<corner>/<cell>/<set>/` (`samples.tsv`, `deck.tsv` and the run
 folder) for the sets `fresh` and `table`, and `make bitcells` merges them into
