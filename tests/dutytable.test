@@ -337,3 +337,7 @@ test dutytable-shift-9 {a table whose shifts fall is refused at its first fall} 
     }
     refusal $out
 } -result {line 4 of TABLE has pmos_shift_mv 60.00, below 70.00 in line 3: the shifts must not fall as the duty rises}
+
+test dutytable-read-23 {a duty column not in percent is refused on line 2, with the column named} -body {
+    refusal [brokenTable read_duty_fraction [list duty_percent duty_fraction]]
+} -result {line 2 of TABLE has column duty_fraction, which is not in percent: the duty column is duty_percent}
