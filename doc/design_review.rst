@@ -4,11 +4,8 @@ Design review
 ember-margin measures the read SNM, hold SNM and write trip point of its 6T and 8T bit cells by
 two independent methods in one ngspice deck, ages the cells with a threshold shift on every
 transistor through a series gate source, and guards that shift path with checks that share no
-code with it. Each part was tried against its requirements with concrete cases, and the faults
-that were found are the rows of the tables below. Each row gives the case that failed, its
-severity, the fix and the test or run that now covers it. Every case was run where the part
-exists. A finding on a part that is not built yet gives its rule as the fix and names its pending
-row as the cover.
+code with it. The shifts come from a published duty-cycle table or from oxide traps drawn for
+each device (the occupancy method).
 
 Bit-cell stability decks
 ------------------------
@@ -152,7 +149,7 @@ that is not built yet gives its rule as the fix and names the pending row that h
      - high
      - 10 mV sweeps, 0.5 mV over the last bracket, the WTP bisection within 16 mV of the sweep's
        value, ``.measure`` rather than waveforms, about 30,000 points a deck
-     - ``build/bitcell/decks.tsv`` of every run (26,269 to 31,058 points, 4 to 6 s a deck)
+     - ``build/bitcell/decks.tsv`` of every run (26,269 to 31,058 points in the make run at commit 7cbfd4c)
    * - R6
      - The kit's Liberty files have no ``pg_pin`` and no ``voltage_map``, so they cannot be copied
        from the kit.
@@ -496,10 +493,13 @@ below were fixed. D10 is a fault of the first version of the fix for D6, found b
 Occupancy method
 ----------------
 
-A fresh reader was given the requirements of the occupancy method and the change that built it,
-and ran concrete cases against the package in a copy of the project. The findings below were
-fixed except where the fix column says otherwise. The figures of the failing cases are from those
-runs, on the map that was committed at the time, and the map was refitted after O2 and O3.
+The occupancy method gives every device a Poisson number of oxide traps, each with a capture
+time, an emission time and an amplitude, and sums the amplitudes weighted by their occupancy
+(Eq. 1 of *Bias Temperature Instability analysis of FinFET based SRAM cells*). The times come
+from a map of two lognormal components per polarity, fitted to the duty rows and an assumed
+t^(1/6) growth, and the trap density makes the mean shift equal the duty table's 50:50 row at
+ten years. A device's draw depends only on the base seed, the sample number and the
+instance name.
 
 .. list-table::
    :header-rows: 1
@@ -511,11 +511,12 @@ runs, on the map that was committed at the time, and the map was refitted after 
      - fix
      - covered by
    * - O1
-     - Every Eq. 1 test had f tau of at least 100, where the first factor is its high-frequency
-       limit or 1. A first factor written as that limit passed all 28 tests, while the fitted
-       NMOS map put a component at a median tau_e of 2.5 periods, and with it E[P_occ] moved from
-       0.3310 to 0.2841. The ageing note also said that this component's traps reach their
-       equilibrium long before 1e6 s, but they fill and empty within every period.
+     - Every Eq. 1 test of commit 34a49dd had f tau well above 1, where the first factor is its
+       high-frequency limit or 1, and a first factor written as that limit passed them. The NMOS
+       map that ``make cet-map`` wrote at commit bba107f put a component at a median tau_e of 2.5
+       periods, where the limit and Eq. 1 differ. The ageing note also said that this
+       component's traps reach their equilibrium long before 1e6 s, but they fill and empty
+       within every period.
      - medium
      - Eq. 1 against the two-state recursion at f tau from 0.01 to 10 (144 points), and the
        low-frequency limit. The note says that Eq. 1 gives the occupancy at the end of a stress
@@ -523,29 +524,29 @@ runs, on the map that was committed at the time, and the map was refitted after 
        The method keeps Eq. 1 as its source gives it.
      - ``eq1-cycling-1`` to ``-3``
    * - O2
-     - The NMOS miss at DF 0.9 (+1.415%) came from the quadrature's bound on mu_c (-6), on which
-       the fit ended. With the bound at -14 the same starts reach mu_c -6.97, and every NMOS
-       target is met within 0.23%.
+     - The NMOS miss at DF 0.9 (+1.415% in the map that ``make cet-map`` wrote at commit
+       bba107f) came from the quadrature's bound on mu_c (-6), on which the fit ended. With the
+       bound at -14 the same starts reach mu_c -6.97, and every NMOS target is met within 0.23%
+       (the map of commit 246c795).
      - medium
      - the lower bound of mu_c is -14 and the grid reaches six spreads past it, the map was
        refitted, and a test checks that the stored map is a local optimum in every number not
        on a bound
      - ``cetfit-residual-1``, ``cetfit-optimum-1``, ``make check-cet-map``
    * - O3
-     - The PMOS fit ended on the upper bound of mu_c (12), and its trap density of 71,582 per
-       um^2 (1,396 traps in the pull-up) was set by that bound. With the second mu_c held at 10,
-       11, 13 and 16 the worst residual was 0.69, 0.64, 0.58 and 0.50%, the density 27,309,
-       40,332, 161,246 and 7,951,890 per um^2, and the ten-year spread of the shift 10.2 to 10.1%
-       of its mean. The targets do not fix how many traps lie out of reach.
+     - The PMOS fit of commit bba107f ended on the upper bound of mu_c (12), and that bound set
+       its trap density of 71,582 per um^2 (1,396 traps in the pull-up). Fits with the second
+       mu_c held at other values met the targets about as well with very different densities.
+       The targets do not fix how many traps lie out of reach.
      - medium
      - the upper bound is a stated choice, 1e10 s (thirty times the ten-year span), given with its
        reason in the map file, and the notes say that a component on it sets n_T. The spread that
        the method adds barely depends on the choice.
      - ``occupancy-targets-1`` to ``-4`` on the refitted map
    * - O4
-     - Tcl's ``rand()`` has a cycle of 2^31 - 2. Over samples 1 to 200 of both cells three pairs of
-       device streams overlapped, one of them sharing 258 of 576 traps (sample 11 xnr and sample
-       103 xrd), and 1.46% of the numbers of the PMOS calibration draw were reused.
+     - Tcl's ``rand()`` has a cycle of 2^31 - 2. Over samples 1 to 200 of both cells some device
+       streams overlapped and shared part of their traps, and the PMOS calibration draw reused
+       some of its own numbers.
      - low
      - L'Ecuyer's combined generator (period about 2.3e18), started from two FNV-1a hashes of the
        device's key, in place of ``rand()``
@@ -571,14 +572,14 @@ runs, on the map that was committed at the time, and the map was refitted after 
      - ``cli-bitcell-6``, ``cli-bitcell-7``, ``summary-sample-1``
    * - O8
      - The ageing note put the lower hold lobes of sample 1 down to the cell's asymmetry alone,
-       while its NMOS shifts at 1e8 s (27.98 and 27.59 mV) are also below the table's 33.75 mV,
-       and it called 0.64 standard errors "about one".
+       while its NMOS shifts at 1e8 s are also below the table's 33.75 mV, and it called a
+       difference of well under one standard error "about one".
      - low
      - the note gives both causes and the figures as computed
      - the ageing note, section *Occupancy method*
    * - O9
-     - Nothing committed tied the stored numbers to the fit. A refit by hand gave the committed
-       file byte for byte.
+     - Nothing committed tied the stored numbers to the fit. A refit with ``make check-cet-map``
+       gave the committed file byte for byte.
      - low
      - ``make check-cet-map`` refits under ``build/`` and compares, outside CI (about 15 minutes),
        and ``cetfit-optimum-1`` runs in CI
