@@ -42,7 +42,7 @@ set idealCell [ember::bitcell::describe ideal_cell [file join $here cases ideal_
     {bl BL blb BLB wl WL vdd VDD vss VSS}]
 set idealDir [scratch bitcell_ideal]
 ember::bitcell::writeDeck [file join $idealDir deck] $idealCell tt \
-    [writeText [file join $idealDir header.sp] "* no models\n"] {1.2} ideal {}
+    [writeText [file join $idealDir header.sp] "* no models\n"] {1.2} ideal {- {}}
 set idealResults [ember::spice::results [ember::spice::run [file join $idealDir deck] deck.sp]]
 
 proc damaged {name value} {
@@ -268,3 +268,103 @@ test bitcell-figures-16 {a bisection width just inside its rounding passes, just
     list [catch {damaged v0_square_wtp_q1_width [expr {$width + 1.9 * $unit}]}] \
         [catch {damaged v0_square_wtp_q1_width [expr {$width + 2.1 * $unit}]}]
 } -result {0 1}
+
+# Ages of one deck
+
+test bitcell-ages-1 {a deck's ages must be age and shift set pairs, and every shift names a device} -body {
+    set cell [ember::bitcell::describe sram6t]
+    list [catch {ember::bitcell::deckAges $cell {}} message] $message \
+        [catch {ember::bitcell::deckAges $cell {1e8 {xpl 0.01} 3.156e8}} message] $message \
+        [catch {ember::bitcell::deckAges $cell {1e8 {xzz 0.01}}} message] [string match "shift xzz names no device*" $message]
+} -result {1 {a deck needs ages as age and shift set pairs, not ''} 1 {a deck needs ages as age and shift set pairs, not '1e8 {xpl 0.01} 3.156e8'} 1 1}
+
+test bitcell-ages-2 {a later age sets every shift again with alterparam before its supplies, under names of its own} -body {
+    set cell [ember::bitcell::describe sram6t]
+    set ages [ember::bitcell::deckAges $cell {1e8 {xpl 0.02} 3.156e8 {xpl 0.03 xnr 0.01}}]
+    set lines [split [ember::bitcell::control {1.2} {} $ages] \n]
+    set second [lsearch -exact $lines "* age 1"]
+    set alter [lsearch -all -inline -glob $lines alterparam*dvt*]
+    list [llength $alter] [lindex $alter 0] [lsearch -inline -glob $alter *xnr*] \
+        [expr {$second > 0 && [lsearch -glob [lrange $lines 0 $second] *a1_v0_*] < 0}] \
+        [expr {[lsearch -glob [lrange $lines $second end] *a1_v0_noise_hold_q1*] > 0}] \
+        [expr {[lsearch -glob [lrange $lines $second end] "*echo*EMBER v0_*"] < 0}]
+} -result {6 {alterparam dvt_xpl=0.03} {alterparam dvt_xnr=0.01} 1 1 1}
+
+test bitcell-ages-3 {the ten-year age of a two-age deck gives the figures of a deck of those shifts alone} -body {
+    set cell [ember::bitcell::describe sram6t]
+    set dir [scratch bitcell_ages_decks]
+    set header [writeText [file join $dir header.sp] [ember::kit::spiceHeader tt]]
+    set ages [ember::shifts::agesForSet $cell occupancy 1]
+    set two [ember::bitcell::runAges [file join $dir two] $cell tt $header {1.2} occupancy $ages]
+    set one [ember::bitcell::runAges [file join $dir one] $cell tt $header {1.2} occupancy [lrange $ages 2 3]]
+    set first [ember::bitcell::runAges [file join $dir first] $cell tt $header {1.2} occupancy [lrange $ages 0 1]]
+    set tenYears [lindex [dict get $two ages] 1]
+    list [dict get $tenYears age] [expr {[dict get $tenYears rows] eq [dict get $one rows]}] \
+        [expr {[dict get $two rows] eq [dict get $first rows]}] \
+        [expr {[dict get $two rows] ne [dict get $one rows]}] \
+        [expr {[dict get $two points] == [dict get $one points] + [dict get $first points]}]
+} -result {3.156e8 1 1 1 1}
+
+test bitcell-ages-4 {sample rows carry the age of each figure, and the deck row its sample and largest age} -body {
+    set age1 [dict create age 1e8 rows {{1.2 read_snm square 0.24450}} points 100]
+    set age2 [dict create age 3.156e8 rows {{1.2 read_snm square 0.24275}} points 120]
+    set result [dict create ages [list $age1 $age2] points 220 seconds 7.5]
+    list [ember::bitcell::sampleRows sram6t tt occupancy 4 $result] \
+        [ember::bitcell::deckTable sram6t tt occupancy 4 $result]
+} -result [list [list "sram6t\ttt\toccupancy\t4\t1e8\t1.2\tread_snm\tsquare\t244.50" \
+    "sram6t\ttt\toccupancy\t4\t3.156e8\t1.2\tread_snm\tsquare\t242.75"] \
+    "cell\tcorner\tset\tsample\tages\tdc_points\tdc_points_age\tseconds\nsram6t\ttt\toccupancy\t4\t2\t220\t120\t7.5\n"]
+
+test bitcell-ages-5 {each set's ages: fresh at 0, the table at the aged point, a sample at both ages} -body {
+    set cell [ember::bitcell::describe sram6t]
+    set occupancy [ember::shifts::agesForSet $cell occupancy 7]
+    set direct [ember::occupancy::shifts $cell nominal 7]
+    list [ember::shifts::agesForSet $cell fresh] \
+        [lindex [ember::shifts::agesForSet $cell table] 0] \
+        [expr {[lindex [ember::shifts::agesForSet $cell table] 1] eq [ember::shifts::forSet $cell table]}] \
+        [lmap {age shifts} $occupancy {set age}] \
+        [expr {[lindex $occupancy 1] eq [dict get $direct 1e8] && [lindex $occupancy 3] eq [dict get $direct 3.156e8]}] \
+        [catch {ember::shifts::agesForSet $cell occupancy} message] $message \
+        [catch {ember::shifts::agesForSet $cell table 3} message] $message
+} -result {{0 {}} 1e8 1 {1e8 3.156e8} 1 1 {set occupancy needs a sample number} 1 {set table has no samples, so -sample 3 does not apply}}
+
+# Bench counts and the mean of samples
+
+test bitcell-bench-4 {50 samples at tt and 10 elsewhere, as the Makefile counts them, and an unknown corner fails} -body {
+    set makefile [ember::readFile [file join $here .. Makefile]]
+    regexp -line {^OCCUPANCY_COUNT_tt := (\d+)$} $makefile -> makeTt
+    regexp -line {^OCCUPANCY_COUNT_other := (\d+)$} $makefile -> makeOther
+    list [lmap corner {tt ss ff sf fs} {ember::bitcell::benchSamples $corner}] $makeTt $makeOther \
+        [catch {ember::bitcell::benchSamples nokit}]
+} -result {{50 10 10 10 10} 50 10 1}
+
+test bitcell-bench-5 {EMBER_JOBS gives the job count, and 0, -2 or a word fail} -body {
+    set saved [expr {[info exists ::env(EMBER_JOBS)] ? $::env(EMBER_JOBS) : ""}]
+    try {
+        set results {}
+        foreach value {3 0 -2 two} {
+            set ::env(EMBER_JOBS) $value
+            lappend results [catch {ember::bitcell::jobs} message] $message
+        }
+        set ::env(EMBER_JOBS) ""
+        lappend results [expr {[ember::bitcell::jobs] >= 1}]
+    } finally {
+        set ::env(EMBER_JOBS) $saved
+    }
+    return $results
+} -result {0 3 1 {EMBER_JOBS is '0', not a whole number from 1} 1 {EMBER_JOBS is '-2', not a whole number from 1} 1 {EMBER_JOBS is 'two', not a whole number from 1} 1}
+
+test bitcell-mean-1 {the mean of each figure over samples, by hand, in the order of the first sample} -body {
+    # (0.24 + 0.26 + 0.25) / 3 = 0.25 and (0.40 + 0.43 + 0.46) / 3 = 0.43
+    set samples {
+        {{1.2 read_snm square 0.24} {1.2 wtp square 0.40}}
+        {{1.2 wtp square 0.43} {1.2 read_snm square 0.26}}
+        {{1.2 read_snm square 0.25} {1.2 wtp square 0.46}}
+    }
+    lmap row [ember::bitcell::meanRows $samples] {lreplace $row 3 3 [format %.6f [lindex $row 3]]}
+} -result {{1.2 read_snm square 0.250000} {1.2 wtp square 0.430000}}
+
+test bitcell-mean-2 {no samples, or a figure missing from one sample, fail} -body {
+    list [catch {ember::bitcell::meanRows {}} message] $message \
+        [catch {ember::bitcell::meanRows {{{1.2 wtp square 0.4} {1.2 read_snm square 0.2}} {{1.2 wtp square 0.4}}}} message] $message
+} -result {1 {no samples to average} 1 {read_snm by square at 1.2 V is in 1 of 2 samples}}

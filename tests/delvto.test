@@ -195,7 +195,7 @@ test delvto-alter-3 {the delvto deck sets every device of the block again after 
     set blocks [ember::bitcell::benchDevices $cell]
     set dir [scratch delvto_alter]
     set deck [ember::bitcell::writeDeck $dir $cell tt [writeText [file join $dir header.sp] "* none\n"] \
-        {1.2} table_delvto {} [list ember::delvto::alterLines $cell $shifts]]
+        {1.2} table_delvto {- {}} [list ember::delvto::alterLines $cell $shifts]]
     set lines [split [ember::readFile $deck] \n]
 
     set groups {}

@@ -79,3 +79,45 @@ test spice-fill-1 {a placeholder left unfilled fails} -body {
 test spice-deck-template-1 {a missing template fails} -body {
     ember::spice::deckTemplate nothing.sp
 } -returnCodes error -result "no deck template nothing.sp in decks/"
+
+# Decks run side by side
+
+# run folders of the good deck, the last one of the case named
+proc batchFolders {name count last} {
+    set folders {}
+    set top [scratch spice_batch_$name]
+    for {set index 1} {$index <= $count} {incr index} {
+        set dir [ember::spice::prepare [file join $top $index]]
+        set case [expr {$index == $count ? $last : "good"}]
+        file copy -force [file join $::here cases deck_$case.sp] [file join $dir deck.sp]
+        lappend folders [list $dir deck.sp]
+    }
+    return $folders
+}
+
+test spice-batch-1 {five good decks on two jobs come back in order, each with its log and seconds} -body {
+    set results [ember::spice::runMany [batchFolders good 5 good] 2]
+    list [llength $results] [lmap result $results {ember::spice::results [lindex $result 0]}] \
+        [lmap result $results {expr {[lindex $result 1] > 0 && [lindex $result 1] < 60}}]
+} -result {5 {{middle_v 0.6} {middle_v 0.6} {middle_v 0.6} {middle_v 0.6} {middle_v 0.6}} {1 1 1 1 1}}
+
+test spice-batch-2 {one deck that fails fails the batch and is named, though the others pass} -body {
+    set folders [batchFolders failing 3 unfinished]
+    list [catch {ember::spice::runMany $folders 3} message] [lindex [split $message \n] 0] \
+        [string match "*ngspice did not finish*[lindex $folders end 0]*" $message]
+} -result {1 {1 of 3 runs failed:} 1}
+
+test spice-batch-3 {a job count of 0, -1 or 1.5 fails, and a folder without .spiceinit fails} -body {
+    set bare [scratch spice_batch_bare]
+    list {*}[lmap jobs {0 -1 1.5} {catch {ember::spice::runMany {} $jobs}}] \
+        [catch {ember::spice::runMany [list [list $bare deck.sp]] 1} message] [string match "*has no .spiceinit" $message]
+} -result {1 1 1 1 1}
+
+test spice-batch-4 {a status of a code and milliseconds reads, and a garbled or missing one fails} -body {
+    set dir [scratch spice_batch_status]
+    set results {}
+    foreach {name text} {good "0 7214\n" failed "3 12\n" one "0\n" word "zero 12\n" three "0 1 2\n" empty ""} {
+        lappend results [catch {ember::spice::readStatus [writeText [file join $dir $name.status] $text]} message] $message
+    }
+    list {*}$results [catch {ember::spice::readStatus [file join $dir none.status]}]
+} -match glob -result {0 {0 7.214} 0 {3 0.012} 1 {status file */one.status is garbled: 0} 1 {status file */word.status is garbled: zero 12} 1 {status file */three.status is garbled: 0 1 2} 1 {status file */empty.status is garbled: } 1}

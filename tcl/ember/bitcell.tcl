@@ -1,6 +1,10 @@
 # Bit-cell stability decks, sample results and the signoff bench
 
 namespace eval ::ember::bitcell {
+    # occupancy samples of a signoff bench, and of make unless SAMPLES is
+    # given: 50 at tt and 10 at the other corners (the Makefile's counts)
+    variable benchSamples {tt 50 other 10}
+
     # port roles of each cell
     variable cells {
         sram6t {
@@ -183,8 +187,8 @@ proc ::ember::bitcell::benchDevices {cell} {
 }
 
 # one supply, every metric
-proc ::ember::bitcell::supplyControl {index vdd {adjust {}}} {
-    set tag v$index
+proc ::ember::bitcell::supplyControl {index vdd {adjust {}} {prefix ""}} {
+    set tag ${prefix}v$index
     set span $::ember::snm::bisectionSpan
     set lines [list "* supply $vdd V" "alterparam vsup=$vdd"]
 
@@ -244,43 +248,75 @@ proc ::ember::bitcell::reset {block adjust} {
     return $lines
 }
 
-proc ::ember::bitcell::control {supplies {adjust {}}} {
+# Every supply at each age. The first age takes the shifts of shifts.sp, and
+# each later one sets every shift again with alterparam, which the resets of
+# its blocks then apply.
+proc ::ember::bitcell::control {supplies {adjust {}} {ages {}}} {
     set lines [list "set noaskquit"]
-    set index 0
-    foreach vdd $supplies {
-        lappend lines {*}[supplyControl $index $vdd $adjust]
-        incr index
+    set ageIndex 0
+    foreach age [expr {[llength $ages] ? $ages : [list {}]}] {
+        set prefix [agePrefix $ageIndex]
+        if {$ageIndex > 0} {
+            lappend lines "* age $ageIndex" {*}[dict get $age alter]
+        }
+        set index 0
+        foreach vdd $supplies {
+            lappend lines {*}[supplyControl $index $vdd $adjust $prefix]
+            incr index
+        }
+        incr ageIndex
     }
     lappend lines "echo \"EMBER done\"" "quit"
     return [join $lines \n]\n
 }
 
-proc ::ember::bitcell::writeDeck {dir cell corner header supplies setName shifts {adjust {}}} {
+# result names of the first age start v0_, those of age k ak_v0_
+proc ::ember::bitcell::agePrefix {index} {
+    return [expr {$index ? "a${index}_" : ""}]
+}
+
+# Ages of a deck as {age shifts} pairs, each checked against the cell
+proc ::ember::bitcell::deckAges {cell ages} {
+    if {![llength $ages] || [llength $ages] % 2} {
+        error "a deck needs ages as age and shift set pairs, not '$ages'"
+    }
+    set result {}
+    foreach {age shifts} $ages {
+        set params [::ember::netlist::shiftParams $cell $shifts]
+        set alter [lmap line [split [string trim $params] \n] {regsub {^\.param } $line {alterparam }}]
+        lappend result [dict create age $age params $params alter $alter]
+    }
+    return $result
+}
+
+proc ::ember::bitcell::writeDeck {dir cell corner header supplies setName ages {adjust {}}} {
     ::ember::spice::prepare $dir
     set name [dict get $cell name]
+    set ages [deckAges $cell $ages]
     ::ember::writeFile [file join $dir templates.sp] \
         "* gate-source templates of $name\n[templates $cell]"
     ::ember::writeFile [file join $dir shifts.sp] \
-        "* threshold shifts of set $setName, in volts\n[::ember::netlist::shiftParams $cell $shifts]"
+        "* threshold shifts of set $setName at age [dict get [lindex $ages 0] age], in volts\n[dict get [lindex $ages 0] params]"
     set deck [::ember::spice::fill [::ember::spice::deckTemplate bitcell.sp] [list \
         @CELL@ $name @CORNER@ $corner @SET@ $setName \
         @HEADER@ [file normalize $header] @NETLIST@ [file normalize [dict get $cell path]] \
         @VDD@ [lindex $supplies 0] @BENCH@ [benchCircuits $cell] \
-        @CONTROL@ [control $supplies $adjust]]]
+        @CONTROL@ [control $supplies $adjust $ages]]]
     ::ember::writeFile [file join $dir deck.sp] $deck
     return [file join $dir deck.sp]
 }
 
-# figures of one deck
-proc ::ember::bitcell::figures {results supplies} {
+# figures of one age of a deck
+proc ::ember::bitcell::figures {results supplies {prefix ""}} {
     set rows {}
     set index 0
     foreach vdd $supplies {
-        lappend rows {*}[noiseFigures $results v$index $vdd]
-        lappend rows {*}[squareFigures $results v$index $vdd]
+        lappend rows {*}[noiseFigures $results ${prefix}v$index $vdd]
+        lappend rows {*}[squareFigures $results ${prefix}v$index $vdd]
         incr index
     }
-    return [dict create rows $rows points [::ember::snm::pointCount $results]]
+    set own [dict filter $results key ${prefix}v*]
+    return [dict create rows $rows points [::ember::snm::pointCount $own]]
 }
 
 # noise sources and bit lines
@@ -348,35 +384,77 @@ proc ::ember::bitcell::gaps {rows supplies} {
 
 # write, run and read
 proc ::ember::bitcell::runSample {dir cell corner header supplies setName shifts {adjust {}}} {
-    set deck [writeDeck $dir $cell $corner $header $supplies $setName $shifts $adjust]
+    return [runAges $dir $cell $corner $header $supplies $setName [list - $shifts] $adjust]
+}
+
+# One deck for every age of a sample. The result holds each age's rows,
+# gaps and points under ages, and those of the first age at the top.
+proc ::ember::bitcell::runAges {dir cell corner header supplies setName ages {adjust {}}} {
+    set deck [writeDeck $dir $cell $corner $header $supplies $setName $ages $adjust]
     set started [clock milliseconds]
     set log [::ember::spice::run $dir [file tail $deck]]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set result [figures [::ember::spice::results $log] $supplies]
-    dict set result seconds $seconds
-    dict set result gaps [gaps [dict get $result rows] $supplies]
-    return $result
+    return [deckResult [::ember::spice::results $log] $supplies $ages $seconds]
+}
+
+# Decks of several samples run side by side, each {dir cell corner header
+# supplies setName ages}. The results come back in the order given.
+proc ::ember::bitcell::runBatch {decks jobs} {
+    set runs {}
+    foreach deck $decks {
+        lassign $deck dir cell corner header supplies setName ages
+        set path [writeDeck $dir $cell $corner $header $supplies $setName $ages]
+        lappend runs [list $dir [file tail $path]]
+    }
+    set results {}
+    foreach deck $decks run [::ember::spice::runMany $runs $jobs] {
+        lassign $deck dir cell corner header supplies setName ages
+        lassign $run log seconds
+        lappend results [deckResult [::ember::spice::results $log] $supplies $ages $seconds]
+    }
+    return $results
+}
+
+proc ::ember::bitcell::deckResult {results supplies ages seconds} {
+    set byAge {}
+    set index 0
+    set points 0
+    foreach {age shifts} $ages {
+        set figures [figures $results $supplies [agePrefix $index]]
+        dict set figures age $age
+        dict set figures gaps [gaps [dict get $figures rows] $supplies]
+        lappend byAge $figures
+        incr points [dict get $figures points]
+        incr index
+    }
+    set first [lindex $byAge 0]
+    return [dict create rows [dict get $first rows] gaps [dict get $first gaps] points $points \
+        seconds $seconds ages $byAge]
 }
 
 proc ::ember::bitcell::sampleRows {cellName corner setName sample result} {
     set lines {}
-    foreach row [dict get $result rows] {
-        lassign $row vdd metric method value
-        lappend lines [join [list $cellName $corner $setName $sample $vdd $metric $method \
-            [format %.2f [expr {$value * 1000.0}]]] \t]
+    foreach age [dict get $result ages] {
+        foreach row [dict get $age rows] {
+            lassign $row vdd metric method value
+            lappend lines [join [list $cellName $corner $setName $sample [dict get $age age] $vdd $metric \
+                $method [format %.2f [expr {$value * 1000.0}]]] \t]
+        }
     }
     return $lines
 }
 
 proc ::ember::bitcell::sampleHeader {} {
-    return [join {cell corner set sample vdd_v metric method value_mv} \t]
+    return [join {cell corner set sample age_s vdd_v metric method value_mv} \t]
 }
 
-# deck count table
-proc ::ember::bitcell::deckTable {cellName corner setName result} {
-    set header [join {cell corner set dc_points seconds} \t]
-    set row [join [list $cellName $corner $setName [dict get $result points] \
-        [dict get $result seconds]] \t]
+# deck count table, with the points of the largest age
+proc ::ember::bitcell::deckTable {cellName corner setName sample result} {
+    set header [join {cell corner set sample ages dc_points dc_points_age seconds} \t]
+    set ages [dict get $result ages]
+    set largest [tcl::mathfunc::max {*}[lmap age $ages {dict get $age points}]]
+    set row [join [list $cellName $corner $setName $sample [llength $ages] [dict get $result points] \
+        $largest [dict get $result seconds]] \t]
     return $header\n$row\n
 }
 
@@ -402,4 +480,56 @@ proc ::ember::bitcell::trends {freshRows agedRows supplies} {
         lappend trends [list $nominal nominal_minus_high_vdd_loss_pct $method [expr {$nominalLoss - $highLoss}]]
     }
     return $trends
+}
+
+proc ::ember::bitcell::benchSamples {corner} {
+    variable benchSamples
+    ::ember::kit::corner $corner
+    if {[dict exists $benchSamples $corner]} {
+        return [dict get $benchSamples $corner]
+    }
+    return [dict get $benchSamples other]
+}
+
+# Decks that run side by side: EMBER_JOBS, else every core
+proc ::ember::bitcell::jobs {} {
+    if {[info exists ::env(EMBER_JOBS)] && $::env(EMBER_JOBS) ne ""} {
+        set jobs $::env(EMBER_JOBS)
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            error "EMBER_JOBS is '$jobs', not a whole number from 1"
+        }
+        return $jobs
+    }
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        error "nproc gave no core count: $count"
+    }
+    return $count
+}
+
+# Mean of each figure over samples, as rows of one sample
+proc ::ember::bitcell::meanRows {samples} {
+    if {![llength $samples]} {
+        error "no samples to average"
+    }
+    set sums {}
+    set order {}
+    foreach rows $samples {
+        foreach row $rows {
+            lassign $row vdd metric method value
+            set key [list $vdd $metric $method]
+            if {![dict exists $sums $key]} {
+                lappend order $key
+            }
+            dict lappend sums $key $value
+        }
+    }
+    set result {}
+    foreach key $order {
+        set values [dict get $sums $key]
+        if {[llength $values] != [llength $samples]} {
+            error "[lindex $key 1] by [lindex $key 2] at [lindex $key 0] V is in [llength $values] of [llength $samples] samples"
+        }
+        lappend result [list {*}$key [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]]
+    }
+    return $result
 }

@@ -1,6 +1,10 @@
 # Ageing by PSP delvto, checked against the gate-source decks
 
 namespace eval ::ember::delvto {
+    # sets compared, each with its sample: the table set and occupancy
+    # sample 1 at the aged point
+    variable sets {table {} occupancy 1}
+
     # Sign of the delvto that acts like a positive gate source, by polarity,
     # as measured in tests/delvto.test. On the NMOS the two agree to six
     # digits. On the PMOS a delvto of 68.57 mV raises the threshold about
@@ -149,22 +153,23 @@ proc ::ember::delvto::verdict {comparison limit} {
     return [format "second simulation passed: largest difference %.3f mV, limit %g mV" $largest $limit]
 }
 
-# The 6T at tt and the nominal supply, aged by the table set, once through
+# The 6T at tt and the nominal supply, aged by one shift set, once through
 # the gate sources and once through delvto with every gate source at zero
-proc ::ember::delvto::run {dir} {
+proc ::ember::delvto::run {dir setName {sample ""}} {
     set corner tt
     set cell [::ember::bitcell::describe sram6t]
-    set shifts [::ember::shifts::forSet $cell table]
+    set shifts [::ember::shifts::forSet $cell $setName $sample]
     set supplies [list [::ember::kit::nominalSupply $corner]]
     file mkdir $dir
     set header [::ember::writeFile [file join $dir header.sp] [::ember::kit::spiceHeader $corner]]
 
     set gate [::ember::bitcell::runSample [file join $dir gate] $cell $corner $header \
-        $supplies table $shifts]
+        $supplies $setName $shifts]
     set delvto [::ember::bitcell::runSample [file join $dir delvto] $cell $corner $header \
-        $supplies table_delvto {} [list ::ember::delvto::alterLines $cell $shifts]]
+        $supplies ${setName}_delvto {} [list ::ember::delvto::alterLines $cell $shifts]]
     return [compare [dict get $gate rows] [dict get $delvto rows]]
 }
+
 
 proc ::ember::delvto::command {arguments} {
     set option [::ember::parseOptions delvto $arguments {
@@ -172,11 +177,17 @@ proc ::ember::delvto::command {arguments} {
     }]
     set limit [::ember::checkLimit delvto [dict get $option limit]]
     ::ember::snm::checkResolution
-    set comparison [run [dict get $option out]]
-    foreach row $comparison {
-        lassign $row vdd metric method gate delvto difference
-        puts [format "sram6t tt %s V %s by %s: gate source %.3f mV, delvto %.3f mV, difference %.3f mV" \
-            $vdd $metric $method [expr {$gate * 1000.0}] [expr {$delvto * 1000.0}] $difference]
+    set all {}
+    variable sets
+    foreach {setName sample} $sets {
+        set label [string trim "$setName $sample"]
+        set comparison [run [file join [dict get $option out] [join $label _]] $setName $sample]
+        foreach row $comparison {
+            lassign $row vdd metric method gate delvto difference
+            puts [format "sram6t tt %s %s V %s by %s: gate source %.3f mV, delvto %.3f mV, difference %.3f mV" \
+                $label $vdd $metric $method [expr {$gate * 1000.0}] [expr {$delvto * 1000.0}] $difference]
+            lappend all [lreplace $row 1 1 "$label [lindex $row 1]"]
+        }
     }
-    puts [verdict $comparison $limit]
+    puts [verdict $all $limit]
 }

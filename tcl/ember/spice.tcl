@@ -48,15 +48,7 @@ proc ::ember::spice::prepare {dir} {
 }
 
 proc ::ember::spice::run {dir deck} {
-    variable failures
-    ::ember::kit::environment
-    set dir [file normalize $dir]
-    if {![file exists [file join $dir .spiceinit]]} {
-        error "run folder $dir has no .spiceinit"
-    }
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not installed"
-    }
+    set dir [ready $dir]
     # stderr goes to its own file, because its notes would otherwise break
     # into the buffered result lines on stdout
     set log [file join $dir [file rootname $deck].log]
@@ -68,6 +60,104 @@ proc ::ember::spice::run {dir deck} {
     } finally {
         cd $here
     }
+    return [check $dir $deck $status $message]
+}
+
+# run folder checked before ngspice starts
+proc ::ember::spice::ready {dir} {
+    ::ember::kit::environment
+    set dir [file normalize $dir]
+    if {![file exists [file join $dir .spiceinit]]} {
+        error "run folder $dir has no .spiceinit"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not installed"
+    }
+    return $dir
+}
+
+# Several decks at once, at most jobs running, each {dir deck}. Each run's
+# shell writes its exit status and milliseconds last, so a status file marks
+# a finished run. The results come back in the order given as {log seconds},
+# and every failed run is named.
+proc ::ember::spice::runMany {runs jobs {poll 100}} {
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "the job count must be a whole number from 1, not '$jobs'"
+    }
+    set waiting {}
+    foreach run $runs {
+        lassign $run dir deck
+        set dir [ready $dir]
+        file delete -force [file join $dir [file rootname $deck].status]
+        lappend waiting [list $dir $deck]
+    }
+    set running {}
+    set finished {}
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $running] < $jobs && [llength $waiting]} {
+            set waiting [lassign $waiting run]
+            lassign $run dir deck
+            set base [file rootname $deck]
+            exec sh -c {cd "$1" && { started=$(date +%s%N); ngspice -b "$2" > "$3.log" 2> "$3.err"; \
+                echo $? $(( ($(date +%s%N) - started) / 1000000 )) > "$3.status.partial"; \
+                mv "$3.status.partial" "$3.status"; }} sh $dir $deck $base &
+            lappend running $run
+        }
+        after $poll
+        set still {}
+        foreach run $running {
+            lassign $run dir deck
+            if {[file exists [file join $dir [file rootname $deck].status]]} {
+                lappend finished $run
+            } else {
+                lappend still $run
+            }
+        }
+        set running $still
+    }
+
+    set logs {}
+    set failed {}
+    foreach run $runs {
+        lassign $run dir deck
+        set dir [file normalize $dir]
+        if {[catch {readStatus [file join $dir [file rootname $deck].status]} status]} {
+            lappend failed $status
+            lappend logs {}
+            continue
+        }
+        lassign $status code seconds
+        if {[catch {check $dir $deck [expr {$code != 0}] "exit status $code"} text]} {
+            lappend failed $text
+            lappend logs {}
+        } else {
+            lappend logs [list $text $seconds]
+        }
+    }
+    if {[llength $failed]} {
+        error "[llength $failed] of [llength $runs] runs failed:\n[join $failed \n]"
+    }
+    return $logs
+}
+
+# exit code and seconds of a finished run
+proc ::ember::spice::readStatus {path} {
+    if {![file readable $path]} {
+        error "status file $path cannot be read"
+    }
+    set words [regexp -all -inline {\S+} [::ember::readFile $path]]
+    lassign $words code milliseconds
+    if {[llength $words] != 2 || ![string is integer -strict $code] || ![string is integer -strict $milliseconds]} {
+        error "status file $path is garbled: [join $words]"
+    }
+    return [list $code [expr {$milliseconds / 1000.0}]]
+}
+
+# The log of a finished run, or an error naming what voids it
+proc ::ember::spice::check {dir deck status message} {
+    variable failures
+    set log [file join $dir [file rootname $deck].log]
+    set errors [file join $dir [file rootname $deck].err]
     set text [expr {[file exists $log] ? [::ember::readFile $log] : ""}]
     set errorText [expr {[file exists $errors] ? [::ember::readFile $errors] : ""}]
     if {$status} {

@@ -565,7 +565,6 @@ proc ::ember::occupancy::sampleNumber {sample} {
 
 # shifts by time and device
 proc ::ember::occupancy::shifts {cell profile sample {times ""} {map ""}} {
-    variable baseSeed
     variable agedTime
     variable tenYears
     set sample [sampleNumber $sample]
@@ -591,7 +590,7 @@ proc ::ember::occupancy::shifts {cell profile sample {times ""} {map ""}} {
 
         # The key holds the sample and the instance name only, so every
         # corner and supply, and the 6T and 8T cores, share their traps.
-        set traps [drawTraps $map $polarity $width $length $baseSeed/$sample/$name]
+        set traps [drawTraps $map $polarity $width $length [sampleSeedKey $sample]/$name]
         foreach time $times shift [deviceShift $traps [dict get $duties $name] $times $frequency] {
             dict set result $time $name $shift
         }
@@ -656,4 +655,10 @@ proc ::ember::occupancy::command {arguments} {
         puts [join [list $name $polarity $duty [format %.1f $meanTraps] [::ember::mv $amplitude %.4f] \
             {*}[lmap value [concat $agedMoments $tenYearsMoments] {::ember::mv $value}]] \t]
     }
+}
+
+# key of a sample's trap seeds, before the instance name
+proc ::ember::occupancy::sampleSeedKey {sample} {
+    variable baseSeed
+    return $baseSeed/[sampleNumber $sample]
 }

@@ -63,3 +63,27 @@ proc ::ember::shifts::forSet {cell setName {sample ""}} {
         }
     }
 }
+
+# Ages of a set as {age shifts} pairs, the age in seconds as the tables
+# print it: fresh at 0, the table's end-of-life shifts at the aged point,
+# and an occupancy sample at the aged point and at ten years
+proc ::ember::shifts::agesForSet {cell setName {sample ""}} {
+    set set [describe $setName]
+    switch -- [dict get $set method] {
+        none {
+            forSet $cell $setName $sample
+            return [list 0 {}]
+        }
+        table {
+            return [list $::ember::occupancy::agedTime [forSet $cell $setName $sample]]
+        }
+        occupancy {
+            if {$sample eq ""} {
+                error "set $setName needs a sample number"
+            }
+            set times [list $::ember::occupancy::agedTime $::ember::occupancy::tenYears]
+            set shifts [::ember::occupancy::shifts $cell [dict get $set profile] $sample $times]
+            return [concat {*}[lmap time $times {list $time [dict get $shifts $time]}]]
+        }
+    }
+}
