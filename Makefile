@@ -29,28 +29,55 @@ build/bitcell/$(1)/$(2)/$(3)/samples.tsv: $(SOURCES) cells/$(2).sp $(SET_INPUTS_
 endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(BITCELLS),$(foreach set,$(SETS),$(eval $(call bitcell_rule,$(corner),$(cell),$(set))))))
 
-BITCELL_SAMPLES := $(foreach set,$(SETS),$(foreach corner,$(CORNERS),$(foreach cell,$(BITCELLS),build/bitcell/$(corner)/$(cell)/$(set)/samples.tsv)))
+# Occupancy samples 1 to N, one two-age deck each: 50 at tt and 10 at the
+# other corners, as the signoff benches run them, or SAMPLES at every corner.
+OCCUPANCY_COUNT_tt := 50
+OCCUPANCY_COUNT_other := 10
+occupancy_count = $(or $(SAMPLES),$(if $(filter tt,$(1)),$(OCCUPANCY_COUNT_tt),$(OCCUPANCY_COUNT_other)))
+occupancy_samples = $(shell seq 1 $(call occupancy_count,$(1)))
+
+define occupancy_rule
+build/bitcell/$(1)/$(2)/occupancy/$(3)/samples.tsv: $(SOURCES) cells/$(2).sp data/duty_table.tsv data/cet_map.tcl | deps
+	$$(EMBER) bitcell -corner $(1) -cell $(2) -set occupancy -sample $(3)
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(BITCELLS),$(foreach sample,$(call occupancy_samples,$(corner)),$(eval $(call occupancy_rule,$(corner),$(cell),$(sample))))))
+
+BITCELL_SAMPLES := $(foreach set,$(SETS),$(foreach corner,$(CORNERS),$(foreach cell,$(BITCELLS),build/bitcell/$(corner)/$(cell)/$(set)/samples.tsv))) \
+    $(foreach corner,$(CORNERS),$(foreach cell,$(BITCELLS),$(foreach sample,$(call occupancy_samples,$(corner)),build/bitcell/$(corner)/$(cell)/occupancy/$(sample)/samples.tsv)))
 
 bitcells: build/bitcell/samples.tsv build/bitcell/decks.tsv
 
-# merged tables, written under a temporary name and renamed when complete
-build/bitcell/samples.tsv: $(BITCELL_SAMPLES)
-	@echo "merge $(words $^) sample tables into $@"
-	@set -e; { head -n 1 $<; for file in $^; do tail -n +2 $$file; done; } > $@.partial; mv $@.partial $@
+# The sample counts are kept in a file that changes only with them, so a
+# smaller count remerges the tables without the samples it leaves out.
+OCCUPANCY_PLAN := $(foreach corner,$(CORNERS),$(corner):$(call occupancy_count,$(corner)))
+$(shell mkdir -p build/bitcell && { echo '$(OCCUPANCY_PLAN)' | cmp -s - build/bitcell/plan.txt || echo '$(OCCUPANCY_PLAN)' > build/bitcell/plan.txt; })
 
-build/bitcell/decks.tsv: $(BITCELL_SAMPLES)
-	@echo "merge $(words $^) deck tables into $@"
-	@set -e; { head -n 1 $(dir $<)deck.tsv; for file in $^; do tail -n +2 $$(dirname $$file)/deck.tsv; done; } > $@.partial; mv $@.partial $@
+# merged tables, written under a temporary name and renamed when complete
+build/bitcell/samples.tsv: $(BITCELL_SAMPLES) build/bitcell/plan.txt
+	@echo "merge $(words $(BITCELL_SAMPLES)) sample tables into $@"
+	@set -e; { head -n 1 $<; for file in $(BITCELL_SAMPLES); do tail -n +2 $$file; done; } > $@.partial; mv $@.partial $@
+
+build/bitcell/decks.tsv: $(BITCELL_SAMPLES) build/bitcell/plan.txt
+	@echo "merge $(words $(BITCELL_SAMPLES)) deck tables into $@"
+	@set -e; { head -n 1 $(dir $<)deck.tsv; for file in $(BITCELL_SAMPLES); do tail -n +2 $$(dirname $$file)/deck.tsv; done; } > $@.partial; mv $@.partial $@
+
+# one plot per cell, corner and metric at the nominal supply
+build/plots/done: build/bitcell/samples.tsv
+	$(EMBER) plot -in build/bitcell/samples.tsv -out build/plots
+	@touch $@
 
 # results tables per cell and the report under build/; report-sample
-# refreshes the committed sample in reports/
+# refreshes the committed sample in reports/ with the six plots it shows
 REPORT_INPUTS := -in build/bitcell/samples.tsv -decks build/bitcell/decks.tsv
+REPORT_PLOTS := $(foreach cell,$(BITCELLS),$(foreach metric,read_snm hold_snm wtp,$(cell)_tt_$(metric).png))
 
-report: build/bitcell/samples.tsv build/bitcell/decks.tsv
-	$(EMBER) report $(REPORT_INPUTS) -out build/reports/bitcells.md
+report: build/bitcell/samples.tsv build/bitcell/decks.tsv build/plots/done
+	$(EMBER) report $(REPORT_INPUTS) -plots build/plots -out build/reports/bitcells.md
 
-report-sample: build/bitcell/samples.tsv build/bitcell/decks.tsv
-	$(EMBER) report $(REPORT_INPUTS) -out reports/bitcells.md
+report-sample: build/bitcell/samples.tsv build/bitcell/decks.tsv build/plots/done
+	@mkdir -p reports/plots
+	cp $(addprefix build/plots/,$(REPORT_PLOTS)) reports/plots/
+	$(EMBER) report $(REPORT_INPUTS) -plots reports/plots -out reports/bitcells.md
 
 # own checks of the shift path, each in its own folder under build/check
 checks: check-reference check-playback check-second-simulation

@@ -12,7 +12,7 @@ test cli-command-1 {no command prints the usage} -body {
 
 test cli-command-2 {an unknown command is named} -body {
     ember bogus
-} -result {1 {ember: unknown command bogus (the commands are bitcell, bench, pending, report, reference, playback, delvto, occupancy, and help)}}
+} -result {1 {ember: unknown command bogus (the commands are bitcell, bench, pending, report, plot, reference, playback, delvto, occupancy, and help)}}
 
 test cli-command-3 {help and -h print the usage and exit 0, and the usage gives the build/ defaults} -body {
     lmap word {help -h} {
@@ -141,3 +141,31 @@ test cli-bitcell-7 {the decks of sample 7 at tt and at ss take the same shifts, 
     }]
     list [llength $lines] [expr {$tt eq $ss}] [llength [lsearch -all $lines "*=0"]]
 } -result {6 1 2}
+
+test cli-bitcell-8 {a failing occupancy deck names its sample and the key of its trap seeds} -body {
+    set dir [scratch cli_failed_sample]
+    set path $::env(PATH)
+    set ::env(PATH) [failingSimulator $dir]:$path
+    try {
+        lassign [ember bitcell -cell sram6t -corner tt -set occupancy -sample 12 -out [file join $dir run]] status message
+    } finally {
+        set ::env(PATH) $path
+    }
+    list $status [string match "ember: occupancy sample 12 of sram6t at tt (trap seeds 7919/12/<device>) failed: ngspice failed on*" $message]
+} -result {1 1}
+
+test cli-plot-1 {the plot command draws each cell, corner and metric at the nominal supply} -body {
+    set dir [scratch cli_plot]
+    lassign [ember plot -in [file join $here cases report_occupancy.tsv] -out $dir -run "test case"] status message
+    list $status [llength [split $message \n]] [lsort [glob -tails -directory $dir *.png]]
+} -result {0 3 {hand6t_tt_hold_snm.png hand6t_tt_read_snm.png hand6t_tt_wtp.png}}
+
+test cli-plot-2 {a table without aged figures, or with no row at a nominal supply, draws nothing and fails} -body {
+    set dir [scratch cli_plot_missing]
+    lassign [ember plot -in [file join $here cases report_hand.tsv] -out $dir -run "test case"] status message
+    set text [string map [list \t1.2\t \t1.3\t] [ember::readFile [file join $here cases report_occupancy.tsv]]]
+    set path [writeText [file join $dir off_nominal.tsv] $text]
+    lassign [ember plot -in $path -out $dir -run "test case"] otherStatus otherMessage
+    list $status $message [glob -nocomplain -directory $dir *.png] $otherStatus $otherMessage
+} -result [list 1 {ember: hand6t, tt, 1.2 V, read_snm: the table figure is missing} {} 1 \
+    "ember: plot: [file join [file dirname $here] build tests cli_plot_missing off_nominal.tsv] holds no figures at a nominal supply"]

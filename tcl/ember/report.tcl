@@ -1,8 +1,8 @@
 # Bit-cell results report
 
 namespace eval ::ember::report {
-    variable columns {cell corner set sample vdd_v metric method value_mv}
-    variable deckColumns {cell corner set dc_points seconds}
+    variable columns {cell corner set sample age_s vdd_v metric method value_mv}
+    variable deckColumns {cell corner set sample ages dc_points dc_points_age seconds}
     variable metrics {
         read_snm read_snm_q1 read_snm_q0 hold_snm hold_snm_q1 hold_snm_q0 wtp wtp_q1 wtp_q0
     }
@@ -24,9 +24,51 @@ namespace eval ::ember::report {
         }
     }
 
+    # A lower figure is the worse one for every metric, the WTP included,
+    # because a lower WTP is a harder write.
+    variable sides {read_snm low hold_snm low wtp low}
+
+    # Published trends of *Bias Temperature Instability analysis of FinFET
+    # based SRAM cells*, compared with our sram6t and sram8t at tt
+    variable trendCells {sram6t sram8t}
+    variable trends {
+        {kind change cell sram6t metric read_snm sign -1 label {6T read SNM change (DS1)}
+            published {-16.72% (Table II)}}
+        {kind change cell sram6t metric hold_snm sign -1 label {6T hold SNM change}
+            published {-14.91% (Table II)}}
+        {kind change cell sram6t metric wtp sign 1 label {6T WTP change}
+            published {+6.81% (Table II)}}
+        {kind order cell sram6t label {6T read SNM loses more than hold SNM}
+            published {16.72% against 14.91% (Table II)}}
+        {kind supply cell sram6t metric read_snm label {6T read SNM loss at +12.5% and +25% supply}
+            published {-14.8% at 0.9 V and -13.3% at 1.0 V against -16.7% at 0.8 V (Table I, BTI rows)}}
+        {kind change cell sram8t metric read_snm sign -1 label {8T read SNM change}
+            published {-21.9% (Table III)}}
+        {kind change cell sram8t metric hold_snm sign -1 label {8T hold SNM change}
+            published {-16.1% (Table III)}}
+        {kind change cell sram8t metric wtp sign 1 label {8T WTP change}
+            published {5.95%, as printed (Table III)}}
+        {kind ratio label {8T against 6T, read SNM loss}
+            published {the 8T degrades 1.31 times faster (abstract)}}
+    }
+
     # A change under any of these paths marks the run as having local changes.
     # The duty table is among them, because an edited table changes every aged figure.
     variable sourcePaths {bin tcl decks cells data Makefile}
+}
+
+# Samples and ages of each set, as the bit-cell decks write them
+proc ::ember::report::setRules {} {
+    set aged $::ember::occupancy::agedTime
+    set decade $::ember::occupancy::tenYears
+    return [dict create \
+        fresh [dict create samples zero ages [list 0]] \
+        table [dict create samples zero ages [list $aged]] \
+        occupancy [dict create samples counted ages [list $aged $decade]]]
+}
+
+proc ::ember::report::occupancyAges {} {
+    return [dict get [setRules] occupancy ages]
 }
 
 proc ::ember::report::tableLines {path noun columns} {
@@ -90,9 +132,16 @@ proc ::ember::report::row {path number field} {
     variable metrics
     variable methods
     dict with field {}
+    set rules [setRules]
+    if {![dict exists $rules $set]} {
+        error "line $number of $path has set '$set', not one of [join [dict keys $rules] {, }]"
+    }
     if {![string is digit -strict $sample]} {
         error "line $number of $path has sample '$sample', which is not a whole number"
     }
+    set sample [scan $sample %d]
+    checkSample $path $number $set $sample [dict get $rules $set samples]
+    set age [ageOf $path $number $set $age_s [dict get $rules $set ages]]
     if {$metric ni $metrics} {
         error "line $number of $path has metric '$metric', not one of [join $metrics {, }]"
     }
@@ -108,15 +157,37 @@ proc ::ember::report::row {path number field} {
     if {$vdd <= 0} {
         error "line $number of $path has vdd_v $vdd_v, which is not a positive supply"
     }
-    return [dict create cell $cell corner $corner set $set sample [scan $sample %d] vdd $vdd \
+    return [dict create cell $cell corner $corner set $set sample $sample age $age vdd $vdd \
         metric $metric method $method value [expr {$value_mv / 1000.0}] line $number]
+}
+
+proc ::ember::report::checkSample {path number setName sample kind} {
+    if {$kind eq "zero" && $sample != 0} {
+        error "line $number of $path has sample $sample in set $setName, which holds sample 0 only"
+    }
+    if {$kind eq "counted" && $sample < 1} {
+        error "line $number of $path has sample $sample in set $setName, whose samples count from 1"
+    }
+}
+
+# The age as the set names it, so that 1e8 and 100000000 make one key
+proc ::ember::report::ageOf {path number setName age ages} {
+    if {![::ember::isNumber $age]} {
+        error "line $number of $path has age_s '$age', which is not a finite number"
+    }
+    foreach known $ages {
+        if {double($age) == double($known)} {
+            return $known
+        }
+    }
+    error "line $number of $path has age_s $age in set $setName, whose [expr {[llength $ages] > 1 ? "ages are" : "age is"}] [andList $ages] s"
 }
 
 proc ::ember::report::rowKey {row {method ""}} {
     if {$method eq ""} {
         set method [dict get $row method]
     }
-    return [list {*}[lmap name {cell corner set sample vdd metric} {dict get $row $name}] $method]
+    return [list {*}[lmap name {cell corner set sample age vdd metric} {dict get $row $name}] $method]
 }
 
 # Each metric by both methods
@@ -126,7 +197,66 @@ proc ::ember::report::checkMethods {path rows seen} {
         if {![dict exists $seen [rowKey $row $other]]} {
             error "line [dict get $row line] of $path: [dict get $row metric] of [dict get $row cell]\
                 [dict get $row corner] [dict get $row set] sample [dict get $row sample] at\
-                [format %g [dict get $row vdd]] V has the [dict get $row method] method only, no $other"
+                [dict get $row age] s and [format %g [dict get $row vdd]] V has the\
+                [dict get $row method] method only, no $other"
+        }
+    }
+}
+
+# Every occupancy sample of a cell and corner, from 1 to the last without a
+# gap, with every age, supply and metric that any of them has. The cells of
+# a corner must have the same count, because the report gives one count a corner.
+proc ::ember::report::checkSamples {path rows} {
+    set found {}
+    set figures {}
+    foreach row $rows {
+        if {[dict get $row set] ne "occupancy"} {
+            continue
+        }
+        set place [list [dict get $row cell] [dict get $row corner]]
+        set figure [list [dict get $row vdd] [dict get $row metric]]
+        dict set found $place [dict get $row sample] [dict get $row age] $figure 1
+        dict set figures $place $figure 1
+    }
+
+    set counts {}
+    dict for {place samples} $found {
+        lassign $place cell corner
+        set last [tcl::mathfunc::max {*}[dict keys $samples]]
+        set missing {}
+        for {set sample 1} {$sample < $last} {incr sample} {
+            if {![dict exists $samples $sample]} {
+                lappend missing $sample
+            }
+        }
+        if {[llength $missing]} {
+            error "$path: the occupancy samples of $cell at $corner run to $last with a gap, where\
+                [expr {[llength $missing] > 1 ? "samples [andList $missing] are" : "sample $missing is"}] missing"
+        }
+        foreach sample [lsort -integer [dict keys $samples]] {
+            set ages [dict get $samples $sample]
+            foreach age [occupancyAges] {
+                if {![dict exists $ages $age]} {
+                    error "$path: occupancy sample $sample of $cell at $corner has no rows at $age s,\
+                        only at [andList [dict keys $ages]] s"
+                }
+                foreach figure [lsort -index 0 -real [dict keys [dict get $figures $place]]] {
+                    if {![dict exists $ages $age $figure]} {
+                        lassign $figure vdd metric
+                        error "$path: occupancy sample $sample of $cell at $corner has no $metric\
+                            at [format %g $vdd] V and $age s"
+                    }
+                }
+            }
+        }
+        dict set counts $corner $cell $last
+    }
+
+    dict for {corner cells} $counts {
+        if {[llength [lsort -unique [dict values $cells]]] > 1} {
+            error "$path: the occupancy samples at $corner run to\
+                [andList [lmap {cell last} $cells {string cat $last " for " $cell}]], but every cell\
+                of a corner must have the same samples"
         }
     }
 }
@@ -150,6 +280,7 @@ proc ::ember::report::read {path} {
         lappend rows $row
     }
     checkMethods $path $rows $seen
+    checkSamples $path $rows
     return $rows
 }
 
@@ -158,6 +289,7 @@ proc ::ember::report::readDecks {path} {
     variable deckColumns
     set lines [tableLines $path "deck table" $deckColumns]
     set header [split [lindex $lines 0] \t]
+    set rules [setRules]
     set decks {}
     set seen {}
     set number 1
@@ -165,66 +297,119 @@ proc ::ember::report::readDecks {path} {
         incr number
         set field [splitLine $path $number $line $header]
         dict with field {}
-        if {![string is digit -strict $dc_points]} {
-            error "line $number of $path has dc_points '$dc_points', which is not a whole number"
+        if {![dict exists $rules $set]} {
+            error "line $number of $path has set '$set', not one of [join [dict keys $rules] {, }]"
+        }
+        foreach column {sample ages dc_points dc_points_age} {
+            if {![string is digit -strict [dict get $field $column]]} {
+                error "line $number of $path has $column '[dict get $field $column]', which is not a whole number"
+            }
+        }
+        set sample [scan $sample %d]
+        checkSample $path $number $set $sample [dict get $rules $set samples]
+        set count [llength [dict get $rules $set ages]]
+        if {[scan $ages %d] != $count} {
+            error "line $number of $path has ages $ages, but a deck of set $set holds $count"
+        }
+
+        # The largest age holds at least an even share of the points
+        set points [scan $dc_points %d]
+        set largest [scan $dc_points_age %d]
+        if {$largest > $points || $largest * $count < $points} {
+            error "line $number of $path has dc_points_age $largest, which is not between an even\
+                share of its $points DC points over $count [expr {$count > 1 ? "ages" : "age"}] and all of them"
         }
         if {![::ember::isNumber $seconds] || $seconds <= 0} {
             error "line $number of $path has seconds '$seconds', which is not a positive finite number"
         }
-        set key [list $cell $corner $set]
+
+        set key [list $cell $corner $set $sample]
         if {[dict exists $seen $key]} {
-            error "line $number of $path repeats the deck of line [dict get $seen $key]: [join $key { }]"
+            error "line $number of $path repeats the deck of line [dict get $seen $key]: [deckName $key]"
         }
         dict set seen $key $number
-        lappend decks [dict create cell $cell corner $corner set $set \
-            points [scan $dc_points %d] seconds [expr {double($seconds)}] line $number]
+        lappend decks [dict create cell $cell corner $corner set $set sample $sample ages $count \
+            points $points largest $largest seconds [expr {double($seconds)}] line $number]
     }
     return $decks
+}
+
+proc ::ember::report::deckName {key} {
+    lassign $key cell corner setName sample
+    return "$cell $corner $setName[expr {$sample ? " sample $sample" : ""}]"
 }
 
 # Same runs in both tables
 proc ::ember::report::checkDecks {decks rows} {
     set sampled {}
     foreach row $rows {
-        set key [lmap name {cell corner set} {dict get $row $name}]
+        set key [lmap name {cell corner set sample} {dict get $row $name}]
         if {![dict exists $sampled $key]} {
             dict set sampled $key [dict get $row line]
         }
     }
     set decked {}
     foreach deck $decks {
-        dict set decked [lmap name {cell corner set} {dict get $deck $name}] [dict get $deck line]
+        dict set decked [lmap name {cell corner set sample} {dict get $deck $name}] [dict get $deck line]
     }
     dict for {key line} $sampled {
         if {![dict exists $decked $key]} {
-            error "[join $key { }] has samples (line $line of the results table) but no row in the deck table"
+            error "[deckName $key] has samples (line $line of the results table) but no row in the deck table"
         }
     }
     dict for {key line} $decked {
         if {![dict exists $sampled $key]} {
-            error "line $line of the deck table, [join $key { }], has no samples in the results table"
+            error "line $line of the deck table, [deckName $key], has no samples in the results table"
         }
     }
 }
 
+# Fresh and table figures. The occupancy samples are kept apart by occupancy.
 proc ::ember::report::grid {rows} {
     if {![llength $rows]} {
         error "there are no result rows to report"
     }
     set grid {}
-    set samples {}
     foreach row $rows {
-        lassign [lmap name {set cell corner vdd metric method sample value} {dict get $row $name}] \
-            setName cell corner vdd metric method sample value
-        set place [list $setName $cell $corner $vdd]
-        if {[dict exists $samples $place] && [dict get $samples $place] != $sample} {
-            error "the report takes one sample a supply, but $cell $corner $setName at\
-                [format %g $vdd] V has samples [dict get $samples $place] and $sample"
+        if {[dict get $row set] eq "occupancy"} {
+            continue
         }
-        dict set samples $place $sample
-        dict set grid $setName $cell $corner $vdd $metric $method $value
+        dict set grid {*}[lmap name {set cell corner vdd metric method value} {dict get $row $name}]
     }
     return $grid
+}
+
+# Occupancy figures by cell, corner, supply, metric, method and age, each a
+# list of values in sample order
+proc ::ember::report::occupancy {rows} {
+    set found {}
+    foreach row $rows {
+        if {[dict get $row set] ne "occupancy"} {
+            continue
+        }
+        dict lappend found [lmap name {cell corner vdd metric method age} {dict get $row $name}] \
+            [list [dict get $row sample] [dict get $row value]]
+    }
+    set result {}
+    dict for {key pairs} $found {
+        dict set result {*}$key [lmap pair [lsort -integer -index 0 $pairs] {lindex $pair 1}]
+    }
+    return $result
+}
+
+# Last sample of each corner, which checkSamples has made one for every cell
+proc ::ember::report::sampleCounts {rows} {
+    set counts {}
+    foreach row $rows {
+        if {[dict get $row set] ne "occupancy"} {
+            continue
+        }
+        set corner [dict get $row corner]
+        if {![dict exists $counts $corner] || [dict get $row sample] > [dict get $counts $corner]} {
+            dict set counts $corner [dict get $row sample]
+        }
+    }
+    return $counts
 }
 
 # Fresh lines in volts
@@ -315,7 +500,7 @@ proc ::ember::report::cells {grid setName} {
 }
 
 # Terminal columns
-proc ::ember::report::align {table} {
+proc ::ember::report::align {table {left 0}} {
     set widths [lrepeat [llength [lindex $table 0]] 0]
     foreach row $table {
         set column 0
@@ -330,7 +515,7 @@ proc ::ember::report::align {table} {
         set column 0
         foreach field $row {
             set width [lindex $widths $column]
-            lappend out [format [expr {$column ? "%*s" : "%-*s"}] $width $field]
+            lappend out [format [expr {$column in $left ? "%-*s" : "%*s"}] $width $field]
             incr column
         }
         lappend text [join $out "  "]
@@ -339,14 +524,14 @@ proc ::ember::report::align {table} {
 }
 
 proc ::ember::report::checkSets {grid} {
-    variable agedSets
-    foreach setName [dict keys $grid] {
-        if {$setName ne "fresh" && ![dict exists $agedSets $setName]} {
-            error "set $setName has no columns in the report: the report shows fresh and [join [dict keys $agedSets] {, }]"
-        }
-    }
     if {![dict exists $grid fresh]} {
         error "there are no rows of the fresh set, which every comparison needs"
+    }
+}
+
+proc ::ember::report::checkTableSet {grid} {
+    if {![dict exists $grid table]} {
+        error "the occupancy tables give the table method beside the samples, but there are no rows of set table"
     }
 }
 
@@ -385,6 +570,18 @@ proc ::ember::report::tables {rows} {
                 lappend blocks "$cell $figureTitle, $title, in mV\n[align $table]"
             }
         }
+    }
+
+    # occupancy and trends
+    set occupancy [occupancy $rows]
+    if {[dict size $occupancy]} {
+        checkTableSet $grid
+        lappend blocks "Aged by the occupancy method, [countWords [sampleCounts $rows]]"
+        foreach cell [lsort [dict keys $occupancy]] {
+            lappend blocks "$cell, occupancy set, in mV and % change from fresh\n[align [occupancyGrid $grid $occupancy $cell $temperatures] {0 3 4}]"
+        }
+        set table [list [trendTitles] {*}[trendRows $grid $occupancy]]
+        lappend blocks "Published trends at tt, [lindex [::ember::kit::supplies tt] 0] V, butterfly method\n[align $table {0 1 2 3 4 5}]"
     }
     return [join $blocks \n\n]\n
 }
@@ -566,16 +763,16 @@ proc ::ember::report::pointRange {decks setName} {
     return [dict create least [lindex $counts 0] most [lindex $counts end] count [llength $counts]]
 }
 
-proc ::ember::report::deckWords {decks setName} {
+proc ::ember::report::deckWords {decks setName {each "one per cell and corner"}} {
     set range [pointRange $decks $setName]
     dict with range {}
     if {$count == 1} {
         return "The $setName deck held [grouped $least] DC points."
     }
     if {$least == $most} {
-        return "The $setName decks, one per cell and corner, held [grouped $least] DC points each."
+        return "The $setName decks, $each, held [grouped $least] DC points each."
     }
-    return "The $setName decks, one per cell and corner, held [grouped $least] to [grouped $most] DC points."
+    return "The $setName decks, $each, held [grouped $least] to [grouped $most] DC points."
 }
 
 proc ::ember::report::placeWords {largest} {
@@ -586,8 +783,8 @@ proc ::ember::report::placeWords {largest} {
     return "at [andList [lmap place $places {string cat $place " V"}]]"
 }
 
-proc ::ember::report::markdownTable {header lines} {
-    set rule [lmap title $header {expr {$title eq "corner" ? "---" : "---:"}}]
+proc ::ember::report::markdownTable {header lines {left corner}} {
+    set rule [lmap title $header {expr {$title in $left ? "---" : "---:"}}]
     set text "| [join $header { | }] |\n| [join $rule { | }] |\n"
     foreach line $lines {
         append text "| [join $line { | }] |\n"
@@ -620,8 +817,8 @@ proc ::ember::report::legend {} {
     return "$text\n[prose $rules]\n"
 }
 
-# Markdown report
-proc ::ember::report::markdown {rows decks runName} {
+# Markdown report. The plot folder is given relative to the report's own folder.
+proc ::ember::report::markdown {rows decks runName {plots plots}} {
     variable figures
     variable agedSets
     if {[string trim $runName] eq "" || [string first \n $runName] >= 0} {
@@ -661,6 +858,14 @@ proc ::ember::report::markdown {rows decks runName} {
     foreach setName [agedSetsOf $grid] {
         append text [agedMarkdown $grid $decks $setName $temperatures]
     }
+
+    # occupancy, trends and plots
+    set occupancy [occupancy $rows]
+    if {[dict size $occupancy]} {
+        append text [occupancyMarkdown $grid $occupancy [sampleCounts $rows] $decks $temperatures]
+        append text [trendMarkdown $grid $occupancy $temperatures]
+        append text [plotMarkdown [lsort [dict keys $occupancy]] $plots]
+    }
     return $text
 }
 
@@ -684,10 +889,352 @@ proc ::ember::report::agedMarkdown {grid decks setName temperatures} {
     return $text
 }
 
-proc ::ember::report::write {path rows decks runName} {
-    set text [markdown $rows $decks $runName]
+# The plot folder is a path from the current folder, the one that ember plot
+# writes to unless told otherwise, and the report links it relative to its
+# own folder.
+proc ::ember::report::write {path rows decks runName {plots build/plots}} {
+    set text [markdown $rows $decks $runName [relativePath [file dirname $path] $plots]]
     file mkdir [file dirname $path]
     return [::ember::writeFile $path $text]
+}
+
+# Occupancy statistics
+
+proc ::ember::report::ageTitle {age} {
+    return [expr {$age == $::ember::occupancy::tenYears ? "10 y" : "$age s"}]
+}
+
+# Supply key of the tables nearest a kit supply
+proc ::ember::report::supplyKey {supplies vdd place} {
+    foreach key $supplies {
+        if {abs($key - $vdd) <= 5e-4} {
+            return $key
+        }
+    }
+    error "$place has no rows at [format %g $vdd] V"
+}
+
+# Fresh, table and the statistics of each age for one cell figure, in volts
+proc ::ember::report::occupancyFigures {grid occupancy cell corner vdd metric method} {
+    variable sides
+    set result {}
+    foreach setName {fresh table} {
+        if {![dict exists $grid $setName $cell $corner $vdd $metric $method]} {
+            error "$cell $corner $setName at [format %g $vdd] V has no $metric, which the occupancy tables need"
+        }
+        dict set result $setName [dict get $grid $setName $cell $corner $vdd $metric $method]
+    }
+    foreach age [occupancyAges] {
+        if {![dict exists $occupancy $cell $corner $vdd $metric $method $age]} {
+            error "$cell $corner occupancy at [format %g $vdd] V has no $metric $method at $age s"
+        }
+        dict set result $age [::ember::stats::describe \
+            [dict get $occupancy $cell $corner $vdd $metric $method $age] \
+            "$cell $corner occupancy, $metric $method at [format %g $vdd] V and $age s" \
+            [dict get $sides $metric]]
+    }
+    return $result
+}
+
+proc ::ember::report::occupancyTitles {} {
+    set titles {fresh table {table (%)}}
+    foreach age [occupancyAges] {
+        set when [ageTitle $age]
+        lappend titles "mean $when" "sd $when" "3-sigma $when" "mean $when (%)" "3-sigma $when (%)"
+    }
+    return $titles
+}
+
+# Figures in mV and changes from fresh in %
+proc ::ember::report::occupancyFields {figures} {
+    set fresh [dict get $figures fresh]
+    set table [dict get $figures table]
+    set fields [list [::ember::mv $fresh] [::ember::mv $table] \
+        [format %+.2f [::ember::changePercent $fresh $table]]]
+    foreach age [occupancyAges] {
+        dict with figures $age {}
+        lappend fields [::ember::mv $mean] [::ember::mv $sd] [::ember::mv $sigma3] \
+            [format %+.2f [::ember::changePercent $fresh $mean]] \
+            [format %+.2f [::ember::changePercent $fresh $sigma3]]
+    }
+    return $fields
+}
+
+# Supplies of a cell's occupancy samples at each corner, in kit order
+proc ::ember::report::occupancyPlaces {occupancy cell} {
+    if {![dict exists $occupancy $cell]} {
+        error "there are no occupancy samples of $cell"
+    }
+    set places {}
+    foreach corner [dict keys $::ember::kit::corners] {
+        if {![dict exists $occupancy $cell $corner]} {
+            continue
+        }
+        foreach vdd [lsort -real [dict keys [dict get $occupancy $cell $corner]]] {
+            lappend places [list $corner $vdd]
+        }
+    }
+    return $places
+}
+
+# Rows of one supply, metric by metric and butterfly before flip
+proc ::ember::report::occupancyRows {grid occupancy cell corner vdd} {
+    variable figures
+    variable methodNames
+    set rows {}
+    dict for {metric title} $figures {
+        dict for {method name} $methodNames {
+            lappend rows [list $title $name {*}[occupancyFields \
+                [occupancyFigures $grid $occupancy $cell $corner $vdd $metric $method]]]
+        }
+    }
+    return $rows
+}
+
+# Every corner and supply of a cell
+proc ::ember::report::occupancyGrid {grid occupancy cell temperatures} {
+    set table [list [list corner {T (C)} {VDD (V)} metric method {*}[occupancyTitles]]]
+    foreach place [occupancyPlaces $occupancy $cell] {
+        lassign $place corner vdd
+        foreach row [occupancyRows $grid $occupancy $cell $corner $vdd] {
+            lappend table [list $corner [dict get $temperatures $corner] [format %g $vdd] {*}$row]
+        }
+    }
+    return $table
+}
+
+proc ::ember::report::countWords {counts} {
+    set byCount {}
+    foreach corner [dict keys $::ember::kit::corners] {
+        if {[dict exists $counts $corner]} {
+            dict lappend byCount [dict get $counts $corner] $corner
+        }
+    }
+    if {[dict size $byCount] == 1 && [llength [dict keys $counts]] == [dict size $::ember::kit::corners]} {
+        return "samples 1 to [lindex [dict keys $byCount] 0] at every corner"
+    }
+    return "samples [andList [lmap {count corners} $byCount {string cat "1 to " $count " at " [andList $corners]}]]"
+}
+
+# Calibration and growth, from the CET map that drew the shifts
+proc ::ember::report::calibrationWords {} {
+    set map [::ember::occupancy::readMap]
+    set duty [dict get $map calibration_duty]
+    set exponent [dict get $map growth_exponent]
+    set inverse [expr {1.0 / $exponent}]
+    if {abs($inverse - round($inverse)) < 1e-6} {
+        set law "t^(1/[expr {round($inverse)}])"
+    } else {
+        set law "t^[format %.4g $exponent]"
+    }
+    set growth [expr {($::ember::occupancy::agedTime / [dict get $map ten_years_s]) ** $exponent}]
+    set stress [expr {round($duty * 100)}]
+    return "We calibrate the method at DF [format %g $duty] and ten years, where its mean shift equals\
+        the table's $stress:[expr {100 - $stress}] row ([dict get $map nmos row_mv] mV for the NMOS and\
+        [dict get $map pmos row_mv] mV for the PMOS). The figures at $::ember::occupancy::agedTime s\
+        follow from the assumed $law growth, which puts the mean shift at [format %.3f $growth] of its\
+        ten-year value. The table method applies its end-of-life shifts at\
+        $::ember::occupancy::agedTime s unchanged, which is why the two methods differ at\
+        $::ember::occupancy::agedTime s."
+}
+
+proc ::ember::report::occupancyMarkdown {grid occupancy counts decks temperatures} {
+    checkTableSet $grid
+    set aged $::ember::occupancy::agedTime
+    set nominal [lindex [::ember::kit::supplies tt] 0]
+    set least [tcl::mathfunc::min {*}[dict values $counts]]
+    set most [tcl::mathfunc::max {*}[dict values $counts]]
+
+    set text "\n# Aged by the occupancy method\n\n"
+    append text [prose "The occupancy method follows *Bias Temperature Instability analysis of FinFET
+        based SRAM cells* (Section II). Every device of a sample carries its own draw of oxide traps,
+        and Eq. 1 of that paper gives the occupancy of each trap under the duty factor of the
+        device's gate. One deck measures a sample at $aged s and at ten years
+        ($::ember::occupancy::tenYears s). The set holds [countWords $counts] for each cell.
+        [deckWords $decks occupancy "one per cell, corner and sample with both ages"]"]\n\n
+    append text [calibrationWords]\n\n
+    append text [prose {The amplitude of every trap is the charge-sheet value q / (C_ox W L).
+        Published amplitudes in small devices are often a few times that, so the spread shown here
+        is a lower bound. Neither method makes a shift depend on the supply or the temperature, so
+        one shift set serves every corner and supply.}]\n\n
+    append text [prose "The 3-sigma point is the mean less three standard deviations, on the low side
+        for every metric because the lower figure is the worse one. With
+        [expr {$least == $most ? $least : "$least to $most"}] samples the 0.135% point cannot be read
+        from the samples themselves, so it comes from the moments and assumes a normal spread. The
+        standard deviation is that of a sample (N - 1). Every change is taken from the fresh figure of
+        the same method, in %, and a negative change is a loss."]\n
+
+    foreach cell [lsort [dict keys $occupancy]] {
+        set places [occupancyPlaces $occupancy $cell]
+        checkSupplies $places $cell
+        set nominalKey [supplyKey [dict keys [dict get $occupancy $cell tt]] $nominal "$cell tt occupancy"]
+        append text "\n## $cell at tt, [format %g $nominal] V and [dict get $temperatures tt] C\n\n"
+        append text [markdownTable [list metric method {*}[occupancyTitles]] \
+            [occupancyRows $grid $occupancy $cell tt $nominalKey] {metric method}]
+        append text "\n## $cell at every corner and supply\n\n"
+        set table [occupancyGrid $grid $occupancy $cell $temperatures]
+        append text [markdownTable [lindex $table 0] [lrange $table 1 end] {corner metric method}]
+    }
+    return $text
+}
+
+# Published trends
+
+# Change from fresh in % at tt by the butterfly method, for the table set or
+# the occupancy mean at the aged point
+proc ::ember::report::trendChange {grid occupancy how cell vdd metric} {
+    if {![dict exists $grid fresh $cell tt]} {
+        error "the published trends need $cell at tt, which has no fresh rows"
+    }
+    set key [supplyKey [dict keys [dict get $grid fresh $cell tt]] $vdd "$cell tt fresh"]
+    set figures [occupancyFigures $grid $occupancy $cell tt $key $metric square]
+    set fresh [dict get $figures fresh]
+    if {$how eq "table"} {
+        return [::ember::changePercent $fresh [dict get $figures table]]
+    }
+    return [::ember::changePercent $fresh [dict get $figures $::ember::occupancy::agedTime mean]]
+}
+
+# Our side of a trend as text and whether it has the published sign. Every
+# comparison is made on the figures as printed. The supplies are those of tt.
+proc ::ember::report::trendResult {trend changes supplies} {
+    set nominal [lindex $supplies 0]
+    switch -- [dict get $trend kind] {
+        change {
+            set value [format %.2f [dict get $changes [dict get $trend cell] $nominal [dict get $trend metric]]]
+            set agrees [expr {$value * [dict get $trend sign] > 0}]
+            return [list [format %+.2f%% $value] $agrees]
+        }
+        order {
+            set cell [dict get $trend cell]
+            set read [format %.2f [dict get $changes $cell $nominal read_snm]]
+            set hold [format %.2f [dict get $changes $cell $nominal hold_snm]]
+            return [list [format "read %+.2f%%, hold %+.2f%%" $read $hold] [expr {$read < $hold}]]
+        }
+        supply {
+            set values [lmap vdd $supplies {
+                format %.2f [dict get $changes [dict get $trend cell] $vdd [dict get $trend metric]]
+            }]
+            lassign $values low middle high
+            set text [format "%+.2f%% at %s V and %+.2f%% at %s V against %+.2f%% at %s V" \
+                $middle [lindex $supplies 1] $high [lindex $supplies 2] $low $nominal]
+            return [list $text [expr {$high < 0 && $low < $middle && $middle < $high}]]
+        }
+        ratio {
+            variable trendCells
+            lassign [lmap cell $trendCells {
+                format %.2f [dict get $changes $cell $nominal read_snm]
+            }] six eight
+            set text [format "8T %+.2f%%, 6T %+.2f%%" $eight $six]
+            if {$six < 0 && $eight < 0} {
+                set text "[format %.2f [expr {$eight / $six}]] times ($text)"
+            }
+            return [list $text [expr {$six < 0 && $eight < $six}]]
+        }
+    }
+    error "unknown kind of trend '[dict get $trend kind]'"
+}
+
+# Trend rows: label, published figure, then our figure and sign for the
+# table method and for the occupancy mean
+proc ::ember::report::trendRows {grid occupancy} {
+    variable trends
+    variable trendCells
+    set supplies [::ember::kit::supplies tt]
+    set rows {}
+    set results {}
+    foreach how {table occupancy} {
+        set changes {}
+        foreach cell $trendCells {
+            foreach vdd $supplies {
+                foreach metric {read_snm hold_snm wtp} {
+                    dict set changes $cell $vdd $metric [trendChange $grid $occupancy $how $cell $vdd $metric]
+                }
+            }
+        }
+        dict set results $how $changes
+    }
+    foreach trend $trends {
+        set row [list [dict get $trend label] [dict get $trend published]]
+        foreach how {table occupancy} {
+            lassign [trendResult $trend [dict get $results $how] $supplies] text agrees
+            lappend row $text [expr {$agrees ? "yes" : "no"}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc ::ember::report::trendTitles {} {
+    return [list trend {published (FinFET, 0.8 V nominal, 1e8 s)} {table method} {same sign} \
+        "occupancy mean at $::ember::occupancy::agedTime s" {same sign}]
+}
+
+proc ::ember::report::trendMarkdown {grid occupancy temperatures} {
+    set supplies [::ember::kit::supplies tt]
+    set steps [lmap factor [lrange $::ember::kit::supplyFactors 1 end] {
+        format %g%% [expr {($factor - 1.0) * 100.0}]
+    }]
+    set text "\n# Published trends\n\n"
+    append text [prose "We compare the direction of our changes with the published figures of *Bias
+        Temperature Instability analysis of FinFET based SRAM cells* (Khan et al.), which ages FinFET
+        cells at a 0.8 V nominal supply for 1e8 s. Our figures are taken at tt,
+        [dict get $temperatures tt] C and [lindex $supplies 0] V by the butterfly method, aged by the
+        table method and by the mean of the occupancy samples at $::ember::occupancy::agedTime s. Our
+        [lindex $supplies 1] V and [lindex $supplies 2] V lie [andList $steps] above nominal, the same
+        steps as their 0.9 V and 1.0 V. The trends are compared and not gated, and each row says
+        whether our figure has the published sign. The sizes are not expected to match, because the
+        process, the ageing models and the cells differ."]\n\n
+    append text [markdownTable [trendTitles] [trendRows $grid $occupancy] [lrange [trendTitles] 0 1]]
+    append text \n[prose {The read-over-hold row holds when our read SNM change lies below our hold
+        SNM change. The supply row holds when the read SNM falls at all three supplies and the loss
+        shrinks as the supply rises. The 8T against 6T row compares the read SNM losses, because
+        21.9% over 16.72% gives the 1.31 of the abstract, and it holds when both cells lose read SNM
+        and the 8T loses more.}]\n
+    append text \n[prose {Their 8T is a write-assist cell, while ours is read-decoupled with its own
+        read port, so the 8T rows compare different cells. Note that Table III prints the 8T WTP
+        change as 5.95%, while its own initial and degraded values (0.458 and 0.431 V) give -5.9%. We
+        quote it as printed and compare our sign with the printed one.}]\n
+    return $text
+}
+
+# Plots
+
+# A folder relative to another, with forward slashes for markdown
+proc ::ember::report::relativePath {from to} {
+    set base [file split [file normalize $from]]
+    set target [file split [file normalize $to]]
+    set common 0
+    while {$common < [llength $base] && $common < [llength $target]
+            && [lindex $base $common] eq [lindex $target $common]} {
+        incr common
+    }
+    set parts [concat [lrepeat [expr {[llength $base] - $common}] ..] [lrange $target $common end]]
+    if {![llength $parts]} {
+        return .
+    }
+    return [join $parts /]
+}
+
+proc ::ember::report::plotMarkdown {cells folder} {
+    variable figures
+    if {$folder eq "" || [regexp {[\s()<>\[\]]} $folder]} {
+        error "the plot folder '$folder' cannot go into a markdown image link"
+    }
+    set nominal [format %g [lindex [::ember::kit::supplies tt] 0]]
+    set text "\n# Plots\n\n"
+    append text [prose "Each plot shows the occupancy samples of one cell and metric at tt and
+        $nominal V beside its fresh and table figures."]\n
+    foreach cell $cells {
+        dict for {metric title} $figures {
+            set name ${cell}_tt_$metric.png
+            if {$folder ne "."} {
+                set name $folder/$name
+            }
+            append text "\n!\[$cell $title at tt and $nominal V\]($name)\n"
+        }
+    }
+    return $text
 }
 
 # Run name
