@@ -107,16 +107,18 @@ every value within 0.5 mV.
 Results
 -------
 
-Each deck writes ``samples.tsv`` to its run folder ``build/bitcell/<corner>/<cell>/<set>/``, with
-one row per supply, metric and method.
+Each deck writes ``samples.tsv`` to its run folder ``build/bitcell/<corner>/<cell>/<set>/`` (an
+occupancy sample to ``build/bitcell/<corner>/<cell>/occupancy/<K>/``), with one row per age,
+supply, metric and method.
 
 ============ ===================================================================
 column       contents
 ============ ===================================================================
 ``cell``     bit cell (``sram6t``, ``sram8t``)
 ``corner``   ``tt``, ``ss``, ``ff``, ``sf`` or ``fs``
-``set``      shift set, ``fresh`` (every dvt zero) or ``table`` (the table method)
+``set``      shift set, ``fresh`` (every dvt zero), ``table`` (the table method) or ``occupancy``
 ``sample``   number of the sample within its set, 0 for the fresh and table sets
+``age_s``    age in seconds: 0 (fresh), 1e8 (table), 1e8 and 3.156e8 (each occupancy sample)
 ``vdd_v``    supply in V, the corner's nominal from its Liberty header, 12.5% and 25% above
 ``metric``   one of the metric names below
 ``method``   ``square`` or ``noise``
@@ -151,15 +153,35 @@ method     measurement
 ========== ====================================================================
 
 For example, the first figure of the run under *Figures* is the row
-``sram6t tt fresh 0 1.2 read_snm square 256.07``. ``make bitcells`` merges every
-``samples.tsv`` into ``build/bitcell/samples.tsv``, and every ``deck.tsv`` (the DC points and
-seconds of one deck) into ``build/bitcell/decks.tsv``. A run clears the tables of its folder when
+``sram6t tt fresh 0 0 1.2 read_snm square 256.07``. ``make bitcells`` merges every
+``samples.tsv`` into ``build/bitcell/samples.tsv``, and every ``deck.tsv`` into
+``build/bitcell/decks.tsv``. A deck row gives the cell, corner, set and sample, the number of
+ages, the DC points of the deck and of its largest age, and the seconds. A run clears the tables of its folder when
 it starts, and every table is written under a temporary name and renamed when complete, so a
 failed rerun never leaves the figures of an earlier run behind.
 
 ``make`` ends by printing a results table for each cell and writing the report to
 ``build/reports/bitcells.md``. This last step is ``tclsh bin/ember report``, which ``make report``
 runs. ``make report-sample`` writes the same report to the committed ``reports/bitcells.md``.
+
+Ages and samples
+----------------
+
+An occupancy sample is one deck with both ages. ``shifts.sp`` holds the shifts at 1e8 s, and
+before the second age the control block sets every ``dvt_<instance>`` again with
+``alterparam``, which the ``reset`` of each bench block then applies. The second age's results
+carry the prefix ``a1_`` (``a1_v0_noise_hold_q1``). The test ``bitcell-ages-3`` runs sample 1 at
+tt and 1.2 V as one two-age deck and as two one-age decks, and the figures agree to the last
+digit. A point limit of about 30,000 DC points holds per age, so a two-age deck takes about twice
+the points and time of a one-age deck.
+
+``make`` runs occupancy samples 1 to 50 at tt and 1 to 10 at the other corners, and
+``make SAMPLES=N`` runs samples 1 to N at every corner (CI runs 3). A sample whose deck fails
+stops make with the sample's run folder named, and nothing is dropped. The signoff benches run
+the fresh and table decks and the same occupancy counts on signoff's netlist, side by side on
+``EMBER_JOBS`` decks (by default ``nproc``, which is 1 under signoff because it sets
+``OMP_NUM_THREADS=1`` and runs several benches at once). Every gap of every set, sample, age and
+supply is printed, so the locked 10 mV rows hold each one.
 
 Figures
 -------

@@ -326,10 +326,10 @@ that is not built yet gives its rule as the fix and names the pending row that h
        135,700 DC points a deck did not match the 26,269 to 31,058 points of one age at three
        supplies in the landed decks (the bit-cell report of the 7cbfd4c run).
      - medium
-     - not built yet. The point limit is per age (60,000 for a two-age deck), the budget counts
-       two-age decks, and ``make`` in CI runs occupancy samples 1 to 3 only, because the signoff
-       benches run the full counts.
-     - pending ``unbuilt:method_a_occupancy``
+     - The point limit is per age (60,000 for a two-age deck), the budget counts two-age decks,
+       and ``make`` in CI runs occupancy samples 1 to 3 only, because the signoff benches run the
+       full counts.
+     - ``bitcell-ages-3``, the deck table of ``make SAMPLES=3`` (two ages a deck, points per age)
 
 Guards of the shift path
 ------------------------
