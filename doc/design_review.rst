@@ -584,3 +584,58 @@ instance name.
      - ``make check-cet-map`` refits under ``build/`` and compares, outside CI (about 15 minutes),
        and ``cetfit-optimum-1`` runs in CI
      - ``make check-cet-map``, ``cetfit-optimum-1``
+
+Bit-cell Monte Carlo
+--------------------
+
+Each occupancy sample is one deck that measures every metric, both methods and the three
+supplies at 1e8 s and at ten years, switching the shifts with ``alterparam``. ``make`` runs 50
+samples at tt and 10 at the other corners, the signoff benches run the same counts on signoff's
+netlist, and the report gives the mean, standard deviation and 3-sigma point of every figure with
+plots and the published trends. The rows below were found while it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - M1
+     - The CI budget counted 8 s for a two-age deck. Sample 1 of the 6T at tt took 18.5 s as one
+       two-age deck with other runs on the machine, and a one-age deck of it 7.2 s alone, so
+       the signoff benches cost about 2,800 s of CPU, not 1,500 s.
+     - medium
+     - none in the design. The counts are the specification's, and the whole of CI still ends
+       well within its limit. The closing note of each issue gives the measured CI time.
+     - the ``seconds`` and ``dc_points_age`` columns of ``build/bitcell/decks.tsv``
+   * - M2
+     - Under signoff ``nproc`` gives 1, because signoff sets ``OMP_NUM_THREADS=1`` and runs
+       several benches at once. Each bench then runs its decks one at a time, and the two tt
+       benches of 52 decks set the wall time of the spec check.
+     - low
+     - none. More jobs per bench would put about 80 ngspice processes of 70 to 90 MB each on
+       eight cores while the other corners run. ``EMBER_JOBS`` sets the count by hand.
+     - ``bitcell-bench-5``
+   * - M3
+     - gnuplot exits 0 after a warning, for example when it skips a data set, and leaves a PNG
+       with a curve missing.
+     - medium
+     - a plot fails on any line that gnuplot writes to stderr, and on a missing or non-PNG file
+     - ``plot-6`` to ``plot-9``
+   * - M4
+     - A failing occupancy deck stopped make with the path of its deck only, so the sample and
+       its trap seeds had to be worked out from the folder name.
+     - low
+     - the error names the sample, the cell, the corner and the key of the trap seeds
+       (``7919/K/<device>``)
+     - ``cli-bitcell-8``
+   * - M5
+     - The second age could silently keep the first age's shifts if ``alterparam`` did not
+       reach the gate sources inside the cell's subcircuit.
+     - high
+     - a test runs the two-age deck and the one-age decks of both ages and requires equal
+       figures
+     - ``bitcell-ages-3``
