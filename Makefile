@@ -11,9 +11,9 @@ CORNERS := tt ss ff sf fs
 BITCELLS := sram6t sram8t
 SOURCES := bin/ember $(wildcard tcl/ember/*.tcl tcl/ember/ageing/*.tcl) decks/bitcell.sp
 
-.PHONY: all deps bitcells report report-sample test signoff pending clean checks check-reference check-playback check-second-simulation cet-map check-cet-map
+.PHONY: all deps bitcells report report-sample test signoff pending clean checks check-reference check-playback check-second-simulation cet-map check-cet-map libs liberty-sample check-mapping
 
-all: report
+all: report libs
 
 deps:
 	bash tools/install_deps.sh
@@ -79,8 +79,31 @@ report-sample: build/bitcell/samples.tsv build/bitcell/decks.tsv build/plots/don
 	cp $(addprefix build/plots/,$(REPORT_PLOTS)) reports/plots/
 	$(EMBER) report $(REPORT_INPUTS) -plots reports/plots -out reports/bitcells.md
 
+# Periphery Liberty: one library per cell and corner, each with its own
+# run folders under build/char, then one merged library per corner
+LIB_CORNERS := tt
+LIB_CELLS := sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nand3_1
+CHAR_SOURCES := bin/ember $(wildcard tcl/ember/*.tcl tcl/ember/char/*.tcl) decks/arc.sp decks/leakage.sp
+LIBS := $(foreach corner,$(LIB_CORNERS),build/lib/$(corner)/ember_margin_$(corner).lib)
+
+define lib_rule
+build/lib/$(1)/cells/%.lib: $(CHAR_SOURCES) data/grids/%.tcl | deps
+	$$(EMBER) char -cell $$* -corner $(1)
+
+build/lib/$(1)/ember_margin_$(1).lib: $(foreach cell,$(LIB_CELLS),build/lib/$(1)/cells/$(cell).lib)
+	$$(EMBER) merge -corner $(1) -out $$@ $$^
+endef
+$(foreach corner,$(LIB_CORNERS),$(eval $(call lib_rule,$(corner))))
+
+libs: $(LIBS)
+
+# the committed one-cell sample that signoff compares with a fresh build
+liberty-sample: build/lib/tt/cells/sg13g2_inv_4.lib
+	@mkdir -p liberty
+	cp $< liberty/ember_margin_tt_sg13g2_inv_4.lib
+
 # own checks of the shift path, each in its own folder under build/check
-checks: check-reference check-playback check-second-simulation
+checks: check-reference check-playback check-second-simulation check-mapping
 
 check-reference:
 	$(EMBER) reference
@@ -90,6 +113,10 @@ check-playback:
 
 check-second-simulation:
 	$(EMBER) delvto
+
+# Yosys maps the predecoder with every written library and OpenSTA times it
+check-mapping: $(LIBS)
+	$(EMBER) mapping $(LIBS)
 
 # CET map of the occupancy method, refitted outside CI; check-cet-map
 # refits it under build/ and fails unless the committed file comes back
@@ -117,9 +144,10 @@ $(TEST_RESULTS)/%.record: tests/%.test
 	@echo "test $*.test"
 	@$(TCLSH) tests/all.tcl -record $@ $*.test > $(TEST_RESULTS)/$*.out 2>&1 || true
 
-signoff: bitcells
+signoff: bitcells libs
 	@command -v signoff >/dev/null || { echo "signoff is not installed" >&2; exit 1; }
 	signoff run signoff/bitcells.toml
+	signoff run signoff/periphery.toml
 
 pending:
 	$(EMBER) pending signoff/pending

@@ -1,0 +1,13 @@
+library (char_open_quote) {
+  cell (first_cell) {
+    area : 7.2576;
+    pin (Y) {
+      direction : "output";
+      function : "!A;
+      max_capacitance : 0.3;
+    }
+    pin (A) {
+      direction : "input";
+    }
+  }
+}

@@ -1,0 +1,23 @@
+library (char_unclosed) {
+  cell (first_cell) {
+    area : 7.2576;
+    pin (Y) {
+      direction : "output";
+      function : "!A";
+      max_capacitance : 0.3;
+    pin (A) {
+      direction : "input";
+    }
+  }
+  cell (second_cell) {
+    area : 7.2576;
+    pin (Y) {
+      direction : "output";
+      function : "!A";
+      max_capacitance : 0.3;
+    }
+    pin (A) {
+      direction : "input";
+    }
+  }
+}

@@ -1,0 +1,56 @@
+# Mapping a small design with a Liberty and timing it
+
+set mappingSmall [file join $here cases mapping_small.lib]
+
+# the small case library with one piece of text replaced, which must occur once
+proc mappingChanged {name old new} {
+    set text [ember::readFile $::mappingSmall]
+    set first [string first $old $text]
+    if {$first < 0 || [string first $old $text [expr {$first + 1}]] >= 0} {
+        error "the small case library does not hold '$old' exactly once"
+    }
+    set text [string replace $text $first [expr {$first + [string length $old] - 1}] $new]
+    return [writeText [file join [scratch mapping_$name] $name.lib] $text]
+}
+
+test mapping-1 {the predecoder maps onto the small library's cells only and times with both paths} -body {
+    set dir [scratch mapping_small]
+    set mapped [ember::mapping::map [file join $dir map] $mappingSmall]
+    set timed [ember::mapping::timeDesign [file join $dir time] $mappingSmall [dict get $mapped netlist]]
+    list [lsort [dict keys [dict get $mapped cells]]] \
+        [expr {[dict get $timed latest] >= [dict get $timed earliest] && [dict get $timed earliest] > 0}]
+} -result {{small_inv small_nand2 small_nand3} 1}
+
+# latest path: inv 0.0430, nand3 0.0456 and inv 0.0346 ns from the small tables
+test mapping-2 {the latest arrival is the sum of the three stages that OpenSTA interpolates} -body {
+    set dir [scratch mapping_sum]
+    set mapped [ember::mapping::map [file join $dir map] $mappingSmall]
+    set timed [ember::mapping::timeDesign [file join $dir time] $mappingSmall [dict get $mapped netlist]]
+    format %.4f [dict get $timed latest]
+} -result 0.1232
+
+test mapping-3 {a missing Liberty and one cut short fail} -body {
+    set dir [scratch mapping_garbled]
+    set text [string trimright [ember::readFile $mappingSmall]]
+    set cut [writeText [file join $dir cut.lib] [string range $text 0 end-1]]
+    list [catch {ember::mapping::map [file join $dir a] [file join $dir none.lib]} message] $message \
+        [catch {ember::mapping::map [file join $dir b] $cut} message] [string match "mapping: yosys failed on *cut.lib*" $message]
+} -match glob -result {1 {mapping: Liberty */none.lib cannot be read} 1 1}
+
+test mapping-4 {an OpenSTA warning on the library fails the timing} -body {
+    set bogus [mappingChanged bogus "related_pin : \"A\";\n        timing_sense : negative_unate;\n        timing_type : combinational;\n        cell_rise (grid2x2) \{ values (\"0.01, 0.5\"" \
+        "related_pin : \"Q\";\n        timing_sense : negative_unate;\n        timing_type : combinational;\n        cell_rise (grid2x2) \{ values (\"0.01, 0.5\""]
+    set dir [scratch mapping_warning]
+    set mapped [ember::mapping::map [file join $dir map] $bogus]
+    catch {ember::mapping::timeDesign [file join $dir time] $bogus [dict get $mapped netlist]} message
+    string match "timing: OpenSTA reported on *: Warning 1294: * port Q not found.*" $message
+} -result 1
+
+test mapping-5 {warning and error lines of either tool are found, other lines are not} -body {
+    ember::mapping::problems "Warning: ABC: merged\nWarning 1294: port Q\nERROR: no\nError: x\n0 warnings\nno errors found\nwarnings of the run: 0"
+} -result {{Warning: ABC: merged} {Warning 1294: port Q} {ERROR: no} {Error: x}}
+
+test mapping-6 {a netlist with no cell instance fails} -body {
+    set path [writeText [file join [scratch mapping_empty] netlist.v] "module top(a, y);\n  input a;\n  output y;\n  assign y = a;\nendmodule\n"]
+    list [catch {ember::mapping::cells $path} message] [string match "mapping: * holds no cell instance" $message]
+} -result {1 1}
