@@ -102,6 +102,15 @@ liberty-sample: build/lib/tt/cells/sg13g2_inv_4.lib
 	@mkdir -p liberty
 	cp $< liberty/ember_margin_tt_sg13g2_inv_4.lib
 
+# index grids of the periphery cells by the 3% midpoint rule, refined outside CI
+GRID_TARGETS := $(addprefix grid-,$(LIB_CELLS))
+.PHONY: grids $(GRID_TARGETS)
+
+grids: $(GRID_TARGETS)
+
+$(GRID_TARGETS): grid-%: | deps
+	$(TCLSH) tools/refine_grid.tcl $*
+
 # own checks of the shift path, each in its own folder under build/check
 checks: check-reference check-playback check-second-simulation check-mapping
 

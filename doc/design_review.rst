@@ -639,3 +639,61 @@ plots and the published trends. The rows below were found while it was built.
      - a test runs the two-age deck and the one-age decks of both ages and requires equal
        figures
      - ``bitcell-ages-3``
+
+Periphery characteriser
+-----------------------
+
+The periphery cells are characterised from the kit's plain subcircuits, one ngspice process per
+arc and side state running every grid point, into one Liberty per cell and corner that make
+merges. signoff re-simulates every table on and between grid points and compares the library
+with the kit's own tables. The rows below were found while the fresh tt library was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P1
+     - At ngspice's default ``reltol=1e-4`` with a step limit of a fiftieth of the ramp, the
+       20-80% time of ``sg13g2_inv_4`` came out 3% long against a run with a hundred times finer
+       step, which uses most of signoff's 5% bound.
+     - high
+     - ``reltol=1e-6`` and a step limit of a tenth of the ramp (floor 2 ps), within 0.35% of the
+       fine run on full grids of inv_4, buf_8 and nand3_1
+     - ``char_nldm.test`` (the inv_4 run against a hand-written second simulation)
+   * - P2
+     - A settle window that shrank with the load cut short the slow charging of the stack nodes
+       of ``sg13g2_nand2_1``, and its ``rise_power`` dropped by 3.6%.
+     - medium
+     - one window per deck from a pilot run at the fastest slew and largest load, and every
+       point must bring its output within 1% of the rail before the next edge
+     - ``char_nldm.test`` (the settle limit just inside and just past)
+   * - P3
+     - The internal power of one edge is not the kit's (median errors of 110 to 185% on the kit's
+       own points), because the charge of the PMOS gate returns to the supply on a rising input.
+     - low
+     - none. The sum of rise and fall is close to the kit's, and that sum is what signoff
+       compares. The periphery note states the definition.
+     - signoff's energy items of the arcs check
+   * - P4
+     - Yosys keeps converted libraries in a cache under ``/tmp``, and two runs side by side
+       printed a warning on the cache's rename, which the mapping check counts as a failure.
+     - low
+     - every Yosys run gets its own ``TMPDIR``
+     - ``mapping-1`` to ``-3``
+   * - P5
+     - OpenSTA prints each path's arrival twice, the second time negated in the slack sum, so
+       a plain count of arrival lines gave four.
+     - low
+     - the arrival lines are read as non-negative numbers and exactly two are required
+     - ``mapping-2`` (the latest arrival against the sum of its three stages)
+   * - P6
+     - The warning pattern of the mapping check used ``\b``, which a Tcl regular expression
+       reads as a backspace, so OpenSTA's "Warning 1294" passed unseen.
+     - high
+     - the patterns use ``\y``, Tcl's word boundary
+     - ``mapping-4``, ``mapping-5``
