@@ -362,7 +362,7 @@ test char-liberty-cell-14 {a grid axis of one point, a falling axis or a zero lo
         catch {libertyWith $parts 1 {} $grid} message
         set message
     }
-} -result {{a table needs at least 2 points on each axis, and the grid's slews_ns has 1} {the grid's loads_pf is not strictly rising: 0.01 follows 0.05} {the grid's loads_pf holds '0', which is not a positive number} {the grid has no loads_pf}}
+} -result {{the grid: slews_ns has 1 points, and a grid axis takes 2 to 9} {the grid: loads_pf is not strictly rising (0.01 follows 0.05)} {the grid: loads_pf holds 0, which is not above zero} {the grid has no loads_pf}}
 
 test char-liberty-cell-15 {grid points equal at six digits fail, and points apart in the sixth digit are written} -body {
     set parts [libertyNand]

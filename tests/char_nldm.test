@@ -74,7 +74,7 @@ test nldm-conditions-1 {tt gives 1.2 V, 50% delay points and a 20-80% ramp} -bod
 # grids, arcs and ports that cannot be measured
 test nldm-grid-1 {a grid of one slew fails} -body {
     ember::char::checkGrid {slews_ns {0.1} loads_pf {0.001 0.01}}
-} -returnCodes error -result {the grid has 1 slews_ns, and a table needs at least 2}
+} -returnCodes error -result {the grid: slews_ns has 1 points, and a grid axis takes 2 to 9}
 
 test nldm-grid-2 {a grid that falls, holds a word or a zero, or lacks loads fails} -body {
     lmap grid {
@@ -83,7 +83,7 @@ test nldm-grid-2 {a grid that falls, holds a word or a zero, or lacks loads fail
         {slews_ns {0 0.1} loads_pf {0.001 0.01}}
         {slews_ns {0.01 0.1}}
     } {catch {ember::char::checkGrid $grid} message; set message}
-} -result {{grid slews_ns is not rising at 0.01} {grid loads_pf holds 'one', which is not a positive number} {grid slews_ns holds '0', which is not a positive number} {the grid has no loads_pf}}
+} -result {{the grid: slews_ns is not strictly rising (0.01 follows 0.1)} {the grid: loads_pf holds 'one', which is not a number} {the grid: slews_ns holds 0, which is not above zero} {the grid has no loads_pf}}
 
 test nldm-arc-1 {an arc from a pin that is not an input fails} -body {
     ember::char::checkArc [nldmInfo nldm_switch_inverter] [nldmArc negative_unate {} B]
@@ -114,9 +114,9 @@ test nldm-ports-1 {a port that is no pin, or a missing VSS, fails} -body {
 
 test nldm-netlist-1 {a SPICE file that cannot be read fails, and the kit's is the default} -body {
     set info [nldmInfo nldm_switch_inverter]
-    list [catch {ember::char::netlistFile [dict replace $info netlist /none/cells.sp]} message] $message \
+    list [catch {ember::char::netlistFile [dict replace $info netlist /nonexistent/cells.sp]} message] $message \
         [expr {[ember::char::netlistFile [dict remove $info netlist]] eq [ember::char::spiceLibrary]}]
-} -result {1 {the SPICE file /none/cells.sp of cell nldm_switch_inverter cannot be read} 1}
+} -result {1 {the SPICE file /nonexistent/cells.sp of cell nldm_switch_inverter cannot be read} 1}
 
 # deck text
 test nldm-deck-1 {side inputs sit at their level, the ramp is 0.6 of the swing, the step has a floor} -body {

@@ -49,24 +49,11 @@ proc ::ember::char::liberty::numbers {values} {
 
 # The grid's two axes, checked
 proc ::ember::char::liberty::axes {grid} {
+    set grid [::ember::grid::check $grid "the grid"]
     set axes {}
     foreach key {slews_ns loads_pf} {
-        if {![dict exists $grid $key]} {
-            error "the grid has no $key"
-        }
-        set values [dict get $grid $key]
-        if {[llength $values] < 2} {
-            error "a table needs at least 2 points on each axis, and the grid's $key has [llength $values]"
-        }
         set previous ""
-        foreach value $values {
-            if {![::ember::isNumber $value] || $value <= 0} {
-                error "the grid's $key holds '$value', which is not a positive number"
-            }
-            if {$previous ne "" && $value <= $previous} {
-                error "the grid's $key is not strictly rising: $value follows $previous"
-            }
-
+        foreach value [dict get $grid $key] {
             # The indices are written at six digits, where two close points
             # would become one and the table would no longer rise.
             if {$previous ne "" && [number $value] == [number $previous]} {
@@ -74,7 +61,7 @@ proc ::ember::char::liberty::axes {grid} {
             }
             set previous $value
         }
-        lappend axes $values
+        lappend axes [dict get $grid $key]
     }
     return $axes
 }

@@ -60,26 +60,7 @@ proc ::ember::char::conditions {corner} {
 }
 
 proc ::ember::char::checkGrid {grid} {
-    foreach key {slews_ns loads_pf} {
-        if {![dict exists $grid $key]} {
-            error "the grid has no $key"
-        }
-        set values [dict get $grid $key]
-        if {[llength $values] < 2} {
-            error "the grid has [llength $values] $key, and a table needs at least 2"
-        }
-        set previous 0
-        foreach value $values {
-            if {![::ember::isNumber $value] || $value <= 0} {
-                error "grid $key holds '$value', which is not a positive number"
-            }
-            if {$value <= $previous} {
-                error "grid $key is not rising at $value"
-            }
-            set previous $value
-        }
-    }
-    return $grid
+    return [::ember::grid::check $grid "the grid"]
 }
 
 # The cell's SPICE file: the kit's standard cells unless the info names one
