@@ -604,9 +604,10 @@ plots and the published trends. The rows below were found while it was built.
      - fix or reason for none
      - covered by
    * - M1
-     - The CI budget counted 8 s for a two-age deck. Sample 1 of the 6T at tt took 18.5 s as one
-       two-age deck with other runs on the machine, and a one-age deck of it 7.2 s alone, so
-       the signoff benches cost about 2,800 s of CPU, not 1,500 s.
+     - The CI budget counted 8 s for a two-age deck. In the make run at commit 064064e the
+       two-age decks took 15.3 to 37.1 s and the one-age decks 10.5 to 17.4 s, with eight decks
+       sharing eight cores, and a one-age occupancy deck took 7.2 s alone (the ageing note), so
+       the signoff benches cost about twice the planned CPU time.
      - medium
      - none in the design. The counts are the specification's, and the whole of CI still ends
        well within its limit. The closing note of each issue gives the measured CI time.
