@@ -698,3 +698,87 @@ with the kit's own tables. The rows below were found while the fresh tt library 
      - high
      - the patterns use ``\y``, Tcl's word boundary
      - ``mapping-4``, ``mapping-5``
+
+Periphery at end of life (planned)
+----------------------------------
+
+The next step ages the four periphery cells with the table method at the 50:50 row and writes a
+``tt_eol`` library through the gate-source templates, while signoff times it against netlists
+that ``reference.tcl`` writes with the shifts in place. This plan was tried against its
+requirements with aged copies of the kit's cells run through ``ember::char::measureArc`` before
+anything was built. Only E1 concerns what exists today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - E1
+     - The refined grids stop at 9 points with midpoints still 3.6 to 4.6% off, and their probes
+       lie on one axis at a time. At the centre of a grid cell the tables can miss 5% or 2 ps:
+       inv_4 ``cell_rise`` at 0.6965 ns and 57.06 fF reads 209.35 ps against 226.08 ps
+       (-7.40%). signoff draws one such centre per arc and edge, seeded by the cell, corner and
+       item, and its draws at tt pass.
+     - high
+     - not fixed yet. The grids must be refined on the centres, at tt and at end of life
+       together, with more than 9 points on an axis where needed.
+     - ``char-centre-3``, a listed miss
+   * - E2
+     - The Liberty rule does not list ``tcl/ember/ageing/*.tcl`` or the duty table as inputs, so
+       a fault planted in the shift path would rebuild nothing, and a fault in ``netlist.tcl``
+       would rebuild every cell.
+     - high
+     - the end-of-life rule lists them, and each fault builds one cell and merges
+     - not built yet
+   * - E3
+     - Neither the product path nor ``reference.tcl`` gives a periphery gate a duty: both refuse
+       the gate of ``xp0`` in ``sg13g2_inv_4`` because it is neither a storage node nor a word
+       line. Taking 50:50 for any other net would age a bit cell with a misspelt node silently.
+     - medium
+     - the duty of a periphery device follows from the kind of cell, and an unknown net of a bit
+       cell stays an error
+     - not built yet
+   * - E4
+     - The top NMOS of a NAND stack sees a gate-source voltage of about 0.17 V when the lower
+       input is low, yet the locked profile gives it the 50:50 row, and it carries most of the
+       nand fall ageing (nand2_1 +8.5% against +2.6% with the stacked NMOS fresh).
+     - medium
+     - the profile is locked, so the Liberty comment and the report will state it
+     - not built yet
+   * - E5
+     - Every kit cell names its devices ``xp0``, ``xn0`` and so on, so ``dvt_xn0`` and the
+       reference wrappers repeat across cells. ngspice keeps the first of two equal
+       subcircuits with a warning that the runner does not treat as a failure, and takes the
+       last of two equal parameters silently.
+     - medium
+     - names carry the cell, and the runner fails on a redefinition
+     - not built yet
+   * - E6
+     - CI takes about 46 minutes on 2 cores, past the 45 of the budget and within the
+       specification's 60, and the end-of-life library adds about 200 s of CPU.
+     - medium
+     - one-cell fault builds, and each issue gives its measured CI time
+     - the closing notes
+   * - E7
+     - The swapped polarities move inv_4 by about 7% at a middle point, not the 20% that belongs
+       to the inverted sign, and on buf_8 the two nearly cancel (-0.2%).
+     - low
+     - the faults are built on inv_4, not on buf_8
+     - not built yet
+   * - E8
+     - The fall energy of inv_4 is negative at 67 of 81 grid points and near zero at slow slews,
+       so a 5% check at such a point is ill-posed.
+     - low
+     - the energy check takes a settled middle point and its error against the magnitude of
+       the reference
+     - not built yet
+   * - E9
+     - A subcircuit without ``.ends`` is refused by both netlist readers, but with another
+       reason.
+     - low
+     - the message names the missing ``.ends``
+     - not built yet
