@@ -82,7 +82,12 @@ report-sample: build/bitcell/samples.tsv build/bitcell/decks.tsv build/plots/don
 # Periphery Liberty: one library per cell and corner, each with its own
 # run folders under build/char, then one merged library per corner
 LIB_CORNERS := tt
-LIB_CELLS := sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nand3_1
+GRID_CELLS := sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nand3_1
+
+# A cell whose tables miss signoff's bound stays out of the library and on
+# signoff/pending with its measured error until its grid is mended.
+LEFT_OUT := sg13g2_nand3_1
+LIB_CELLS := $(filter-out $(LEFT_OUT),$(GRID_CELLS))
 CHAR_SOURCES := bin/ember $(wildcard tcl/ember/*.tcl tcl/ember/char/*.tcl) decks/arc.sp decks/leakage.sp
 LIBS := $(foreach corner,$(LIB_CORNERS),build/lib/$(corner)/ember_margin_$(corner).lib)
 
@@ -103,7 +108,7 @@ liberty-sample: build/lib/tt/cells/sg13g2_inv_4.lib
 	cp $< liberty/ember_margin_tt_sg13g2_inv_4.lib
 
 # index grids of the periphery cells by the 3% midpoint rule, refined outside CI
-GRID_TARGETS := $(addprefix grid-,$(LIB_CELLS))
+GRID_TARGETS := $(addprefix grid-,$(GRID_CELLS))
 .PHONY: grids $(GRID_TARGETS)
 
 grids: $(GRID_TARGETS)

@@ -7,7 +7,8 @@ subcircuits, the same ones that signoff simulates. Pin names, directions, functi
 max_capacitance are read from the kit's Liberty of the corner. Every timing, capacitance, power
 and leakage figure comes from our own runs, and none is taken from the kit's tables.
 
-The fresh tt corner (1.2 V, 25 C, model section ``mos_tt``) holds four cells today.
+The fresh tt corner (1.2 V, 25 C, model section ``mos_tt``) has four cells characterised, and
+three of them are in its library today.
 
 ================== ========================= =========================================
 cell               function                  arcs
@@ -19,7 +20,11 @@ cell               function                  arcs
 ================== ========================= =========================================
 
 ``sg13g2_nand2_1`` is there because Yosys cannot map a design with a library that has no
-two-input gate.
+two-input gate. ``sg13g2_nand3_1`` is left out of the library (``LEFT_OUT`` in the Makefile) and
+stands on the pending list, because signoff's point between grid points on its B to Y rise
+(0.6965 ns, 23.91 fF) reads 299.9 ps from the table against 317.3 ps from ngspice (-5.5%) in the
+clean-clone CI run at commit c27242a. Its grid stops at the 9-point cap with midpoints still
+above 3%, and the design review (E1) gives the fix.
 
 Arcs
 ----

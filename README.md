@@ -19,8 +19,10 @@ standard deviation and 3-sigma point of each figure beside the fresh and table-m
 with plots and the published trends.
 
 The periphery cells are characterised with ngspice from the kit's SPICE subcircuits into our own
-Liberty: today `sg13g2_inv_4`, `sg13g2_buf_8`, `sg13g2_nand2_1` and `sg13g2_nand3_1` at the
-fresh tt corner, in `build/lib/tt/ember_margin_tt.lib`. The design note *Periphery
+Liberty: today `sg13g2_inv_4`, `sg13g2_buf_8` and `sg13g2_nand2_1` at the fresh tt corner, in
+`build/lib/tt/ember_margin_tt.lib`. `sg13g2_nand3_1` is characterised on its grid but left out of
+the library, because one of its tables misses signoff's bound between grid points (see
+`signoff/pending`). The design note *Periphery
 characterisation* describes the arcs, the measurement, the grids and the Liberty. End-of-life
 libraries, the other corners and cells, and the derates follow.
 
