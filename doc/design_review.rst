@@ -706,7 +706,8 @@ The next step ages the four periphery cells with the table method at the 50:50 r
 ``tt_eol`` library through the gate-source templates, while signoff times it against netlists
 that ``reference.tcl`` writes with the shifts in place. This plan was tried against its
 requirements with aged copies of the kit's cells run through ``ember::char::measureArc`` before
-anything was built. Only E1 concerns what exists today.
+anything was built. Only E1 concerns what exists today, and it has already cost the tt library
+its nand3_1.
 
 .. list-table::
    :header-rows: 1
@@ -722,11 +723,14 @@ anything was built. Only E1 concerns what exists today.
        lie on one axis at a time. At the centre of a grid cell the tables can miss 5% or 2 ps:
        inv_4 ``cell_rise`` at 0.6965 ns and 57.06 fF reads 209.35 ps against 226.08 ps
        (-7.40%). signoff draws one such centre per arc and edge, seeded by the cell, corner and
-       item, and its draws at tt pass.
+       item. Its draw on the nand3_1 B to Y rise (0.6965 ns, 23.91 fF) read 299.9 ps against
+       317.3 ps (-5.5%) in the clean-clone CI run at commit c27242a, and the draws of the other
+       three cells pass.
      - high
-     - not fixed yet. The grids must be refined on the centres, at tt and at end of life
-       together, with more than 9 points on an axis where needed.
-     - ``char-centre-3``, a listed miss
+     - not fixed yet. nand3_1 stays out of the tt library and on the pending list. The grids
+       must be refined on the centres, at tt and at end of life together, with more than 9
+       points on an axis where needed.
+     - ``char-centre-3``, a listed miss, and the pending row of nand3_1
    * - E2
      - The Liberty rule does not list ``tcl/ember/ageing/*.tcl`` or the duty table as inputs, so
        a fault planted in the shift path would rebuild nothing, and a fault in ``netlist.tcl``
