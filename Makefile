@@ -1,5 +1,6 @@
 # ember-margin jobs
 SHELL := /bin/bash
+comma := ,
 
 # one deck a core, each ngspice run on one thread
 MAKEFLAGS += -j$(shell nproc)
@@ -11,7 +12,7 @@ CORNERS := tt ss ff sf fs
 BITCELLS := sram6t sram8t
 SOURCES := bin/ember $(wildcard tcl/ember/*.tcl tcl/ember/ageing/*.tcl) decks/bitcell.sp
 
-.PHONY: all deps bitcells report report-sample test signoff pending clean checks check-reference check-playback check-second-simulation cet-map check-cet-map libs liberty-sample check-mapping
+.PHONY: all deps bitcells report report-sample test signoff pending clean checks check-reference check-playback check-second-simulation cet-map check-cet-map libs liberty-sample check-mapping check-energy
 
 all: report libs
 
@@ -81,26 +82,42 @@ report-sample: build/bitcell/samples.tsv build/bitcell/decks.tsv build/plots/don
 
 # Periphery Liberty: one library per cell and corner, each with its own
 # run folders under build/char, then one merged library per corner
-LIB_CORNERS := tt
+LIB_CORNERS := tt tt_eol
 GRID_CELLS := sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nand3_1
 
-# A cell whose tables miss signoff's bound stays out of the library and on
-# signoff/pending with its measured error until its grid is mended.
-LEFT_OUT := sg13g2_nand3_1
-LIB_CELLS := $(filter-out $(LEFT_OUT),$(GRID_CELLS))
+# A cell whose tables miss signoff's bound stays out of its corner's library
+# and on signoff/pending with its measured error until its grid is mended.
+LEFT_OUT_tt :=
+LEFT_OUT_tt_eol :=
+lib_cells = $(filter-out $(LEFT_OUT_$(1)),$(GRID_CELLS))
 CHAR_SOURCES := bin/ember $(wildcard tcl/ember/*.tcl tcl/ember/char/*.tcl) decks/arc.sp decks/leakage.sp
 LIBS := $(foreach corner,$(LIB_CORNERS),build/lib/$(corner)/ember_margin_$(corner).lib)
 
+# The end-of-life tables also follow the shift path and the duty table.
+CORNER_INPUTS_tt :=
+CORNER_INPUTS_tt_eol := $(wildcard tcl/ember/ageing/*.tcl) data/duty_table.tsv
+
 define lib_rule
-build/lib/$(1)/cells/%.lib: $(CHAR_SOURCES) data/grids/%.tcl | deps
+build/lib/$(1)/cells/%.lib: $(CHAR_SOURCES) $(CORNER_INPUTS_$(1)) data/grids/%.tcl | deps
 	$$(EMBER) char -cell $$* -corner $(1)
 
-build/lib/$(1)/ember_margin_$(1).lib: $(foreach cell,$(LIB_CELLS),build/lib/$(1)/cells/$(cell).lib)
+build/lib/$(1)/ember_margin_$(1).lib: $(foreach cell,$(call lib_cells,$(1)),build/lib/$(1)/cells/$(cell).lib)
 	$$(EMBER) merge -corner $(1) -out $$@ $$^
 endef
 $(foreach corner,$(LIB_CORNERS),$(eval $(call lib_rule,$(corner))))
 
-libs: $(LIBS)
+# Netlists that signoff simulates: the kit's subcircuit at a fresh corner,
+# and at end of life the reference, written apart from the characteriser
+NETLISTS := $(foreach corner,$(LIB_CORNERS),$(foreach cell,$(GRID_CELLS),build/netlist/$(corner)/$(cell).sp))
+REFERENCE_SOURCES := bin/ember tcl/ember/ember.tcl tcl/ember/kit.tcl tcl/ember/checks/reference.tcl data/duty_table.tsv
+
+define netlist_rule
+build/netlist/$(1)/%.sp: $(REFERENCE_SOURCES) | deps
+	$$(EMBER) netlist -cell $$* -corner $(1)
+endef
+$(foreach corner,$(LIB_CORNERS),$(eval $(call netlist_rule,$(corner))))
+
+libs: $(LIBS) $(NETLISTS)
 
 # the committed one-cell sample that signoff compares with a fresh build
 liberty-sample: build/lib/tt/cells/sg13g2_inv_4.lib
@@ -117,7 +134,7 @@ $(GRID_TARGETS): grid-%: | deps
 	$(TCLSH) tools/refine_grid.tcl $*
 
 # own checks of the shift path, each in its own folder under build/check
-checks: check-reference check-playback check-second-simulation check-mapping
+checks: check-reference check-playback check-second-simulation check-mapping check-energy
 
 check-reference:
 	$(EMBER) reference
@@ -127,6 +144,11 @@ check-playback:
 
 check-second-simulation:
 	$(EMBER) delvto
+
+# inv_4 energy and leakage of the written libraries against a second
+# simulation of the netlists that signoff runs
+check-energy: $(LIBS) $(NETLISTS)
+	$(EMBER) energy -corners $(subst $(eval) ,$(comma),$(LIB_CORNERS))
 
 # Yosys maps the predecoder with every written library and OpenSTA times it
 check-mapping: $(LIBS)

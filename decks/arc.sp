@@ -13,7 +13,7 @@ vsupply @VDD_NET@ 0 {vsup}
 vground @VSS_NET@ 0 0
 vin @PIN@ 0 dc {held} pwl(0 0 {lead} 0 {lead+ramp} {vsup} {lead+window} {vsup} {lead+window+ramp} 0)
 @SIDES@
-xcell @PORTS@ @CELL@
+xcell @PORTS@ @SUBCKT@
 cload @OUTPUT@ 0 {load}
 
 .control

@@ -7,7 +7,7 @@
 vsupply @VDD_NET@ 0 {vsup}
 vground @VSS_NET@ 0 0
 @INPUTS@
-xcell @PORTS@ @CELL@
+xcell @PORTS@ @SUBCKT@
 
 .control
 set noaskquit

@@ -40,7 +40,7 @@ test char-cells-kit-6 {a sequential cell is refused with the line of its ff grou
 
 test char-cells-kit-7 {an unknown corner fails} -body {
     ember::char::cellInfo nokit sg13g2_inv_4
-} -returnCodes error -match glob -result {unknown corner 'nokit'*}
+} -returnCodes error -match glob -result {unknown library corner 'nokit'*}
 
 # small cases
 test char-cells-small-1 {comments, braces in quotes, continued values and a two-pin group} -body {

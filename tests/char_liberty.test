@@ -362,7 +362,7 @@ test char-liberty-cell-14 {a grid axis of one point, a falling axis or a zero lo
         catch {libertyWith $parts 1 {} $grid} message
         set message
     }
-} -result {{the grid: slews_ns has 1 points, and a grid axis takes 2 to 9} {the grid: loads_pf is not strictly rising (0.01 follows 0.05)} {the grid: loads_pf holds 0, which is not above zero} {the grid has no loads_pf}}
+} -result {{the grid: slews_ns has 1 points, and a grid axis takes 2 to 17} {the grid: loads_pf is not strictly rising (0.01 follows 0.05)} {the grid: loads_pf holds 0, which is not above zero} {the grid has no loads_pf}}
 
 test char-liberty-cell-15 {grid points equal at six digits fail, and points apart in the sixth digit are written} -body {
     set parts [libertyNand]
@@ -661,7 +661,7 @@ test char-liberty-command-3 {char on an unknown corner or with a folder in the w
     list [libertyEmber char -cell sg13g2_inv_4 -corner xx -out $dir] \
         [regsub -all {/\S+/} [libertyEmber char -cell sg13g2_inv_4 -corner tt -out $dir] ""] \
         [file isdirectory [file join $dir sg13g2_inv_4.lib]]
-} -result {{1 {ember: unknown corner 'xx': the corners are tt, ss, ff, sf, fs}} {1 {ember: char: cannot write sg13g2_inv_4.lib, which is a folder}} 1}
+} -result {{1 {ember: unknown library corner 'xx': the library corners are tt, ss, ff, tt_eol, ss_eol, ff_eol}} {1 {ember: char: cannot write sg13g2_inv_4.lib, which is a folder}} 1}
 
 test char-liberty-command-4 {a garbled line in the kit's Liberty header stops char before any run} -setup {
     set saved $::env(PDK_ROOT)

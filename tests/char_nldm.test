@@ -74,7 +74,7 @@ test nldm-conditions-1 {tt gives 1.2 V, 50% delay points and a 20-80% ramp} -bod
 # grids, arcs and ports that cannot be measured
 test nldm-grid-1 {a grid of one slew fails} -body {
     ember::char::checkGrid {slews_ns {0.1} loads_pf {0.001 0.01}}
-} -returnCodes error -result {the grid: slews_ns has 1 points, and a grid axis takes 2 to 9}
+} -returnCodes error -result {the grid: slews_ns has 1 points, and a grid axis takes 2 to 17}
 
 test nldm-grid-2 {a grid that falls, holds a word or a zero, or lacks loads fails} -body {
     lmap grid {

@@ -118,21 +118,37 @@ test playback-table-1 {a reference table that differs from the product's fails t
     }] [catch {ember::playback::summary $rows} message] $message
 } -result {{xpl xpr} 1 {playback failed on 2 of 6 devices: sram6t xpl off by -3.430 mV; sram6t xpr off by -3.430 mV}}
 
-test playback-command-1 {the table sets and occupancy samples 1 to 3 at both ages of both cells play back at tt} -body {
+test playback-command-1 {both bit cells at tt and the four periphery cells at tt_eol play back} -body {
     set out [scratch playback_command]
     set status [catch {exec tclsh [file join $here .. bin ember] playback -out $out} message]
     set lines [split [string trim $message] \n]
 
-    # 14 devices times 7 sets, and the summary
+    # 14 devices times 7 sets, 16 periphery devices, and the summary
     list $status [llength $lines] [string match "playback passed: worst *" [lindex $lines end]] \
-        [lsort -unique [lmap line [lrange $lines 0 end-1] {lindex $line 0}]]
-} -result {0 99 1 {sram6t sram8t}}
+        [lsort -unique [lmap line [lrange $lines 0 end-1] {lindex $line 0}]] \
+        [llength [lsearch -all -glob $lines {sg13g2_* tt_eol table x*: fresh *}]]
+} -result {0 115 1 {sg13g2_buf_8 sg13g2_inv_4 sg13g2_nand2_1 sg13g2_nand3_1 sram6t sram8t} 16}
 
 test playback-command-2 {an unknown cell is named before any run} -body {
     set out [file join [scratch playback_unknown] run]
     list [catch {ember::playback::command [list -cells {sram6t sram10t} -out $out]} message] \
         $message [file exists $out]
-} -result {1 {unknown bit cell sram10t: the cells are sram6t, sram8t} 0}
+} -result {1 {unknown cell sram10t: the bit cells are sram6t, sram8t and the periphery cells are sg13g2_inv_4, sg13g2_buf_8, sg13g2_nand2_1, sg13g2_nand3_1} 0}
+
+test playback-command-3 {-cells with a periphery cell plays back its tt_eol table set alone} -body {
+    set out [scratch playback_command_inv_4]
+    set status [catch {exec tclsh [file join $here .. bin ember] playback -cells sg13g2_inv_4 -out $out} message]
+    set lines [split [string trim $message] \n]
+    list $status [llength $lines] [lmap line [lrange $lines 0 end-1] {lrange $line 0 4}] \
+        [string match "playback passed: worst sg13g2_inv_4 tt_eol table x?0, *" [lindex $lines end]] \
+        [file exists [file join $out tt_eol sg13g2_inv_4 table playback.sp]]
+} -result {0 3 {{sg13g2_inv_4 tt_eol table xp0 p:} {sg13g2_inv_4 tt_eol table xn0 n:}} 1 1}
+
+test playback-command-4 {a periphery cell at a corner without an end-of-life library corner fails before any run} -body {
+    set out [file join [scratch playback_no_eol] run]
+    list [catch {ember::playback::command [list -cells {sram6t sg13g2_inv_4} -corner sf -out $out]} message] \
+        $message [file exists $out]
+} -result {1 {playback: no end-of-life library corner is aged on the models of corner sf} 0}
 
 # Rows {cell device polarity fresh expected measured error limit ratio passed}
 test playback-summary-1 {the passing summary names the worst device, first or last} -body {
@@ -163,3 +179,96 @@ test playback-sample-2 {sample 1 of the 6T at 1e8 s plays back within the bound,
         [lsort -unique [lmap row $rows {expr {[lindex $row 4] == [dict get $expected [lindex $row 1]]}}]] \
         [lindex $rows 0 0]
 } -result {6 1 1 {sram6t occupancy 1 at 1e8 s}}
+
+# One run of the inverter's tt_eol set, shared by the tests that read it
+proc playbackInverter {} {
+    if {![info exists ::playbackInverterRows]} {
+        set ::playbackInverterRows [ember::playback::checkPeriphery \
+            [scratch playback_inv_4] sg13g2_inv_4 tt_eol]
+        foreach row $::playbackInverterRows {
+            puts [ember::playback::line $row]
+        }
+    }
+    return $::playbackInverterRows
+}
+
+test playback-periphery-1 {the tt_eol table set of inv_4 plays back within the limit on both devices} -body {
+    lmap row [playbackInverter] {
+        lassign $row label device polarity fresh expected measured difference limit ratio passed
+        list $label $device $polarity $passed [format %.2f [expr {$expected * 1000}]]
+    }
+} -result {{{sg13g2_inv_4 tt_eol table} xp0 p 1 68.57} {{sg13g2_inv_4 tt_eol table} xn0 n 1 33.75}}
+
+test playback-periphery-2 {an expected shift of inv_4 just past the limit fails, either way, and just inside passes} -body {
+    set rises {}
+    foreach row [playbackInverter] {
+        dict set rises [lindex $row 1] [lindex $row 5]
+    }
+
+    # The limit is 2% of the expected shift, so the edges are rise/0.98 and rise/1.02.
+    set verdicts {}
+    foreach device {xp0 xn0} {
+        set rise [dict get $rises $device]
+        foreach {case shift} [list \
+                above [expr {$rise / 0.98 + 1e-5}] below [expr {$rise / 1.02 - 1e-5}] \
+                inside_above [expr {$rise / 0.98 - 1e-5}] inside_below [expr {$rise / 1.02 + 1e-5}]] {
+            set expected [dict replace $rises $device $shift]
+            lappend verdicts $device $case [dict get [ember::playback::judge $rises $expected] failures]
+        }
+    }
+    set verdicts
+} -result {xp0 above xp0 xp0 below xp0 xp0 inside_above {} xp0 inside_below {} xn0 above xn0 xn0 below xn0 xn0 inside_above {} xn0 inside_below {}}
+
+test playback-periphery-3 {every line of the inverter names the cell, corner and set, and a failure names them too} -body {
+    set rows [playbackInverter]
+    set lines [lmap row $rows {ember::playback::line $row}]
+    set cell [ember::netlist::parse [ember::char::spiceLibrary] sg13g2_inv_4 periphery]
+    set thresholds {}
+    set expected {}
+    foreach row $rows {
+        lassign $row label device polarity fresh shift rise
+        dict set thresholds $device [list $fresh [expr {$fresh + $rise}] $rise]
+        dict set expected $device $shift
+    }
+    dict set expected xn0 [expr {[lindex [dict get $thresholds xn0] 2] / 1.02 - 1e-5}]
+    set failed [ember::playback::rows "sg13g2_inv_4 tt_eol table" $cell $thresholds $expected]
+    list [lmap line $lines {string match "sg13g2_inv_4 tt_eol table x?0 ?: fresh *" $line}] \
+        [catch {ember::playback::summary $failed} message] [string match \
+            "playback failed on 1 of 2 devices: sg13g2_inv_4 tt_eol table xn0 off by +0.67* mV" $message]
+} -result {{1 1} 1 1}
+
+test playback-periphery-4 {a kit device of several fingers takes its total width for the target current} -body {
+    set cell [ember::netlist::parse [ember::char::spiceLibrary] sg13g2_inv_4 periphery]
+    lmap device [dict get $cell devices] {
+        list [dict get $device name] [lsearch -inline -glob [dict get $device params] ng=*] \
+            [format %.4e [ember::playback::targetCurrent $device]]
+    }
+} -result {{xp0 ng=4 3.4462e-06} {xn0 ng=4 2.2769e-06}}
+
+test playback-periphery-5 {a fresh library corner has no reference reading, and a missing table fails before any run} -body {
+    set dir [file join [scratch playback_periphery_inputs] run]
+    list [catch {ember::playback::checkPeriphery $dir sg13g2_inv_4 tt} message] $message \
+        [catch {ember::playback::checkPeriphery $dir sg13g2_inv_4 tt_eol [file join $here cases no_such_table.tsv]} message] \
+        $message [file exists $dir]
+} -match glob -result {1 {playback: set fresh of corner tt has no reference reading, only the table set has} 1 {reference: duty table *no_such_table.tsv cannot be read} 0}
+
+test playback-periphery-6 {tt_eol and ss_eol take the models of tt and ss, and an unknown corner fails} -body {
+    list [ember::playback::modelCorner tt_eol] [ember::playback::modelCorner ss] \
+        [ember::playback::agedCorner tt] [ember::playback::agedCorner ss] \
+        [catch {ember::playback::modelCorner xx_eol} message] $message
+} -result {tt ss tt_eol ss_eol 1 {unknown library corner 'xx_eol': the library corners are tt, ss, ff, tt_eol, ss_eol, ff_eol}}
+
+test playback-periphery-table-1 {a reference table that differs from the product's fails the PMOS of inv_4} -body {
+    set dir [scratch playback_periphery_other_table]
+    set text [ember::readFile [file join $here .. data duty_table.tsv]]
+    set other [string map [list "50\t33.75\t68.57" "50\t33.75\t72.00"] $text]
+    if {$other eq $text} {
+        error "the duty table has no 50% row to change"
+    }
+    set rows [ember::playback::checkPeriphery [file join $dir run] sg13g2_inv_4 tt_eol \
+        [writeText [file join $dir duty_table.tsv] $other]]
+    list [lmap row $rows {
+        if {[lindex $row 9]} continue
+        lindex $row 1
+    }] [catch {ember::playback::summary $rows} message] $message
+} -result {xp0 1 {playback failed on 1 of 2 devices: sg13g2_inv_4 tt_eol table xp0 off by -3.430 mV}}

@@ -51,7 +51,7 @@ test reference-netlist-1 {each gate source is poled so that a positive shift rai
     set text [ember::reference::agedNetlist [file join $here .. cells sram6t.sp] sram6t $table]
     list [lsearch -all -inline -glob [split $text \n] vshift*] \
         [lsearch -inline -glob [split $text \n] {xnl *}]
-} -result {{{vshift gi g dc 0.06857} {vshift g gi dc 0.03375} {vshift g gi dc 0} {vshift gi g dc 0.06857} {vshift g gi dc 0.03375} {vshift g gi dc 0}} {xnl q qb vss vss ref_xnl_nmos}}
+} -result {{{vshift gi g dc 0.06857} {vshift g gi dc 0.03375} {vshift g gi dc 0} {vshift gi g dc 0.06857} {vshift g gi dc 0.03375} {vshift g gi dc 0}} {xnl q qb vss vss ref_sram6t_xnl_nmos}}
 
 # The wrappers keep the cell a subcircuit of transistors, so the product
 # bench can measure it
@@ -110,3 +110,145 @@ test reference-judge-5 {differences of one exact step are judged alike, whicheve
 test reference-line-1 {a difference prints both figures in mV} -body {
     ember::reference::line {{sram6t tt read_snm} square 0.24602 0.24625 0.23}
 } -result {sram6t tt read_snm by square: product 246.02 mV, reference 246.25 mV, difference 0.230 mV}
+
+# Periphery cells and the netlists that signoff simulates
+
+set kitCells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+
+# The gate-source line of every wrapper, by wrapper name
+proc wrapperSources {text} {
+    set sources {}
+    set wrapper ""
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt (ref_\S+) d g s b$} $line -> name]} {
+            set wrapper $name
+        } elseif {$wrapper ne "" && [string match "vshift *" $line]} {
+            dict set sources $wrapper $line
+            set wrapper ""
+        }
+    }
+    return $sources
+}
+
+# The kit's lines of one cell, read here apart from the reader under test
+proc kitLines {cell} {
+    set lines [split [ember::readFile $::kitCells] \n]
+    set first [lsearch -glob $lines ".subckt $cell *"]
+    set last [lsearch -start $first -glob $lines .ends*]
+    if {$first < 0 || $last < 0} {
+        error "the kit has no $cell"
+    }
+    return [lrange $lines $first $last]
+}
+
+test reference-periphery-1 {every transistor of inv_4 takes the 50:50 row, its gate source poled by polarity} -body {
+    set text [ember::reference::agedNetlist $kitCells sg13g2_inv_4 $table]
+    list [inMv [ember::reference::shifts $kitCells sg13g2_inv_4 $table]] [wrapperSources $text] \
+        [lrange [split [string trim $text] \n] end-3 end]
+} -result {{xp0 68.570000 xn0 33.750000} {ref_sg13g2_inv_4_xp0_pmos {vshift gi g dc 0.06857} ref_sg13g2_inv_4_xn0_nmos {vshift g gi dc 0.03375}} {{.subckt sg13g2_inv_4 y a vdd vss} {xp0 y a vdd vdd ref_sg13g2_inv_4_xp0_pmos} {xn0 y a vss vss ref_sg13g2_inv_4_xn0_nmos} {.ends sg13g2_inv_4}}}
+
+test reference-periphery-2 {every transistor of nand2_1 and nand3_1 is shifted, the stacked NMOS too} -body {
+    list [inMv [ember::reference::shifts $kitCells sg13g2_nand2_1 $table]] \
+        [inMv [ember::reference::shifts $kitCells sg13g2_nand3_1 $table]]
+} -result {{xp1 68.570000 xp0 68.570000 xn1 33.750000 xn0 33.750000} {xp0 68.570000 xp1 68.570000 xp2 68.570000 xn1 33.750000 xn2 33.750000 xn0 33.750000}}
+
+# The copy has the kit's text under the kit's name, so only the path can
+# make it a periphery cell
+test reference-periphery-3 {outside the kit's file a gate on an unknown net still fails, the kit's inv_4 copied too} -body {
+    list [catch {ember::reference::shifts [file join $here cases reference_inv_4_copy.sp] sg13g2_inv_4 $table} message] \
+        $message \
+        [catch {ember::reference::agedNetlist [file join $here cases gate_on_bitline.sp] gate_on_bitline $table} message] \
+        $message
+} -result {1 {reference: the gate of xp0 in sg13g2_inv_4 is on a, neither a storage node nor a word line} 1 {reference: the gate of xal in gate_on_bitline is on bl, neither a storage node nor a word line}}
+
+test reference-periphery-4 {the aged netlist names its method, aged point, table and source} -body {
+    lrange [split [ember::reference::agedNetlist $kitCells sg13g2_inv_4 $table] \n] 0 3
+} -result [list \
+    "* sg13g2_inv_4 at end of life: the duty-cycle table's end-of-life shifts, every transistor at the 50:50 row," \
+    "* applied at the aged point 1e8 s" "* table $table" "* cell from $kitCells"]
+
+test reference-ends-1 {a .subckt card before the .ends of the cell fails, naming its line} -body {
+    ember::reference::shifts [file join $here cases reference_no_ends.sp] sg13g2_inv_4 $table
+} -returnCodes error -result {reference: subcircuit sg13g2_inv_4 has no .ends before line 6}
+
+test reference-ends-2 {a file that ends inside the cell, or lacks it, fails} -body {
+    set unended [file join $here cases reference_unended.sp]
+    list [catch {ember::reference::cell $unended reference_unended} message] \
+        [string map [list $unended PATH] $message] \
+        [catch {ember::reference::cell $kitCells sg13g2_nokit_1} message] \
+        [string map [list $kitCells PATH] $message]
+} -result {1 {reference: subcircuit reference_unended has no .ends before the end of PATH} 1 {reference: PATH has no subcircuit sg13g2_nokit_1}}
+
+test reference-ends-3 {an element that is not an X instance fails by name} -body {
+    ember::reference::cell [file join $here cases reference_resistor.sp] reference_resistor
+} -returnCodes error -result {reference: reference_resistor has an element that is not a transistor: RBL BL BLI 100}
+
+test reference-command-1 {a fresh corner gets the kit's own lines under two comment lines} -body {
+    set path [file join [scratch reference_fresh] inv_4.sp]
+    ember::reference::netlistCommand [list -cell sg13g2_inv_4 -corner tt -out $path]
+    set lines [split [ember::readFile $path] \n]
+    list [lrange $lines 0 1] [expr {[lrange $lines 2 end] eq [concat [kitLines sg13g2_inv_4] {{}}]}] \
+        [llength [lrange $lines 2 end-1]]
+} -result [list [list "* generated by bin/ember netlist -cell sg13g2_inv_4 -corner tt" \
+    "* the kit's subcircuit from $kitCells"] 1 4] \
+    -output "sg13g2_inv_4 tt: [file join [file dirname $here] build tests reference_fresh inv_4.sp]\n"
+
+test reference-command-2 {an end-of-life corner gets the aged netlist, by default under build/netlist in the current folder} -body {
+    set dir [scratch reference_default]
+    set previous [pwd]
+    cd $dir
+    try {
+        ember::reference::netlistCommand [list -cell sg13g2_nand2_1 -corner ss_eol -table $table]
+    } finally {
+        cd $previous
+    }
+    set text [ember::readFile [file join $dir build netlist ss_eol sg13g2_nand2_1.sp]]
+    list [lindex [split $text \n] 0] \
+        [expr {[string range $text [string first \n $text]+1 end] eq [ember::reference::agedNetlist $kitCells sg13g2_nand2_1 $table]}]
+} -result {{* generated by bin/ember netlist -cell sg13g2_nand2_1 -corner ss_eol} 1} \
+    -output "sg13g2_nand2_1 ss_eol: build/netlist/ss_eol/sg13g2_nand2_1.sp\n"
+
+test reference-command-3 {an unknown corner, an unknown cell and a garbled table each fail by name, and nothing is written} -body {
+    set dir [scratch reference_refused]
+    set garbled [writeText $dir/garbled.tsv "duty_percent\tnmos_shift_mv\tpmos_shift_mv\n50\t33.75\t68.57mV\n"]
+    set results {}
+    foreach arguments [list \
+            [list -cell sg13g2_inv_4 -corner nokit_eol] \
+            [list -cell sg13g2_nokit_1 -corner tt] \
+            [list -cell sg13g2_nokit_1 -corner tt_eol -table $table] \
+            [list -cell sg13g2_inv_4 -corner tt_eol -table $garbled] \
+            [list -cell sg13g2_inv_4 -corner ff_eol -table $dir/missing.tsv]] {
+        lappend results [catch {ember::reference::netlistCommand [concat $arguments -out $dir/out.sp]} message] \
+            [string map [list $kitCells KIT $dir DIR] $message]
+    }
+    lappend results [file exists $dir/out.sp]
+} -result {1 {netlist: unknown corner 'nokit_eol': the corners are tt, ss, ff, tt_eol, ss_eol, ff_eol} 1 {reference: KIT has no subcircuit sg13g2_nokit_1} 1 {reference: KIT has no subcircuit sg13g2_nokit_1} 1 {reference: line 2 of DIR/garbled.tsv has pmos_shift_mv '68.57mV', which is not a number} 1 {reference: duty table DIR/missing.tsv cannot be read} 0}
+
+# ngspice keeps the first of two subcircuits of one name, so every name in
+# the two files must differ for the deck to hold both cells as written
+test reference-spice-1 {the aged inv_4 and nand2_1 run together in one deck with distinct subcircuit names} -body {
+    set dir [ember::spice::prepare [scratch reference_together]]
+    set names {}
+    foreach cell {sg13g2_inv_4 sg13g2_nand2_1} {
+        set path [file join $dir $cell.sp]
+        ember::reference::netlistCommand [list -cell $cell -corner tt_eol -table $table -out $path]
+        foreach line [split [ember::readFile $path] \n] {
+            if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+                lappend names [string tolower $name]
+            }
+        }
+    }
+    set lines [list "* aged inv_4 and nand2_1 in one deck" [ember::kit::spiceHeader tt] \
+        ".include sg13g2_inv_4.sp" ".include sg13g2_nand2_1.sp" \
+        "vdd vdd 0 1.2" "vlow low 0 0" "vhigh high 0 1.2" \
+        "xinverter inverted low vdd 0 sg13g2_inv_4" "xnand nanded high high vdd 0 sg13g2_nand2_1" \
+        ".control" "set noaskquit" "op" \
+        "let inverted = v(inverted)" "let nanded = v(nanded)" "let supply = -i(vdd)" \
+        {echo "EMBER inverted $&inverted"} {echo "EMBER nanded $&nanded"} {echo "EMBER supply $&supply"} \
+        {echo "EMBER done"} "quit" ".endc" ".end"]
+    ember::writeFile [file join $dir deck.sp] [join $lines \n]\n
+    set results [ember::spice::results [ember::spice::run $dir deck.sp]]
+    list [llength $names] [llength [lsort -unique $names]] \
+        [expr {[dict get $results inverted] > 1.199}] [expr {[dict get $results nanded] < 0.001}] \
+        [expr {abs([dict get $results supply]) < 1e-6}]
+} -result {8 8 1 1 1} -match glob -output "*"

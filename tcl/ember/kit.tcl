@@ -12,6 +12,17 @@ namespace eval ::ember::kit {
         fs {process fs liberty sg13g2_stdcell_typ_1p20V_25C.lib}
     }
 
+    # periphery library corners: the kit corner that gives models and
+    # header, and the shift set that ages it
+    variable libraryCorners {
+        tt {corner tt set fresh}
+        ss {corner ss set fresh}
+        ff {corner ff set fresh}
+        tt_eol {corner tt set table}
+        ss_eol {corner ss set table}
+        ff_eol {corner ff set table}
+    }
+
     # typical model card by polarity
     variable oxideCards {n sg13g2_lv_nmos_psp p sg13g2_lv_pmos_psp}
 
@@ -77,6 +88,14 @@ proc ::ember::kit::corner {corner} {
         error "unknown corner '$corner': the corners are [join [dict keys $corners] {, }]"
     }
     return [dict get $corners $corner]
+}
+
+proc ::ember::kit::libraryCorner {corner} {
+    variable libraryCorners
+    if {![dict exists $libraryCorners $corner]} {
+        error "unknown library corner '$corner': the library corners are [join [dict keys $libraryCorners] {, }]"
+    }
+    return [dict get $libraryCorners $corner]
 }
 
 proc ::ember::kit::section {corner} {

@@ -39,8 +39,14 @@ proc ::ember::netlist::lines {path {depth 0}} {
 }
 
 # Every element must be an X instance of a MOS model, because a gate
-# source could not be placed on anything else.
-proc ::ember::netlist::parse {path cell} {
+# source could not be placed on anything else. A periphery cell's
+# parameters carry the cell's name, because every kit cell names its
+# devices xp0, xn0 and so on, and a deck of two cells would otherwise
+# give both one value.
+proc ::ember::netlist::parse {path cell {kind bitcell}} {
+    if {$kind ni {bitcell periphery}} {
+        error "cell kind $kind is neither bitcell nor periphery"
+    }
     set inside 0
     set found 0
     set ports {}
@@ -65,6 +71,9 @@ proc ::ember::netlist::parse {path cell} {
             set inside 0
             continue
         }
+        if {$keyword eq ".subckt"} {
+            error "subcircuit $cell in $path has no .ends before the .subckt card of [lindex $words 1]"
+        }
         if {[string index $keyword 0] ne "x"} {
             error "subcircuit $cell has an element that is not a MOS instance: $line"
         }
@@ -81,9 +90,14 @@ proc ::ember::netlist::parse {path cell} {
             error "instance [lindex $words 0] of $cell does not have drain, gate, source, bulk and a model"
         }
         lassign $nodes drain gate source bulk model
-        lappend devices [dict create name [string tolower [lindex $words 0]] \
+        set name [string tolower [lindex $words 0]]
+        set parameter dvt_[regsub -all {[^a-z0-9_]} $name _]
+        if {$kind eq "periphery"} {
+            set parameter dvt_[regsub -all {[^a-z0-9_]} [string tolower $cell]_$name _]
+        }
+        lappend devices [dict create name $name \
             drain $drain gate $gate source $source bulk $bulk \
-            model $model params $params polarity [polarity $model]]
+            model $model params $params polarity [polarity $model] parameter $parameter]
     }
     if {!$found} {
         error "no subcircuit $cell in $path"
@@ -94,7 +108,7 @@ proc ::ember::netlist::parse {path cell} {
     if {![llength $devices]} {
         error "subcircuit $cell in $path has no devices"
     }
-    return [dict create name [string tolower $cell] ports $ports devices $devices]
+    return [dict create name [string tolower $cell] kind $kind ports $ports devices $devices]
 }
 
 proc ::ember::netlist::polarity {model} {
@@ -108,6 +122,9 @@ proc ::ember::netlist::polarity {model} {
 }
 
 proc ::ember::netlist::parameter {device} {
+    if {[dict exists $device parameter]} {
+        return [dict get $device parameter]
+    }
     return dvt_[regsub -all {[^a-z0-9_]} [dict get $device name] _]
 }
 

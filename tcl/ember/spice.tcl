@@ -16,6 +16,7 @@ namespace eval ::ember::spice {
         {no such vector}
         {could not find}
         {unknown subckt}
+        {redefinition of}
         {unable to find definition}
         {cannot open}
         {not found}

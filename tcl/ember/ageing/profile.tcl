@@ -35,6 +35,9 @@ proc ::ember::profile::duties {cell profile} {
     if {![dict exists $dataDuty $profile]} {
         error "unknown profile $profile: the profiles are [join [names] {, }]"
     }
+    if {[dict exists $cell kind] && [dict get $cell kind] eq "periphery"} {
+        return [peripheryDuties $cell $profile]
+    }
     set qHigh [dict get $dataDuty $profile]
     set wordLines [wordLines $cell]
     set duties {}
@@ -53,6 +56,19 @@ proc ::ember::profile::duties {cell profile} {
         }
         set gateHigh [expr {$gate eq "q" ? $qHigh : 1.0 - $qHigh}]
         dict set duties $name [expr {[dict get $device polarity] eq "n" ? $gateHigh : 1.0 - $gateHigh}]
+    }
+    return $duties
+}
+
+# Periphery gates follow logic, not stored data, so the nominal profile
+# puts every transistor at 50:50 and a stored-value profile has no meaning.
+proc ::ember::profile::peripheryDuties {cell profile} {
+    if {$profile ne "nominal"} {
+        error "profile $profile has no meaning for the periphery cell [dict get $cell name], which stores no value: only nominal applies"
+    }
+    set duties {}
+    foreach device [dict get $cell devices] {
+        dict set duties [dict get $device name] 0.5
     }
     return $duties
 }

@@ -25,7 +25,23 @@ proc ::ember::char::spiceLibrary {} {
 }
 
 proc ::ember::char::cellInfo {corner cell} {
-    return [readCell [::ember::kit::libertyFile $corner] [spiceLibrary] $cell]
+    return [readCell [::ember::kit::libertyFile [kitCorner $corner]] [spiceLibrary] $cell]
+}
+
+# The cell as the characteriser simulates it: the kit's subcircuit with a
+# source on every gate, at zero on a fresh corner and at the corner's shift
+# set at end of life, so fresh and aged tables come from one deck
+proc ::ember::char::cellNetlist {dir cell corner} {
+    set setName [dict get [::ember::kit::libraryCorner $corner] set]
+    set subcircuit [::ember::netlist::parse [spiceLibrary] $cell periphery]
+    set shifts [::ember::shifts::forSet $subcircuit $setName]
+    set name [dict get $subcircuit name]_dvt
+    set text "* $cell at $corner with the shift set $setName\n"
+    append text [::ember::netlist::gateSubcircuit $subcircuit -name $name]
+    append text [::ember::netlist::shiftParams $subcircuit $shifts]
+    file mkdir $dir
+    set path [::ember::writeFile [file join $dir cell.sp] $text]
+    return [dict create netlist $path subckt $name shifts $shifts]
 }
 
 # One cell of a Liberty file and its subcircuit in a SPICE file

@@ -14,6 +14,9 @@ namespace eval ::ember::playback {
         {occupancy 2 1e8} {occupancy 2 3.156e8}
         {occupancy 3 1e8} {occupancy 3 3.156e8}
     }
+
+    # kit cells played back with their end-of-life table set
+    variable peripheryCells {sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nand3_1}
 }
 
 proc ::ember::playback::targetCurrent {device} {
@@ -73,18 +76,39 @@ proc ::ember::playback::sweep {cell vdd label} {
     return $lines
 }
 
+# A library corner such as tt_eol takes the models of its kit corner
+proc ::ember::playback::modelCorner {corner} {
+    if {![catch {::ember::kit::corner $corner}]} {
+        return $corner
+    }
+    return [dict get [::ember::kit::libraryCorner $corner] corner]
+}
+
+# End-of-life library corner aged by the table set on the models of one kit corner
+proc ::ember::playback::agedCorner {corner} {
+    ::ember::kit::corner $corner
+    foreach name [dict keys $::ember::kit::libraryCorners] {
+        set entry [::ember::kit::libraryCorner $name]
+        if {[dict get $entry corner] eq $corner && [dict get $entry set] eq "table"} {
+            return $name
+        }
+    }
+    error "playback: no end-of-life library corner is aged on the models of corner $corner"
+}
+
 proc ::ember::playback::deck {cell shifts corner vdd} {
     lassign [bench $cell $vdd] templates circuit
     set lines [list "* threshold playback of [dict get $cell name] at $corner" \
-        [string trimright [::ember::kit::spiceHeader $corner]] \
+        [string trimright [::ember::kit::spiceHeader [modelCorner $corner]]] \
         ".options reltol=1e-5 vntol=1e-9 abstol=1e-15" \
         [string trimright $templates] \
         [string trimright [::ember::netlist::shiftParams $cell $shifts]] \
         [string trimright $circuit] \
         ".control" "set noaskquit"]
 
-    # Shifted first, by the .param lines that the bit-cell decks use as well,
-    # so the set is read exactly as those decks read it
+    # Shifted first, by the .param lines that the bit-cell decks and the
+    # characteriser's cell netlists use as well, so the set is read exactly
+    # as those decks read it
     lappend lines {*}[sweep $cell $vdd shifted]
 
     # fresh, every shift at zero
@@ -100,7 +124,7 @@ proc ::ember::playback::deck {cell shifts corner vdd} {
 # Fresh and shifted threshold of every device in one ngspice run, as
 # device -> {fresh shifted rise} in volts
 proc ::ember::playback::measure {dir cell shifts corner} {
-    set vdd [::ember::kit::nominalSupply $corner]
+    set vdd [::ember::kit::nominalSupply [modelCorner $corner]]
     set text [deck $cell $shifts $corner $vdd]
     ::ember::spice::prepare $dir
     ::ember::writeFile [file join $dir playback.sp] $text
@@ -175,6 +199,24 @@ proc ::ember::playback::check {dir name corner setName {table ""} {netlist ""}} 
     return [rows $name $cell [measure $dir $cell $shifts $corner] $expected]
 }
 
+# A kit cell at an end-of-life library corner, as the characteriser ages
+# it, against the reference reading of the table. The label names the
+# corner and set, because every kit cell calls its devices xp0, xn0 and so on.
+proc ::ember::playback::checkPeriphery {dir name corner {table ""}} {
+    set setName [dict get [::ember::kit::libraryCorner $corner] set]
+    if {$setName ne "table"} {
+        error "playback: set $setName of corner $corner has no reference reading, only the table set has"
+    }
+    if {$table eq ""} {
+        set table [file join $::ember::root data duty_table.tsv]
+    }
+    set library [::ember::char::spiceLibrary]
+    set cell [::ember::netlist::parse $library $name periphery]
+    set shifts [::ember::shifts::forSet $cell $setName]
+    set expected [::ember::reference::shifts $library $name $table]
+    return [rows "[dict get $cell name] $corner $setName" $cell [measure $dir $cell $shifts $corner] $expected]
+}
+
 # Occupancy sample of one cell played back against its own shifts at one
 # age, because a draw has no second reading
 proc ::ember::playback::checkSample {dir name corner sample age {netlist ""}} {
@@ -229,20 +271,40 @@ proc ::ember::playback::summary {rows} {
 
 proc ::ember::playback::command {arguments} {
     variable sets
+    variable peripheryCells
     set option [::ember::parseOptions playback $arguments [list \
-        {out 0 build/check/playback} {corner 0 tt} [list cells 0 [::ember::bitcell::names]]]]
+        {out 0 build/check/playback} {corner 0 tt} \
+        [list cells 0 [concat [::ember::bitcell::names] $peripheryCells]]]]
     set corner [dict get $option corner]
     ::ember::kit::corner $corner
     set names [dict get $option cells]
     if {![llength $names]} {
         error "playback: no cells given"
     }
+
+    # every name known before the first run
     foreach name $names {
-        ::ember::bitcell::describe $name
+        if {$name in $peripheryCells} {
+            set agedCorner [agedCorner $corner]
+            ::ember::netlist::parse [::ember::char::spiceLibrary] $name periphery
+        } elseif {$name in [::ember::bitcell::names]} {
+            ::ember::bitcell::describe $name
+        } else {
+            error "unknown cell $name: the bit cells are [join [::ember::bitcell::names] {, }]\
+                and the periphery cells are [join $peripheryCells {, }]"
+        }
     }
 
     set rows {}
     foreach name $names {
+        if {$name in $peripheryCells} {
+            set dir [file join [dict get $option out] $agedCorner $name table]
+            foreach row [checkPeriphery $dir $name $agedCorner] {
+                puts [line $row]
+                lappend rows $row
+            }
+            continue
+        }
         foreach entry $sets {
             lassign $entry setName sample age
             set dir [file join [dict get $option out] $corner $name $setName {*}$sample {*}$age]

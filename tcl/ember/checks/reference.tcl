@@ -4,10 +4,16 @@
 # or netlist.tcl, so that a wrong polarity, sign or unit in the product path
 # shows up as a difference between the two decks. Only the measurement is
 # shared, and check takes the product side from its caller as a command.
+# signoff simulates the periphery netlists written here on the end-of-life
+# corners.
 namespace eval ::ember::reference {
     variable storageNets {q qb}
     variable wordLineNets {wl wwl rwl}
     variable nominalDuty 50
+    variable agedPoint 1e8
+
+    # aged corner -> fresh corner
+    variable agedCorners {tt_eol tt ss_eol ss ff_eol ff}
 }
 
 # The 50% row in volts
@@ -58,41 +64,77 @@ proc ::ember::reference::nominalRow {path} {
     return $row
 }
 
-# Transistors of a subcircuit
-proc ::ember::reference::cell {path name} {
+proc ::ember::reference::kitCellFile {} {
+    set path [file join [::ember::kit::root] libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    if {![file isfile $path] || ![file readable $path]} {
+        error "reference: the kit has no standard-cell SPICE file at $path"
+    }
+    return $path
+}
+
+# A periphery cell is one read from the kit's standard-cell file. Without a
+# kit no path can be that file, so the cell is taken as a bit cell and an
+# unknown gate net still stops it.
+proc ::ember::reference::isKitCell {path} {
+    if {[catch {kitCellFile} kitPath]} {
+        return 0
+    }
+    return [expr {[file normalize $path] eq [file normalize $kitPath]}]
+}
+
+# Lines of a subcircuit from .subckt to .ends, each {number text}
+proc ::ember::reference::subcircuitLines {path name} {
     if {![file isfile $path] || ![file readable $path]} {
         error "reference: netlist $path cannot be read"
     }
-    set joined {}
+    set wanted [string tolower $name]
+    set lines {}
+    set inside 0
+    set number 0
     foreach line [split [::ember::readFile $path] \n] {
-        set line [string trim $line]
+        incr number
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set keyword [lindex $words 0]
+        if {!$inside} {
+            if {$keyword eq ".subckt" && [lindex $words 1] eq $wanted} {
+                set inside 1
+                lappend lines [list $number $line]
+            }
+            continue
+        }
+        if {$keyword eq ".subckt"} {
+            error "reference: subcircuit $name has no .ends before line $number"
+        }
+        lappend lines [list $number $line]
+        if {$keyword eq ".ends"} {
+            return $lines
+        }
+    }
+    if {$inside} {
+        error "reference: subcircuit $name has no .ends before the end of $path"
+    }
+    error "reference: $path has no subcircuit $name"
+}
+
+# Transistors of a subcircuit
+proc ::ember::reference::cell {path name} {
+    set joined {}
+    foreach entry [subcircuitLines $path $name] {
+        set line [string trim [lindex $entry 1]]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
         if {[string index $line 0] eq "+"} {
-            if {![llength $joined]} {
-                error "reference: $path starts with a continuation line"
-            }
             lset joined end "[lindex $joined end] [string range $line 1 end]"
         } else {
             lappend joined $line
         }
     }
-    set inside 0
-    set ports {}
+
+    set ports [lrange [regexp -all -inline {\S+} [string tolower [lindex $joined 0]]] 2 end]
     set devices {}
-    foreach line $joined {
+    foreach line [lrange $joined 1 end-1] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {!$inside} {
-            if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq [string tolower $name]} {
-                set inside 1
-                set ports [lrange $words 2 end]
-            }
-            continue
-        }
-        if {[lindex $words 0] eq ".ends"} {
-            return [list $ports $devices]
-        }
         if {[string index [lindex $words 0] 0] ne "x"} {
             error "reference: $name has an element that is not a transistor: $line"
         }
@@ -108,7 +150,7 @@ proc ::ember::reference::cell {path name} {
             source $source bulk $bulk model $model \
             parameters [lsearch -all -inline -glob [lrange $words 1 end] *=*]]
     }
-    error "reference: no complete subcircuit $name in $path"
+    return [list $ports $devices]
 }
 
 proc ::ember::reference::polarity {model device} {
@@ -120,21 +162,24 @@ proc ::ember::reference::polarity {model device} {
     return [expr {$isNmos ? "n" : "p"}]
 }
 
-# Nominal-profile shifts by device
+# Nominal-profile shifts by device. Every transistor of a kit cell sits at
+# 50:50. A bit cell takes its duty from the gate net, and a net of neither
+# kind stops it, because a misspelt storage node must not age silently.
 proc ::ember::reference::shifts {netlist name table} {
     variable storageNets
     variable wordLineNets
     set row [nominalRow $table]
     lassign [cell $netlist $name] ports devices
+    set periphery [isKitCell $netlist]
     set shifts {}
     foreach device $devices {
         set instance [dict get $device name]
         set gate [dict get $device gate]
         set kind [polarity [dict get $device model] $instance]
-        if {$gate in $wordLineNets} {
-            dict set shifts $instance 0.0
-        } elseif {$gate in $storageNets} {
+        if {$periphery || $gate in $storageNets} {
             dict set shifts $instance [dict get $row $kind]
+        } elseif {$gate in $wordLineNets} {
+            dict set shifts $instance 0.0
         } else {
             error "reference: the gate of $instance in $name is on $gate, neither a storage node nor a word line"
         }
@@ -142,19 +187,37 @@ proc ::ember::reference::shifts {netlist name table} {
     return $shifts
 }
 
+# The cell goes into every wrapper name, because ngspice keeps the first of
+# two subcircuits of one name and a deck may hold several cells.
+proc ::ember::reference::wrapperName {name device} {
+    set kind [polarity [dict get $device model] [dict get $device name]]
+    return ref_[string tolower $name]_[dict get $device name]_[dict get {n nmos p pmos} $kind]
+}
+
 # Each transistor is wrapped in a subcircuit that holds its gate source,
 # because the product bench measures a cell of transistor instances only.
 proc ::ember::reference::agedNetlist {netlist name table} {
+    variable agedPoint
     set shifts [shifts $netlist $name $table]
     lassign [cell $netlist $name] ports devices
-    set lines [list "* end-of-life reference of $name, nominal profile, from [file tail $table]"]
+    if {[isKitCell $netlist]} {
+        set duty "every transistor at the 50:50 row"
+    } else {
+        set duty "storage-node gates at the 50:50 row, word-line gates unshifted"
+    }
+    set lines [list \
+        "* $name at end of life: the duty-cycle table's end-of-life shifts, $duty," \
+        "* applied at the aged point $agedPoint s" \
+        "* table $table" \
+        "* cell from $netlist"]
+
+    # wrappers
     foreach device $devices {
         set instance [dict get $device name]
-        set kind [polarity [dict get $device model] $instance]
-        set wrapper ref_${instance}_[dict get {n nmos p pmos} $kind]
+        set wrapper [wrapperName $name $device]
         set shift [format %.12g [dict get $shifts $instance]]
         lappend lines ".subckt $wrapper d g s b"
-        if {$kind eq "n"} {
+        if {[polarity [dict get $device model] $instance] eq "n"} {
             lappend lines "vshift g gi dc $shift"
         } else {
             lappend lines "vshift gi g dc $shift"
@@ -162,15 +225,50 @@ proc ::ember::reference::agedNetlist {netlist name table} {
         lappend lines [join [list xdevice d gi s b [dict get $device model] {*}[dict get $device parameters]]]
         lappend lines ".ends $wrapper"
     }
+
+    # the cell
     lappend lines ".subckt $name [join $ports]"
     foreach device $devices {
-        set kind [polarity [dict get $device model] [dict get $device name]]
         lappend lines [join [list [dict get $device name] [dict get $device drain] [dict get $device gate] \
-            [dict get $device source] [dict get $device bulk] \
-            ref_[dict get $device name]_[dict get {n nmos p pmos} $kind]]]
+            [dict get $device source] [dict get $device bulk] [wrapperName $name $device]]]
     }
     lappend lines ".ends $name"
     return [join $lines \n]\n
+}
+
+# Netlist of a kit cell at one corner for signoff: the kit's own text on a
+# fresh corner, the aged reference on an end-of-life corner
+proc ::ember::reference::netlistCommand {arguments} {
+    variable agedCorners
+    set option [::ember::parseOptions netlist $arguments {
+        {cell 1 ""} {corner 1 ""} {out 0 ""} {table 0 data/duty_table.tsv}
+    }]
+    set name [dict get $option cell]
+    set corner [dict get $option corner]
+    set corners [concat [dict values $agedCorners] [dict keys $agedCorners]]
+    if {$corner ni $corners} {
+        error "netlist: unknown corner '$corner': the corners are [join $corners {, }]"
+    }
+    set out [dict get $option out]
+    if {$out eq ""} {
+        set out [file join build netlist $corner $name.sp]
+    }
+
+    set source [kitCellFile]
+    set text "* generated by bin/ember netlist -cell $name -corner $corner\n"
+    if {[dict exists $agedCorners $corner]} {
+        append text [agedNetlist $source $name [dict get $option table]]
+    } else {
+        append text "* the kit's subcircuit from $source\n"
+        foreach entry [subcircuitLines $source $name] {
+            append text [lindex $entry 1]\n
+        }
+    }
+
+    file mkdir [file dirname $out]
+    ::ember::writeFile $out $text
+    puts "$name $corner: $out"
+    return $out
 }
 
 # Differences in mV, largest first
