@@ -12,9 +12,9 @@ CORNERS := tt ss ff sf fs
 BITCELLS := sram6t sram8t
 SOURCES := bin/ember $(wildcard tcl/ember/*.tcl tcl/ember/ageing/*.tcl) decks/bitcell.sp
 
-.PHONY: all deps bitcells report report-sample test signoff pending clean checks check-reference check-playback check-second-simulation cet-map check-cet-map libs liberty-sample check-mapping check-energy
+.PHONY: all deps bitcells report report-sample test signoff pending clean checks check-reference check-playback check-second-simulation cet-map check-cet-map libs liberty-sample check-mapping check-energy periphery-report periphery-report-sample
 
-all: report libs
+all: report libs periphery-report
 
 deps:
 	bash tools/install_deps.sh
@@ -119,10 +119,21 @@ $(foreach corner,$(LIB_CORNERS),$(eval $(call netlist_rule,$(corner))))
 
 libs: $(LIBS) $(NETLISTS)
 
-# the committed one-cell sample that signoff compares with a fresh build
-liberty-sample: build/lib/tt/cells/sg13g2_inv_4.lib
+# end-of-life to fresh delay ratios of the periphery cells, under build/
+# and as the committed sample in reports/
+RATIO_LIBS := -fresh build/lib/tt/ember_margin_tt.lib -aged build/lib/tt_eol/ember_margin_tt_eol.lib
+
+periphery-report: build/lib/tt/ember_margin_tt.lib build/lib/tt_eol/ember_margin_tt_eol.lib
+	$(EMBER) ratios $(RATIO_LIBS) -out build/reports/periphery.md
+
+periphery-report-sample: build/lib/tt/ember_margin_tt.lib build/lib/tt_eol/ember_margin_tt_eol.lib
+	$(EMBER) ratios $(RATIO_LIBS) -out reports/periphery.md
+
+# the committed one-cell samples that signoff compares with a fresh build
+liberty-sample: build/lib/tt/cells/sg13g2_inv_4.lib build/lib/tt_eol/cells/sg13g2_inv_4.lib
 	@mkdir -p liberty
-	cp $< liberty/ember_margin_tt_sg13g2_inv_4.lib
+	cp build/lib/tt/cells/sg13g2_inv_4.lib liberty/ember_margin_tt_sg13g2_inv_4.lib
+	cp build/lib/tt_eol/cells/sg13g2_inv_4.lib liberty/ember_margin_tt_eol_sg13g2_inv_4.lib
 
 # index grids of the periphery cells by the 3% midpoint rule, refined outside CI
 GRID_TARGETS := $(addprefix grid-,$(GRID_CELLS))

@@ -7,8 +7,9 @@ subcircuits, the same ones that signoff simulates. Pin names, directions, functi
 max_capacitance are read from the kit's Liberty of the corner. Every timing, capacitance, power
 and leakage figure comes from our own runs, and none is taken from the kit's tables.
 
-The fresh tt corner (1.2 V, 25 C, model section ``mos_tt``) has four cells characterised, and
-three of them are in its library today.
+Two corners are built today. The fresh tt corner (1.2 V, 25 C, model section ``mos_tt``) and
+its end-of-life twin ``tt_eol`` (the same models and conditions, with every transistor aged by
+the table method) each hold the four cells below.
 
 ================== ========================= =========================================
 cell               function                  arcs
@@ -20,11 +21,44 @@ cell               function                  arcs
 ================== ========================= =========================================
 
 ``sg13g2_nand2_1`` is there because Yosys cannot map a design with a library that has no
-two-input gate. ``sg13g2_nand3_1`` is left out of the library (``LEFT_OUT`` in the Makefile) and
-stands on the pending list, because signoff's point between grid points on its B to Y rise
-(0.6965 ns, 23.91 fF) reads 299.9 ps from the table against 317.3 ps from ngspice (-5.5%) in the
-clean-clone CI run at commit c27242a. Its grid stops at the 9-point cap with midpoints still
-above 3%, and the design review (E1) gives the fix.
+two-input gate. A cell whose tables miss signoff's bound is left out of its corner's library
+(``LEFT_OUT_<corner>`` in the Makefile) and stands on the pending list with its measured error.
+None is left out today.
+
+End of life
+-----------
+
+The characteriser never simulates the kit's subcircuit directly. ``ember::char::cellNetlist``
+reads it with ``netlist.tcl`` and writes a template (``<cell>_dvt``) in which every gate goes
+through a voltage source, as in the bit cells. The value of each source is a parameter that
+carries the cell's name (``dvt_sg13g2_inv_4_xn0``), because every kit cell names its devices
+``xp0``, ``xn0`` and so on, and ngspice silently takes the last of two equal parameters in one
+deck. The deck runner also fails on ngspice's "redefinition" warning, which it prints when it
+keeps the first of two subcircuits with one name.
+
+A fresh corner writes zero on every source, and an end-of-life corner writes the shift set of its
+method through ``ageing/shifts.tcl``, the same path as the bit cells. The corners are
+
+========== ============ ========== ===============================================
+corner     kit corner   shift set  shifts
+========== ============ ========== ===============================================
+``tt``     tt           fresh      none
+``tt_eol`` tt           table      the table's 50:50 row on every transistor
+========== ============ ========== ===============================================
+
+A periphery gate follows logic rather than stored data, so the profile gives its duty from the
+kind of cell and not from the net on the gate. A cell read from the kit's standard-cell file is
+a periphery cell, and under the nominal profile every transistor sits at 50:50, which gives
+33.75 mV on every NMOS and 68.57 mV on every PMOS. ``stored1`` and ``stored0`` have no meaning
+there and are refused with the cell named. A bit cell whose gate sits on an unknown net is still
+an error, so a misspelt storage node cannot be aged silently.
+
+Note that the upper NMOS of a NAND stack takes the 50:50 row too. When a lower input is low its
+source floats up to about 1.03 V, so its gate-source stress is about 0.17 V, and under random
+inputs it sees full stress only 25% (``sg13g2_nand2_1``) or 12.5% and 25% (``sg13g2_nand3_1``)
+of the time. The profile is locked, so the library keeps the 50:50 row, and the Liberty comment
+and ``reports/periphery.md`` say so. The report gives the nand fall ratios with the stacked NMOS
+left fresh beside the locked ones.
 
 Arcs
 ----
@@ -79,11 +113,19 @@ Grids
 -----
 
 A grid starts as a plain 7 by 7 grid, log-spaced, with input slews from 10 ps to 2.5 ns and
-loads from 0.5 fF to the cell's max_capacitance. ``make grids`` refines it once, outside CI. A
-point is added where a simulated midpoint differs from linear interpolation of its neighbours
-by more than 3%, up to 9 by 9. The result is committed as ``data/grids/<cell>.tcl``, whose first
-line names the tool and whose comment lines give each round's worst midpoint. CI runs that fixed
+loads from 0.5 fF to the cell's max_capacitance, or from the grid already in the cell's file.
+``make grids`` refines it outside CI, at tt and ``tt_eol`` together. Every round simulates the
+grid, the midpoints of each axis and the centre of every grid cell, the last being where
+signoff draws its point between grid points. A midpoint that differs from linear interpolation
+by more than 3% and more than 1 ps splits its interval. A centre that differs from bilinear
+interpolation by as much splits its interval on the axis whose midpoints beside it are worse.
+Every such interval is split in one round, up to 17 points an axis. The result is committed as
+``data/grids/<cell>.tcl``, whose first line names the tool and whose comment lines give each
+round's worst interval and the worst centre of the final grid at each corner. CI runs that fixed
 grid. ``max_transition`` and ``max_capacitance`` are the last grid points.
+
+A centre error is about the sum of the two axes' midpoint errors, so the old rule of midpoints
+alone, capped at 9 points, left centres up to 8% off (design review E1).
 
 Liberty
 -------
@@ -98,8 +140,12 @@ per distinct grid.
 ``ember char -cell CELL -corner CORNER`` writes ``build/lib/<corner>/cells/<cell>.lib``, a complete
 library of one cell, and ``ember merge`` joins them into ``build/lib/<corner>/ember_margin_<corner>.lib``
 (``make libs``). A missing cell, a garbled header line or a failed transient removes the old file
-and writes none. ``liberty/ember_margin_tt_sg13g2_inv_4.lib`` is the committed sample that
-signoff's ``[[rebuilt]]`` compares with the build (``make liberty-sample`` refreshes it).
+and writes none. The inputs of an end-of-life Liberty include ``tcl/ember/ageing/`` and the duty
+table, so make rebuilds it when the shift path changes. The library comment of an end-of-life
+corner names the method, the profile, the age and the table's source.
+``liberty/ember_margin_tt_sg13g2_inv_4.lib`` and ``liberty/ember_margin_tt_eol_sg13g2_inv_4.lib``
+are the committed samples that signoff's ``[[rebuilt]]`` compares with the build (``make
+liberty-sample`` refreshes them).
 
 Mapping
 -------
@@ -109,11 +155,47 @@ onto each written library with ``abc -liberty``, requires that only library cell
 OpenSTA time the mapped netlist at an input slew of 0.1 ns and a load of 5 fF. A warning or error
 line from either tool fails the check.
 
+Own checks
+----------
+
+Our checks sit apart from the flow in ``tcl/ember/checks/``.
+
+=========================== =================================================================
+check                       what it compares
+=========================== =================================================================
+``make check-playback``     constant-current threshold of every transistor of the four cells
+                            at ``tt_eol``, zero against the set, with the 50:50 row read by the
+                            reference, within max(0.5 mV, 2%)
+``make check-energy``       rise and fall internal energy of ``sg13g2_inv_4`` at 63 ps and
+                            89.63 fF and its leakage with A high, at tt and ``tt_eol``, against
+                            a second simulation of the netlist that signoff runs, within 5%,
+                            and ``max_capacitance`` equal to the last load index
+``make check-mapping``      Yosys and OpenSTA on the predecoder with each written library
+=========================== =================================================================
+
+The energy check takes a point where both edges lie well away from zero and the output settles
+fully, because the fall energy of the inverter is negative at most grid points and crosses zero
+at slow slews (design review E8). Its error is taken against the magnitude of the second
+simulation's value.
+
 Sign-off
 --------
 
-``signoff/periphery.toml`` includes the locked limits and gives the tt corner its library. signoff
-reads the library with OpenSTA and Yosys, checks the logic of every cell, re-simulates every delay
-and slew table at one grid point and one point between grid points (5% or 2 ps), and holds the
-median error against the kit's own tables to 25%. The corners without a library stand on the
+``signoff/periphery.toml`` includes the locked limits and gives each built corner its library.
+``netlist = "build/netlist/{corner}/{cell}.sp"`` names what signoff simulates. ``ember netlist``
+writes these files. At tt each is the kit's subcircuit as the kit gives it. At ``tt_eol`` it is
+the reference netlist of ``checks/reference.tcl``, written from the kit's SPICE and the duty table
+alone, with the cell's name and ports, so signoff's direct runs are runs of the shifts in place
+by code that the characteriser does not share.
+
+signoff reads the libraries with OpenSTA and Yosys, checks the logic of every cell, re-simulates
+every delay and slew table at one grid point and one point between grid points (5% or 2 ps), and
+holds the median error against the kit's own tables to 25% at tt. ``tt_eol`` sets ``unlike_kit``,
+because its tables are meant to differ from the kit's.
+
+Two faults plant the shift faults of the bit cells (the NMOS and PMOS rows swapped, and the
+gate-source poles inverted) in a copy of the project, rebuild the ``tt_eol`` Liberty of
+``sg13g2_inv_4`` alone, merge the corner again and must fail signoff's arcs of that cell at
+``tt_eol``. They are built on the inverter and not on ``sg13g2_buf_8``, whose two stages nearly
+cancel a swap of the polarities (design review E7). The corners without a library stand on the
 pending list.

@@ -1,8 +1,8 @@
 # Tables between grid points: the committed inv_4 sample against ngspice at the centre of a grid cell
 
-# One table of the committed inv_4 Liberty sample as {slews loads rows}
-proc centreTable {name} {
-    set text [ember::readFile [file join $::here .. liberty ember_margin_tt_sg13g2_inv_4.lib]]
+# One table of a committed inv_4 Liberty sample as {slews loads rows}
+proc centreTable {name {corner tt}} {
+    set text [ember::readFile [file join $::here .. liberty ember_margin_${corner}_sg13g2_inv_4.lib]]
     set pattern [format {%s \([^)]*\) \{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \(([^)]*)\);} $name]
     if {![regexp $pattern $text -> slews loads values]} {
         error "the inv_4 sample has no $name table"
@@ -20,16 +20,16 @@ test char-centre-1 {the 5% or 2 ps bound: 5.1% off a 100 ps delay fails, 4.9% pa
     list [centreWithin 0.1051 0.1] [centreWithin 0.0949 0.1] [centreWithin 0.1049 0.1] [centreWithin 0.0219 0.02] [centreWithin 0.0221 0.02]
 } -result {0 0 1 1 0}
 
-test char-centre-2 {the sample's table is read as its 9 slews, 9 loads and 9 rows of 9, and a missing table fails} -body {
+test char-centre-2 {the sample's table is read as its 14 slews, 14 loads and 14 rows of 14, and a missing table fails} -body {
     lassign [centreTable cell_rise] slews loads rows
     list [llength $slews] [llength $loads] [llength $rows] [lsort -unique [lmap row $rows {llength $row}]] \
         [lindex $slews end] [catch {centreTable cell_sideways}]
-} -result {9 9 9 9 2.5 1}
+} -result {14 14 14 14 2.5 1}
 
-# The centre of the grid cell from 0.3969 to 0.9961 ns and 0.02449 to 0.08963 pF,
-# where the grid refinement stopped at its 9-point cap with its load midpoint
-# 4.6% off (data/grids/sg13g2_inv_4.tcl). A second grid point 0.1% above the
-# centre on each axis is only there because a grid needs two.
+# The centre of the grid cell from 0.3969 to 0.9961 ns and 0.02449 to 0.08963 pF
+# of the 9 by 9 grid of the first tt library, where the table read 7.40% short.
+# Refinement on cell centres made it a grid point. A second grid point 0.1%
+# above it on each axis is only there because a grid needs two.
 test char-centre-3 {inv_4 cell_rise at the centre 0.6965 ns, 57.06 fF is within 5% or 2 ps of ngspice} -body {
     lassign [centreTable cell_rise] slews loads rows
     set slew 0.6965
@@ -45,3 +45,44 @@ test char-centre-3 {inv_4 cell_rise at the centre 0.6965 ns, 57.06 fF is within 
         [expr {($table / $simulated - 1.0) * 100}]]
     centreWithin $table $simulated
 } -result 1
+
+# The worst cell centre of each corner as the grid file records it, as
+# {corner slew load}
+proc centreWorst {} {
+    set found {}
+    foreach line [split [ember::readFile [ember::grid::path sg13g2_inv_4]] \n] {
+        if {[regexp {^# worst centre at (\S+) \S+% at (\S+) ns and (\S+) pF$} $line -> corner slew load]} {
+            lappend found [list $corner $slew $load]
+        }
+    }
+    return $found
+}
+
+test char-centre-4 {the grid file of inv_4 records one worst centre at tt and one at tt_eol} -body {
+    lmap entry [centreWorst] {lindex $entry 0}
+} -result {tt tt_eol}
+
+# Every timing table of the committed samples at the worst centre that
+# refinement recorded for each corner, against ngspice
+test char-centre-5 {inv_4 at its recorded worst centres, tt and tt_eol, is within 5% or 2 ps in every timing table} -body {
+    set verdicts {}
+    foreach entry [centreWorst] {
+        lassign $entry corner slew load
+        set info [ember::char::cellInfo $corner sg13g2_inv_4]
+        set dir [scratch char_centre_$corner]
+        set info [dict merge $info [ember::char::cellNetlist $dir sg13g2_inv_4 $corner]]
+        set arc [lindex [ember::char::arcs $info] 0]
+        set grid [dict create slews_ns [list $slew [expr {$slew * 1.001}]] loads_pf [list $load [expr {$load * 1.001}]]]
+        set result [ember::char::measureArc $dir $info $arc $grid $corner]
+        foreach name {cell_rise cell_fall rise_transition fall_transition} {
+            lassign [centreTable $name $corner] slews loads rows
+            set table [ember::interp::bilinear $slews $loads $rows $slew $load]
+            set simulated [lindex [dict get $result $name] 0 0]
+            puts [format "char-centre-5: inv_4 %s %s at %s ns, %.3f fF: table %.2f ps, ngspice %.2f ps (%+.2f%%)" \
+                $corner $name $slew [expr {$load * 1000}] [expr {$table * 1000}] [expr {$simulated * 1000}] \
+                [expr {($table / $simulated - 1.0) * 100}]]
+            lappend verdicts [centreWithin $table $simulated]
+        }
+    }
+    set verdicts
+} -result {1 1 1 1 1 1 1 1}

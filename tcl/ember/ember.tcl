@@ -118,6 +118,6 @@ proc ::ember::checkLimit {command limit} {
     return $limit
 }
 
-foreach part {kit spice netlist ageing/dutytable ageing/profile ageing/occupancy ageing/shifts stats plot snm bitcell pending report checks/reference checks/playback checks/delvto checks/energy interp grid char/cells char/arcs char/nldm char/liberty mapping} {
+foreach part {kit spice netlist ageing/dutytable ageing/profile ageing/occupancy ageing/shifts stats plot snm bitcell pending report checks/reference checks/playback checks/delvto checks/energy ratios interp grid char/cells char/arcs char/nldm char/liberty mapping} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }

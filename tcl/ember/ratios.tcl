@@ -23,9 +23,12 @@ proc ::ember::ratios::quotedLists {text what} {
     }
     set inner [string range $inner 1 end-1]
     set strings [regexp -all -inline {"[^"]*"} $inner]
-    set rest [string trim [regsub -all {"[^"]*"} $inner ""]]
-    if {![llength $strings] || [regsub -all {[\s,]} $rest ""] ne ""} {
-        error "$what cannot be read: ($inner)"
+    set rest [string trim [regsub -all {[\s,]+} [regsub -all {"[^"]*"} $inner " "] " "]]
+    if {$rest ne ""} {
+        error "$what has '$rest' outside its quoted lists"
+    }
+    if {![llength $strings]} {
+        error "$what has no quoted list"
     }
     set lists {}
     foreach string $strings {
@@ -410,8 +413,8 @@ proc ::ember::ratios::stackedNmos {subcircuit} {
     return $depths
 }
 
-# Fall delays of every arc at the three points with the stacked NMOS at
-# zero shift and every other device at its table shift. An axis of a grid
+# Fall delays of each arc at the three points with the stacked NMOS at
+# zero shift and all other devices at their table shifts. An axis of a grid
 # takes at least two distinct points, so the deck runs the three slews by
 # the three loads and the diagonal is read.
 proc ::ember::ratios::stackedDelays {dir cellName slews loads} {
@@ -520,8 +523,8 @@ proc ::ember::ratios::percentText {fraction} {
 
 proc ::ember::ratios::shiftText {} {
     set table [::ember::dutytable::read]
-    return "[::ember::mv [::ember::dutytable::shift $table n 0.5] %.2f] mV on every NMOS\
-        and [::ember::mv [::ember::dutytable::shift $table p 0.5] %.2f] mV on every PMOS"
+    return "[::ember::mv [::ember::dutytable::shift $table n 0.5] %.2f] mV on each NMOS\
+        and [::ember::mv [::ember::dutytable::shift $table p 0.5] %.2f] mV on each PMOS"
 }
 
 # rows from table, stacked as {cell rows stress} dicts per stacked cell
@@ -538,8 +541,8 @@ proc ::ember::ratios::markdown {rows stacked runName} {
     set text "# Periphery cells at end of life\n\nThese figures come from $runName.\n\n"
     append text [::ember::report::prose "A ratio is the end-of-life delay of one table entry over
         its fresh delay, so 1.100 is a delay 10% longer at end of life. The end-of-life library
-        ages every transistor with the table method and the nominal profile, which puts every
-        transistor at 50:50. Its threshold shifts are those of the duty-cycle table of \"$source\"
+        ages all transistors with the table method and the nominal profile, which puts each of
+        them at 50:50. Its threshold shifts are those of the duty-cycle table of \"$source\"
         (Section 4.2, Table 2) at the aged point $::ember::occupancy::agedTime s, [shiftText].
         Each cell's table gives the ratio at the first slew and load, at the middle of both axes
         and at the last slew and load, and the largest and smallest ratio over the grid with
@@ -575,13 +578,15 @@ proc ::ember::ratios::markdown {rows stacked runName} {
         append text "\n## Stacked NMOS\n\n"
         append text [::ember::report::prose "The upper NMOS of a stack sees only about 0.17 V
             gate-source stress while a lower input is low, so under random inputs it is under
-            full stress only when every input below it is high. The locked profile still gives it
-            the 50:50 row, and the second ratio of each point below comes from a run with every
-            stacked NMOS at zero shift and every other device at its table shift."]\n
+            full stress only while all inputs below it are high. The locked profile still gives
+            it the 50:50 row. The second ratio of each point below comes from a run with the
+            stacked NMOS at zero shift and all other devices at their table shifts."]\n
         foreach entry $stacked {
             set cell [dict get $entry cell]
             set stress [dict get $entry stress]
-            set words [lmap {device fraction} $stress {string cat [percentText $fraction] " for " $device}]
+            set words [lmap {device fraction} $stress {
+                string cat $device " is under full stress " [percentText $fraction] " of the time"
+            }]
             set first [lindex [dict get $entry rows] 0]
             set header [list arc]
             foreach point $points {
@@ -597,8 +602,7 @@ proc ::ember::ratios::markdown {rows stacked runName} {
                 lappend lines $line
             }
             append text "\n### $cell\n\n"
-            append text "Under random inputs the stacked NMOS are under full stress\
-                [::ember::report::andList $words] of the time.\n\n"
+            append text "Under random inputs [::ember::report::andList $words].\n\n"
             append text [::ember::report::markdownTable $header $lines {arc}]
         }
     }
@@ -617,7 +621,7 @@ proc ::ember::ratios::command {arguments} {
         set run [::ember::report::runName $::ember::root $fresh]
     }
 
-    # every cell with a stacked NMOS gets the second run
+    # cells with a stacked NMOS get the second run
     set stacked {}
     foreach cell [cells $rows] {
         set subcircuit [::ember::netlist::parse [::ember::char::spiceLibrary] $cell periphery]

@@ -40,7 +40,7 @@ proc ::ember::char::cellNetlist {dir cell corner} {
     append text [::ember::netlist::gateSubcircuit $subcircuit -name $name]
     append text [::ember::netlist::shiftParams $subcircuit $shifts]
     file mkdir $dir
-    set path [::ember::writeFile [file join $dir cell.sp] $text]
+    set path [file normalize [::ember::writeFile [file join $dir cell.sp] $text]]
     return [dict create netlist $path subckt $name shifts $shifts]
 }
 
