@@ -69,3 +69,53 @@ test char-template-4 {inv_4 at tt through zero-volt gate sources gives the table
     }
     set worst
 } -result {1 1 1 1}
+
+# A deck that holds the templates of inv_4 and nand2_1 beside their
+# reference netlists, and the names of its subcircuits and parameters
+proc templateDeck {dir extra} {
+    set includes {}
+    foreach cell {sg13g2_inv_4 sg13g2_nand2_1} {
+        set netlist [ember::char::cellNetlist [file join $dir $cell] $cell tt_eol]
+        lappend includes [dict get $netlist netlist]
+        set path [file join $dir $cell.sp]
+        ember::reference::netlistCommand [list -cell $cell -corner tt_eol -out $path]
+        lappend includes $path
+    }
+    lappend includes {*}$extra
+    set names {}
+    foreach path $includes {
+        foreach line [split [ember::readFile $path] \n] {
+            if {[regexp -nocase {^\s*\.(subckt|param)\s+([^\s=]+)} $line -> kind name]} {
+                lappend names "[string tolower $kind] [string tolower $name]"
+            }
+        }
+    }
+    set lines [list "* templates and reference netlists of inv_4 and nand2_1 in one deck" [ember::kit::spiceHeader tt]]
+    foreach path $includes {
+        lappend lines ".include \"$path\""
+    }
+    lappend lines "vdd vdd 0 1.2" "vlow low 0 0" "vhigh high 0 1.2" \
+        "xproduct p low vdd 0 sg13g2_inv_4_dvt" "xreference r low vdd 0 sg13g2_inv_4" \
+        "xproductnand pn high high vdd 0 sg13g2_nand2_1_dvt" "xreferencenand rn high high vdd 0 sg13g2_nand2_1" \
+        ".control" "set noaskquit" "op" "let product = v(p)" "let reference = v(r)" \
+        {echo "EMBER product $&product"} {echo "EMBER reference $&reference"} {echo "EMBER done"} \
+        "quit" ".endc" ".end"
+    ember::writeFile [file join $dir deck.sp] [join $lines \n]\n
+    return $names
+}
+
+test char-template-5 {templates and reference netlists of two cells share no name and run together} -body {
+    set dir [ember::spice::prepare [scratch char_template_together]]
+    set names [templateDeck $dir {}]
+    set results [ember::spice::results [ember::spice::run $dir deck.sp]]
+    list [llength $names] [llength [lsort -unique $names]] \
+        [expr {[dict get $results product] > 1.199 && [dict get $results reference] > 1.199}]
+} -result {16 16 1} -match glob -output "*"
+
+test char-template-6 {a subcircuit given twice in one deck fails the run} -body {
+    set dir [ember::spice::prepare [scratch char_template_twice]]
+    templateDeck $dir {}
+    set again [ember::writeFile [file join $dir again.sp] [ember::readFile [file join $dir sg13g2_inv_4 cell.sp]]]
+    templateDeck $dir [list $again]
+    ember::spice::run $dir deck.sp
+} -returnCodes error -match glob -result "ngspice reported a failure in *deck.sp: *redefinition of*"

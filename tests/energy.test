@@ -1,10 +1,6 @@
 # Energy, leakage and max_capacitance of sg13g2_inv_4 against a second simulation
 
-if {![namespace exists ::ember::energy]} {
-    source [file join [file dirname $here] tcl ember checks energy.tcl]
-}
-
-set energySample [file join [file dirname $here] liberty ember_margin_tt_sg13g2_inv_4.lib]
+set energySample [file join $here cases char_inv_4_tt_fresh.lib]
 set energyLog [ember::readFile [file join $here cases energy_results.txt]]
 
 # the sample with some text replaced, in a scratch folder
@@ -165,7 +161,7 @@ test energy-command-2 {an unknown corner or a limit that is not positive fails} 
         [catch {ember::energy::command {-limit 0}} message] $message
 } -result {1 {unknown library corner 'nokit': the library corners are tt, ss, ff, tt_eol, ss_eol, ff_eol} 1 {energy: limit 0% is not a positive number}}
 
-# The committed tt sample against the kit's own subcircuit of sg13g2_inv_4
+# The tt Liberty of inv_4 as issue 16 wrote it against the kit's own subcircuit
 test energy-run-1 {the tt sample agrees with the second simulation} -body {
     set dir [scratch energy_run]
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]

@@ -52,3 +52,27 @@ test faults-patch-4 {a patch whose context is not in the tree fails the dry run}
     writeText [file join $dir missing.patch] "Deliberate test bug: no such file.\n\n--- a/tcl/ember/nofile.tcl\n+++ b/tcl/ember/nofile.tcl\n@@ -1,1 +1,1 @@\n-a\n+b\n"
     lindex [faultDryRun [file join $dir missing.patch]] 0
 } -result 1
+
+# Prerequisites of the pattern rule of one corner's per-cell Liberty, from
+# make's database
+proc faultLibraryInputs {corner} {
+    set root [file dirname $::here]
+    # -q exits 1 while anything is out of date, and the database is printed either way
+    catch {exec make --no-print-directory -C $root -pqn} database
+    foreach line [split $database \n] {
+        if {[string match "build/lib/$corner/cells/%.lib: *" $line]} {
+            return [lrange [split [lindex [split $line |] 0]] 1 end]
+        }
+    }
+    error "make has no per-cell Liberty rule for $corner"
+}
+
+test faults-make-1 {the end-of-life Liberty follows the shift path, the duty table and the template writer} -body {
+    set inputs [faultLibraryInputs tt_eol]
+    lmap file {tcl/ember/ageing/shifts.tcl tcl/ember/ageing/dutytable.tcl tcl/ember/ageing/profile.tcl
+        data/duty_table.tsv tcl/ember/netlist.tcl tcl/ember/char/cells.tcl} {expr {$file in $inputs}}
+} -result {1 1 1 1 1 1}
+
+test faults-make-2 {a corner that make does not build has no rule} -body {
+    faultLibraryInputs nokit
+} -returnCodes error -result {make has no per-cell Liberty rule for nokit}

@@ -121,3 +121,15 @@ test netlist-include-1 {includes nested eight deep parse} -body {
 test netlist-include-2 {includes nested nine deep fail} -body {
     ember::netlist::lines [includeChain netlist_nest_9 9]
 } -returnCodes error -match glob -result "includes nest too deep at *level9.sp"
+
+test netlist-ends-1 {a subcircuit whose .ends is missing is refused with that reason, not as a foreign element} -body {
+    ember::netlist::parse [file join $here cases reference_no_ends.sp] sg13g2_inv_4 periphery
+} -returnCodes error -match glob -result "subcircuit sg13g2_inv_4 in *reference_no_ends.sp has no .ends before the .subckt card of sg13g2_inv_8"
+
+test netlist-periphery-1 {a periphery cell's parameters carry the cell, and a bit cell's do not} -body {
+    set periphery [ember::netlist::parse [ember::char::spiceLibrary] sg13g2_inv_4 periphery]
+    set bitcell [ember::netlist::parse [file join $here .. cells sram6t.sp] sram6t]
+    list [dict get $periphery kind] [ember::netlist::parameters $periphery] \
+        [dict get $bitcell kind] [lrange [ember::netlist::parameters $bitcell] 0 1] \
+        [catch {ember::netlist::parse [file join $here .. cells sram6t.sp] sram6t logic} message] $message
+} -result {periphery {dvt_sg13g2_inv_4_xp0 dvt_sg13g2_inv_4_xn0} bitcell {dvt_xpl dvt_xnl} 1 {cell kind logic is neither bitcell nor periphery}}

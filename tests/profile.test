@@ -56,3 +56,21 @@ test shifts-stored-1 {a stored 1 puts the 100:0 rows on the stressed pair only} 
 test shifts-set-1 {fresh has no shift, an unknown set fails} -body {
     list [ember::shifts::forSet $six fresh] [catch {ember::shifts::forSet $six aged} message] $message
 } -result {{} 1 {unknown shift set aged: the sets are fresh, table, occupancy}}
+
+test profile-periphery-1 {every transistor of a kit cell sits at 50:50, which gives the table's 50:50 row by polarity} -body {
+    set cell [ember::netlist::parse [ember::char::spiceLibrary] sg13g2_inv_4 periphery]
+    list [ember::profile::duties $cell nominal] \
+        [dict map {name volts} [ember::shifts::forSet $cell table] {format %.2f [expr {$volts * 1000}]}]
+} -result {{xp0 0.5 xn0 0.5} {xp0 68.57 xn0 33.75}}
+
+test profile-periphery-2 {a stored-value profile on a kit cell fails naming the cell and the profile} -body {
+    set cell [ember::netlist::parse [ember::char::spiceLibrary] sg13g2_nand2_1 periphery]
+    list [catch {ember::profile::duties $cell stored1} message] $message \
+        [catch {ember::profile::duties $cell stored0}]
+} -result {1 {profile stored1 has no meaning for the periphery cell sg13g2_nand2_1, which stores no value: only nominal applies} 1}
+
+test profile-periphery-3 {the kit's inv_4 read as a bit cell still fails on its gate net} -body {
+    set cell [ember::netlist::parse [ember::char::spiceLibrary] sg13g2_inv_4]
+    dict set cell roles {y Y a A vdd VDD vss VSS}
+    ember::profile::duties $cell nominal
+} -returnCodes error -result {device xp0 of sg13g2_inv_4 has its gate on a, which is neither a storage node nor a word line}

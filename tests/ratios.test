@@ -1,9 +1,5 @@
 # End-of-life to fresh delay ratios of the periphery libraries
 
-if {![namespace exists ::ember::ratios]} {
-    source [file join [file dirname $here] tcl ember ratios.tcl]
-}
-
 set ratiosFresh [file join $here cases ratios_fresh.lib]
 set ratiosAged [file join $here cases ratios_aged.lib]
 

@@ -19,20 +19,20 @@ standard deviation and 3-sigma point of each figure beside the fresh and table-m
 with plots and the published trends.
 
 The periphery cells are characterised with ngspice from the kit's SPICE subcircuits into our own
-Liberty: today `sg13g2_inv_4`, `sg13g2_buf_8` and `sg13g2_nand2_1` at the fresh tt corner, in
-`build/lib/tt/ember_margin_tt.lib`. `sg13g2_nand3_1` is characterised on its grid but left out of
-the library, because one of its tables misses signoff's bound between grid points (see
-`signoff/pending`). The design note *Periphery
-characterisation* describes the arcs, the measurement, the grids and the Liberty. End-of-life
-libraries, the other corners and cells, and the derates follow.
+Liberty: today `sg13g2_inv_4`, `sg13g2_buf_8`, `sg13g2_nand2_1` and `sg13g2_nand3_1`, fresh at tt in
+`build/lib/tt/ember_margin_tt.lib` and at end of life in `build/lib/tt_eol/ember_margin_tt_eol.lib`.
+The end-of-life library carries the table method's shifts on every transistor (50:50 profile),
+and `build/reports/periphery.md` gives its delay ratios to the fresh library. The design note
+*Periphery characterisation* describes the arcs, the measurement, the grids, the end-of-life
+netlists and the Liberty. The other corners and cells, and the derates, follow.
 
 ## Set-up
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make          # installs missing Debian packages, runs every bit-cell deck, writes the report
-              # and the periphery Liberty
+make          # installs missing Debian packages, runs every bit-cell deck, writes the report,
+              # the periphery Liberty and its end-of-life delay ratios
 make test     # unit tests, hand calculations and a docutils parse of doc/*.rst,
               # ending with "N passed, N failed"
 ```
@@ -63,7 +63,8 @@ the project, one at a time, and each must fail the check that its entry names.
 
 `make checks` runs our own checks of the shift path: the reference deck (`make check-reference`),
 threshold playback (`make check-playback`) and the `delvto` second simulation
-(`make check-second-simulation`), and the mapping of a small design with every written library
+(`make check-second-simulation`), the energy and leakage of `sg13g2_inv_4` against a second
+simulation (`make check-energy`), and the mapping of a small design with every written library
 (`make check-mapping`). `.ci/run` runs the tests, rebuilds the decks and the libraries from an
 empty `build/`, runs these checks and then both signoff configurations. A test listed as a `miss:` row in
 `signoff/pending` may fail without failing `make test`, and one that passes while listed fails it.
@@ -72,8 +73,9 @@ empty `build/`, runs these checks and then both signoff configurations. A test l
 
 | path | contents |
 |---|---|
-| `bin/ember` | command line: `bitcell`, `bench`, `pending`, `report`, `plot`, `reference`, `playback`, `delvto`, `occupancy`, `char`, `merge`, `mapping` |
+| `bin/ember` | command line: `bitcell`, `bench`, `pending`, `report`, `plot`, `reference`, `playback`, `delvto`, `occupancy`, `char`, `merge`, `mapping`, `netlist`, `energy`, `ratios` |
 | `tcl/ember/char/` | the periphery characteriser: cells and arcs from the kit, measurement decks, the Liberty writer |
+| `tcl/ember/checks/` | our own checks, apart from the flow: the independent reference, threshold playback, the `delvto` second simulation, energy and leakage |
 | `data/grids/` | the slew and load grid of each periphery cell, refined by `make grids` outside CI |
 | `liberty/` | a committed sample of the written Liberty, compared by signoff's `[[rebuilt]]` |
 | `designs/`, `yosys/`, `sta/` | the predecoder that `make check-mapping` maps with Yosys and times with OpenSTA |
@@ -85,7 +87,7 @@ empty `build/`, runs these checks and then both signoff configurations. A test l
 | `cells/` | the bit cells |
 | `signoff/` | signoff configuration, locked limits and the pending list |
 | `tests/` | tcltest files, `tests/cases/` for inputs we write, `tests/fixtures/` for the source documents, `tests/faults/` for deliberate test bugs |
-| `reports/` | `bitcells.md`, the committed sample of the report, and the six plots it shows (`reports/plots/`), refreshed by `make report-sample` |
+| `reports/` | `bitcells.md`, the committed sample of the report, and the six plots it shows (`reports/plots/`), refreshed by `make report-sample`; `periphery.md`, the delay ratios of the end-of-life library, refreshed by `make periphery-report-sample` |
 | `doc/` | design notes and the design review |
 
 `ember help` prints the usage of every command. Every `-in`, `-decks` and `-out` option defaults to a
