@@ -437,7 +437,7 @@ proc ::ember::ratios::stackedDelays {dir cellName slews loads} {
     append text [::ember::netlist::gateSubcircuit $subcircuit -name $name]
     append text [::ember::netlist::shiftParams $subcircuit $shifts]
     file mkdir $dir
-    set path [::ember::writeFile [file join $dir cell.sp] $text]
+    set path [file normalize [::ember::writeFile [file join $dir cell.sp] $text]]
     set info [dict merge $info [dict create netlist $path subckt $name]]
 
     set grid [dict create slews_ns [lsort -real -unique $slews] loads_pf [lsort -real -unique $loads]]
