@@ -699,15 +699,15 @@ with the kit's own tables. The rows below were found while the fresh tt library 
      - the patterns use ``\y``, Tcl's word boundary
      - ``mapping-4``, ``mapping-5``
 
-Periphery at end of life (planned)
-----------------------------------
+Periphery at end of life
+------------------------
 
-The next step ages the four periphery cells with the table method at the 50:50 row and writes a
-``tt_eol`` library through the gate-source templates, while signoff times it against netlists
-that ``reference.tcl`` writes with the shifts in place. This plan was tried against its
-requirements with aged copies of the kit's cells run through ``ember::char::measureArc`` before
-anything was built. Only E1 concerns what exists today, and it has already cost the tt library
-its nand3_1.
+The four periphery cells are aged with the table method at the 50:50 row and written into a
+``tt_eol`` library through gate-source templates, while signoff times that library against
+netlists that ``checks/reference.tcl`` writes with the shifts in place. This plan was tried
+against its requirements with aged copies of the kit's cells run through
+``ember::char::measureArc`` before anything was built, and the rows below give each finding with
+what was built for it.
 
 .. list-table::
    :header-rows: 1
@@ -719,70 +719,80 @@ its nand3_1.
      - fix or reason for none
      - covered by
    * - E1
-     - The refined grids stop at 9 points with midpoints still 3.6 to 4.6% off, and their probes
-       lie on one axis at a time. At the centre of a grid cell the tables can miss 5% or 2 ps:
-       inv_4 ``cell_rise`` at 0.6965 ns and 57.06 fF reads 209.35 ps against 226.08 ps
-       (-7.40%). signoff draws one such centre per arc and edge, seeded by the cell, corner and
-       item. Its draw on the nand3_1 B to Y rise (0.6965 ns, 23.91 fF) read 299.9 ps against
-       317.3 ps (-5.5%) in the clean-clone CI run at commit c27242a, and the draws of the other
-       three cells pass.
+     - The refined grids stopped at 9 points with midpoints still 3.6 to 4.6% off, and their
+       probes lay on one axis at a time. At the centre of a grid cell the tables could miss 5% or
+       2 ps: inv_4 ``cell_rise`` at 0.6965 ns and 57.06 fF read 209.35 ps against 226.08 ps
+       (-7.40%). signoff draws one such centre per arc and edge. Its draw on the nand3_1 B to Y
+       rise (0.6965 ns, 23.91 fF) read 299.9 ps against 317.3 ps (-5.5%) in the clean-clone CI
+       run at commit c27242a, which kept nand3_1 out of the tt library.
      - high
-     - not fixed yet. nand3_1 stays out of the tt library and on the pending list. The grids
-       must be refined on the centres, at tt and at end of life together, with more than 9
-       points on an axis where needed.
-     - ``char-centre-3``, a listed miss, and the pending row of nand3_1
+     - ``make grids`` now refines at tt and ``tt_eol`` together on axis midpoints and cell
+       centres (3% and more than 1 ps), splits every failing interval in a round and allows 17
+       points an axis. In the ``make grids`` run whose files commit b41dd5e holds, the grids grew
+       to 14 by 14 (inv_4), 12 by 9 (buf_8), 13 by 11 (nand2_1) and 12 by 11 (nand3_1), with
+       worst centres of 2.26 to 2.67%. nand3_1 is back in the tt library.
+     - ``grid-refine-2`` to ``-9``; ``char-centre-5`` simulates the worst centre that the grid
+       file records at both corners; signoff's arcs
    * - E2
-     - The Liberty rule does not list ``tcl/ember/ageing/*.tcl`` or the duty table as inputs, so
+     - The Liberty rule did not list ``tcl/ember/ageing/*.tcl`` or the duty table as inputs, so
        a fault planted in the shift path would rebuild nothing, and a fault in ``netlist.tcl``
        would rebuild every cell.
      - high
-     - the end-of-life rule lists them, and each fault builds one cell and merges
-     - not built yet
+     - the ``tt_eol`` rule lists them, and each fault's build makes the ``tt_eol`` Liberty of
+       inv_4 alone and merges the corner, with ``fails = "arcs:sg13g2_inv_4/tt_eol/*"``
+     - ``faults-make-1``; signoff's faults check
    * - E3
-     - Neither the product path nor ``reference.tcl`` gives a periphery gate a duty: both refuse
+     - Neither the product path nor ``reference.tcl`` gave a periphery gate a duty: both refused
        the gate of ``xp0`` in ``sg13g2_inv_4`` because it is neither a storage node nor a word
        line. Taking 50:50 for any other net would age a bit cell with a misspelt node silently.
      - medium
-     - the duty of a periphery device follows from the kind of cell, and an unknown net of a bit
+     - the kind of cell follows from where its subcircuit comes from (the kit's standard-cell
+       file), in each path by its own code. ``nominal`` puts every periphery transistor at
+       50:50, ``stored1`` and ``stored0`` are refused on a kit cell, and an unknown net of a bit
        cell stays an error
-     - not built yet
+     - ``profile-periphery-1`` to ``-3``, ``reference-periphery-1`` to ``-3``
    * - E4
-     - The top NMOS of a NAND stack sees a gate-source voltage of about 0.17 V when the lower
+     - The upper NMOS of a NAND stack sees a gate-source voltage of about 0.17 V when a lower
        input is low, yet the locked profile gives it the 50:50 row, and it carries most of the
        nand fall ageing (nand2_1 +8.5% against +2.6% with the stacked NMOS fresh).
      - medium
-     - the profile is locked, so the Liberty comment and the report will state it
-     - not built yet
+     - the profile is locked, so it stays. The Liberty comment says so, and
+       ``reports/periphery.md`` gives the nand fall ratios with the stacked NMOS fresh beside the
+       locked ones
+     - ``ratios-run-1`` (nand2_1 A fall with xn0 fresh, 193.92 ps at 63 ps and 35.57 fF)
    * - E5
      - Every kit cell names its devices ``xp0``, ``xn0`` and so on, so ``dvt_xn0`` and the
-       reference wrappers repeat across cells. ngspice keeps the first of two equal
-       subcircuits with a warning that the runner does not treat as a failure, and takes the
+       reference wrappers repeated across cells. ngspice keeps the first of two equal
+       subcircuits with a warning that the runner did not treat as a failure, and takes the
        last of two equal parameters silently.
      - medium
-     - names carry the cell, and the runner fails on a redefinition
-     - not built yet
+     - periphery parameters are ``dvt_<cell>_<instance>``, wrappers ``ref_<cell>_<instance>_<polarity>``
+       and templates ``<cell>_dvt``, and the runner fails on "redefinition of". The periphery
+       cells draw no occupancy samples yet, so no trap seed is keyed by cell
+     - ``char-template-5`` and ``-6``, ``reference-spice-1``, ``netlist-periphery-1``
    * - E6
-     - CI takes about 46 minutes on 2 cores, past the 45 of the budget and within the
-       specification's 60, and the end-of-life library adds about 200 s of CPU.
+     - CI took about 46 minutes on 2 cores, past the 45 of the budget and within the
+       specification's 60, and the end-of-life library adds characterisation time.
      - medium
-     - one-cell fault builds, and each issue gives its measured CI time
+     - one-cell fault builds. The larger grids of E1 cost more CPU than planned, and the closing
+       note gives the measured CI time on 2 and 8 cores against the specification's 60 minutes
      - the closing notes
    * - E7
      - The swapped polarities move inv_4 by about 7% at a middle point, not the 20% that belongs
        to the inverted sign, and on buf_8 the two nearly cancel (-0.2%).
      - low
-     - the faults are built on inv_4, not on buf_8
-     - not built yet
+     - both faults are built on inv_4
+     - signoff's faults check
    * - E8
      - The fall energy of inv_4 is negative at 67 of 81 grid points and near zero at slow slews,
        so a 5% check at such a point is ill-posed.
      - low
-     - the energy check takes a settled middle point and its error against the magnitude of
-       the reference
-     - not built yet
+     - the energy check takes 63 ps and 89.63 fF, where the output settles fully, and its error
+       against the magnitude of the second simulation's value
+     - ``energy-judge-*`` (5% either way on a negative and a positive energy), ``energy-run-1``
    * - E9
-     - A subcircuit without ``.ends`` is refused by both netlist readers, but with another
+     - A subcircuit without ``.ends`` was refused by both netlist readers, but with another
        reason.
      - low
-     - the message names the missing ``.ends``
-     - not built yet
+     - both readers name the missing ``.ends``
+     - ``netlist-ends-1``, ``reference-ends-1``
