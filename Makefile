@@ -90,7 +90,10 @@ GRID_CELLS := sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nand3_1
 LEFT_OUT_tt :=
 LEFT_OUT_tt_eol :=
 lib_cells = $(filter-out $(LEFT_OUT_$(1)),$(GRID_CELLS))
-CHAR_SOURCES := bin/ember $(wildcard tcl/ember/*.tcl tcl/ember/char/*.tcl) decks/arc.sp decks/leakage.sp
+# the modules that the characteriser runs, so that an edit of a report or a
+# check does not remake every library
+CHAR_SOURCES := bin/ember $(addprefix tcl/ember/,ember.tcl pkgIndex.tcl kit.tcl spice.tcl netlist.tcl grid.tcl \
+    interp.tcl bitcell.tcl ageing/shifts.tcl) $(wildcard tcl/ember/char/*.tcl) decks/arc.sp decks/leakage.sp
 LIBS := $(foreach corner,$(LIB_CORNERS),build/lib/$(corner)/ember_margin_$(corner).lib)
 
 # The end-of-life tables also follow the shift path and the duty table.
@@ -105,6 +108,13 @@ build/lib/$(1)/ember_margin_$(1).lib: $(foreach cell,$(call lib_cells,$(1)),buil
 	$$(EMBER) merge -corner $(1) -out $$@ $$^
 endef
 $(foreach corner,$(LIB_CORNERS),$(eval $(call lib_rule,$(corner))))
+
+# The corner's library from the per-cell files as they stand, with no
+# rebuild, for a fault that remakes one cell by hand
+MERGE_TARGETS := $(addprefix merge-,$(LIB_CORNERS))
+.PHONY: $(MERGE_TARGETS)
+$(MERGE_TARGETS): merge-%:
+	$(EMBER) merge -corner $* -out build/lib/$*/ember_margin_$*.lib $(foreach cell,$(call lib_cells,$*),build/lib/$*/cells/$(cell).lib)
 
 # Netlists that signoff simulates: the kit's subcircuit at a fresh corner,
 # and at end of life the reference, written apart from the characteriser
@@ -177,7 +187,7 @@ check-cet-map: | deps
 
 # one interpreter a test file, run side by side, then one summary
 # The slowest files start first.
-TEST_SLOW := calibration.test occupancy.test bitcell.test playback.test
+TEST_SLOW := calibration.test occupancy.test bitcell.test playback.test char_centre.test char_template.test
 TEST_FILES := $(TEST_SLOW) $(filter-out $(TEST_SLOW),$(notdir $(wildcard tests/*.test)))
 TEST_RESULTS := build/tests/results
 

@@ -698,6 +698,17 @@ with the kit's own tables. The rows below were found while the fresh tt library 
      - high
      - the patterns use ``\y``, Tcl's word boundary
      - ``mapping-4``, ``mapping-5``
+   * - P7
+     - In a clean-clone CI run on 2 cores of a loaded machine, ``mapping.test`` never ended.
+       Yosys sat in synth's own ``abc`` pass, waiting on a pipe for the prompt of the
+       ``yosys-abc -s`` process that it keeps open between calls, and that process waited in
+       ``poll``.
+     - high
+     - synth runs with ``-noabc``, and the one ``abc -liberty`` call goes through a wrapper
+       script under another name, which Yosys starts afresh for each call (seen with
+       ``strace``: ``-s -f abc.script`` instead of a bare ``-s``). The predecoder now maps to 12
+       cells instead of 14.
+     - ``mapping-1`` to ``-3`` (``mapping-2`` recomputed by hand for the new netlist, 0.1408 ns)
 
 Periphery at end of life
 ------------------------
@@ -796,3 +807,93 @@ what was built for it.
      - low
      - both readers name the missing ``.ends``
      - ``netlist-ends-1``, ``reference-ends-1``
+
+Periphery at end of life, as built
+----------------------------------
+
+The built change was given to a reader who had no part in it, with the issue's requirements,
+and tried against them in a clone. The reader simulated 17,608 table entries off the grid
+(quarter points and cell centres of all four cells at tt and ``tt_eol``) on the netlists that
+signoff runs, and found none past 3% and 1 ps (worst 2.70%). ``signoff run --only arcs`` passed
+with its own draw and with seeds 2 to 7 (worst of 392 between-point items 2.28%). Both faulted
+inv_4 libraries moved 180 to 196 of 196 delay entries past 5% and 2 ps. The rows below are what
+did not hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - F1
+     - ``energy.test`` edited the committed inv_4 sample by its text, and the refined grid
+       changed that text, so three of its cases failed.
+     - high
+     - the tests read ``tests/cases/char_inv_4_tt_fresh.lib``, the tt Liberty of issue 16,
+       which no grid change touches
+     - ``energy-library-1``, ``-2`` and ``-5``
+   * - F2
+     - ``reports/periphery.md`` was not committed.
+     - medium
+     - committed, from ``make periphery-report-sample``
+     - the report itself
+   * - F3
+     - ``make libs`` on 2 cores of a clean clone took 6:14 and about 588 s of CPU, and the
+       change adds about 530 s of CPU to CI in all, so CI stays past the architecture's 45
+       minutes.
+     - medium
+     - none. The refined grids hold the bound between grid points, and the specification's 60
+       minutes stand. The closing note gives the CI time measured on a clean clone.
+     - the closing note
+   * - F4
+     - The point of ``char-centre-3`` became a grid point, so the test can no longer fail for
+       interpolation, and only inv_4 had a test between grid points.
+     - low
+     - ``char-centre-6`` takes the four centres around the old point, and ``char-centre-7``
+       simulates the worst centres that the grid files of buf_8, nand2_1 and nand3_1 record, at
+       both corners
+     - ``char-centre-6``, ``char-centre-7``
+   * - F5
+     - On the refined grid, the zero-volt template differs from the plain subcircuit by 0.112%
+       on ``fall_power`` at 158.1 ps and 546 fF, and the 0.1% test looked at the timing tables
+       only.
+     - low
+     - ``char-template-4`` compares all six tables with those of issue 16 on their own grid
+       (worst 0.0817%, ``fall_power`` 0.0637%). The refined grid has no plain-subcircuit tables
+       to compare with, so the 0.112% point stays untested.
+     - ``char-template-4``
+   * - F6
+     - The stacked-NMOS template of the ratio report and the product template of nand2_1
+       shared parameter names. In one deck the aged xn0 source read 0 V, and the run passed.
+     - low
+     - the report's template names its parameters after itself
+     - ``ratios-run-2``
+   * - F7
+     - The product reader took any instance whose model name holds "nmos" as a transistor
+       (``X0 X A VDD VSS my_nmos_buffer``), and refused another cell's instance without naming
+       the cell or the instance.
+     - low
+     - in a kit cell only the kit's MOS devices are taken, and the refusal names the
+       instance, the cell and the model
+     - ``netlist-periphery-2``
+   * - F8
+     - The fault builds merged ``cells/*.lib``, so a left-out cell's old file would enter the
+       faulted library but not the clean one.
+     - low
+     - the builds call ``make merge-tt_eol``, which merges the cells of the corner's library
+       rule without a rebuild
+     - ``faults-make-3``
+   * - F9
+     - The Liberty rules listed every ``tcl/ember/*.tcl``, so an edit of the ratio report
+       remade all eight cell libraries.
+     - low
+     - the rules list the modules that the characteriser runs
+     - ``faults-make-4``
+   * - F10
+     - The rows E2 to E9 still read "not built yet".
+     - low
+     - the rows give what was built
+     - this file

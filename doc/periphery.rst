@@ -151,9 +151,12 @@ Mapping
 -------
 
 ``make check-mapping`` has Yosys map ``designs/predecoder.v`` (a 2-to-4 predecoder with an enable)
-onto each written library with ``abc -liberty``, requires that only library cells remain, and has
+onto each written library with ``synth -noabc`` and one ``abc -liberty`` call, requires that only
+library cells remain, and has
 OpenSTA time the mapped netlist at an input slew of 0.1 ns and a load of 5 fF. A warning or error
-line from either tool fails the check.
+line from either tool fails the check. ABC is called through a small wrapper script in the run folder, because Yosys keeps
+its own ``yosys-abc`` open between calls and waits for its prompt, and one such wait never ended
+in a CI run.
 
 Own checks
 ----------

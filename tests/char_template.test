@@ -53,7 +53,7 @@ test char-template-3 {a fresh corner writes zero on every source, and an unknown
 
 # The committed case is the tt Liberty of inv_4 as issue 16 wrote it from the
 # kit's plain subcircuit, before the template existed.
-test char-template-4 {inv_4 at tt through zero-volt gate sources gives the tables of the plain subcircuit within 0.1%} -body {
+test char-template-4 {inv_4 at tt through zero-volt gate sources gives every table of the plain subcircuit within 0.1%} -body {
     set fresh [ember::readFile [file join $here cases char_inv_4_tt_fresh.lib]]
     lassign [lindex [templateTables $fresh cell_rise] 0] slews loads
     set grid [dict create slews_ns $slews loads_pf $loads]
@@ -62,13 +62,13 @@ test char-template-4 {inv_4 at tt through zero-volt gate sources gives the table
     set info [dict merge $info [ember::char::cellNetlist $dir sg13g2_inv_4 tt]]
     set result [ember::char::measureArc $dir $info [lindex [ember::char::arcs $info] 0] $grid tt]
     set worst {}
-    foreach name {cell_rise cell_fall rise_transition fall_transition} {
+    foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
         set error [templateWorst [list $slews $loads [dict get $result $name]] [lindex [templateTables $fresh $name] 0]]
         puts [format "char-template-4: %s worst %.4f%%" $name [expr {$error * 100}]]
         lappend worst [expr {$error <= 0.001}]
     }
     set worst
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 # A deck that holds the templates of inv_4 and nand2_1 beside their
 # reference netlists, and the names of its subcircuits and parameters

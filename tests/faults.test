@@ -76,3 +76,24 @@ test faults-make-1 {the end-of-life Liberty follows the shift path, the duty tab
 test faults-make-2 {a corner that make does not build has no rule} -body {
     faultLibraryInputs nokit
 } -returnCodes error -result {make has no per-cell Liberty rule for nokit}
+
+test faults-make-3 {the merge that a fault's build runs takes exactly the cells of the corner's library rule} -body {
+    set root [file dirname $::here]
+    catch {exec make --no-print-directory -C $root -pqn} database
+    set rule {}
+    foreach line [split $database \n] {
+        if {[string match "build/lib/tt_eol/ember_margin_tt_eol.lib: *" $line]} {
+            set rule [lrange [split $line] 1 end]
+        }
+    }
+    set command [exec make --no-print-directory -C $root -n merge-tt_eol]
+    set merged [lsearch -all -inline -glob [split $command] build/lib/tt_eol/cells/*]
+    list [llength $rule] [expr {$rule eq $merged}] \
+        [string match "*make merge-tt_eol*" [ember::readFile [file join $root signoff periphery.toml]]]
+} -result {4 1 1}
+
+test faults-make-4 {an edit of a report, plot or check module remakes no library} -body {
+    set inputs [concat [faultLibraryInputs tt] [faultLibraryInputs tt_eol]]
+    lmap file {tcl/ember/ratios.tcl tcl/ember/report.tcl tcl/ember/plot.tcl tcl/ember/mapping.tcl
+        tcl/ember/checks/reference.tcl tcl/ember/checks/energy.tcl} {expr {$file in $inputs}}
+} -result {0 0 0 0 0 0}

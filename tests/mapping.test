@@ -21,13 +21,16 @@ test mapping-1 {the predecoder maps onto the small library's cells only and time
         [expr {[dict get $timed latest] >= [dict get $timed earliest] && [dict get $timed earliest] > 0}]
 } -result {{small_inv small_nand2 small_nand3} 1}
 
-# latest path: inv 0.0430, nand3 0.0456 and inv 0.0346 ns from the small tables
+# latest path, address[0] to ready, by hand from the small tables: the
+# inverter rises in 0.0579 ns (slew 0.1 ns in, 9 fF on three pins, 0.0905 ns
+# out), the nand2 falls in 0.0362 ns (3 fF, 0.0503 ns out) and the last
+# nand2 rises in 0.0467 ns into the 5 fF port load
 test mapping-2 {the latest arrival is the sum of the three stages that OpenSTA interpolates} -body {
     set dir [scratch mapping_sum]
     set mapped [ember::mapping::map [file join $dir map] $mappingSmall]
     set timed [ember::mapping::timeDesign [file join $dir time] $mappingSmall [dict get $mapped netlist]]
     format %.4f [dict get $timed latest]
-} -result 0.1232
+} -result 0.1408
 
 test mapping-3 {a missing Liberty and one cut short fail} -body {
     set dir [scratch mapping_garbled]

@@ -133,3 +133,7 @@ test netlist-periphery-1 {a periphery cell's parameters carry the cell, and a bi
         [dict get $bitcell kind] [lrange [ember::netlist::parameters $bitcell] 0 1] \
         [catch {ember::netlist::parse [file join $here .. cells sram6t.sp] sram6t logic} message] $message
 } -result {periphery {dvt_sg13g2_inv_4_xp0 dvt_sg13g2_inv_4_xn0} bitcell {dvt_xpl dvt_xnl} 1 {cell kind logic is neither bitcell nor periphery}}
+
+test netlist-periphery-2 {an instance of another cell inside a kit cell is refused by cell, instance and model} -body {
+    ember::netlist::parse [file join $here cases netlist_nested.sp] nested_buffer periphery
+} -returnCodes error -match glob -result "instance X0 of nested_buffer in *netlist_nested.sp is an instance of my_nmos_buffer, which is not one of the kit's MOS devices"

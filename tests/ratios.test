@@ -182,6 +182,19 @@ test ratios-run-1 {nand2_1 with its stacked NMOS fresh: shifts, and the A fall w
     list [lsort -stride 2 $shifts] [dict get $result stress] $arcs [expr {$error < 0.5 ? "within" : "off by [format %.3f $error]% at [format %.2f [expr {$middle * 1000}]] ps"}]
 } -result {{xn0 0.00000 xn1 0.03375 xp0 0.06857 xp1 0.06857} {xn0 0.25} {{A 3} {B 3}} within}
 
+test ratios-run-2 {the stacked template of nand2_1 shares no parameter or subcircuit name with the product template} -body {
+    set names {}
+    foreach path [list [file join [file dirname $here] build tests ratios_run cell.sp] \
+            [dict get [ember::char::cellNetlist [scratch ratios_product] sg13g2_nand2_1 tt_eol] netlist]] {
+        foreach line [split [ember::readFile $path] \n] {
+            if {[regexp -nocase {^\s*\.(subckt|param)\s+([^\s=]+)} $line -> kind name]} {
+                lappend names [string tolower $name]
+            }
+        }
+    }
+    list [llength $names] [llength [lsort -unique $names]]
+} -result {10 10}
+
 # Report
 
 proc ratiosStacked {} {

@@ -54,8 +54,17 @@ proc ::ember::mapping::map {dir liberty} {
     set dir [file normalize $dir]
     set netlist [file join $dir netlist.v]
     file delete -force $netlist
+
+    # Yosys keeps an ABC process open between calls when it runs its own
+    # yosys-abc, and one such call hung in CI waiting for ABC's prompt. ABC
+    # under another name is started once per call instead, and synth leaves
+    # all mapping to that one abc call.
+    tool yosys-abc
+    set abc [::ember::writeFile [file join $dir abc.sh] \
+        "#!/bin/sh\nexec [list [lindex [auto_execok yosys-abc] 0]] \"\$@\"\n"]
+    file attributes $abc -permissions 0755
     set script [::ember::spice::fill [template yosys/map.ys] [list \
-        @DESIGN@ [file join $::ember::root $design] @TOP@ $top \
+        @DESIGN@ [file join $::ember::root $design] @TOP@ $top @ABC@ $abc \
         @LIBERTY@ [file normalize $liberty] @NETLIST@ $netlist]]
     ::ember::writeFile [file join $dir map.ys] $script
     set log [file join $dir map.log]

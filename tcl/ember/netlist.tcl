@@ -91,6 +91,12 @@ proc ::ember::netlist::parse {path cell {kind bitcell}} {
         }
         lassign $nodes drain gate source bulk model
         set name [string tolower [lindex $words 0]]
+
+        # A kit cell is built of the kit's MOS devices only, so an instance of
+        # another cell cannot pass for a transistor by its name.
+        if {$kind eq "periphery" && ![regexp -nocase {^sg13_(lv|hv)_[np]mos$} $model]} {
+            error "instance [lindex $words 0] of $cell in $path is an instance of $model, which is not one of the kit's MOS devices"
+        }
         set parameter dvt_[regsub -all {[^a-z0-9_]} $name _]
         if {$kind eq "periphery"} {
             set parameter dvt_[regsub -all {[^a-z0-9_]} [string tolower $cell]_$name _]

@@ -432,7 +432,14 @@ proc ::ember::ratios::stackedDelays {dir cellName slews loads} {
         dict set shifts $name 0.0
     }
 
+    # The template's parameters take names of their own, so that it can
+    # share a deck with the product template of the same cell.
     set name [dict get $subcircuit name]_stacked_fresh
+    set renamed {}
+    foreach device [dict get $subcircuit devices] {
+        lappend renamed [dict replace $device parameter dvt_${name}_[dict get $device name]]
+    }
+    dict set subcircuit devices $renamed
     set text "* $cellName at tt_eol with its stacked NMOS ([join [dict keys $depths] {, }]) at zero shift\n"
     append text [::ember::netlist::gateSubcircuit $subcircuit -name $name]
     append text [::ember::netlist::shiftParams $subcircuit $shifts]
