@@ -811,8 +811,8 @@ what was built for it.
 Periphery at end of life, as built
 ----------------------------------
 
-The built change was given to a reader who had no part in it, with the issue's requirements,
-and tried against them in a clone. The reader simulated 17,608 table entries off the grid
+The built change at commit 52dbbba was given to a reader who had no part in it, with the
+issue's requirements, and tried against them in a clone. The reader simulated 17,608 table entries off the grid
 (quarter points and cell centres of all four cells at tt and ``tt_eol``) on the netlists that
 signoff runs, and found none past 3% and 1 ps (worst 2.70%). ``signoff run --only arcs`` passed
 with its own draw and with seeds 2 to 7 (worst of 392 between-point items 2.28%). Both faulted
@@ -841,7 +841,7 @@ did not hold.
      - committed, from ``make periphery-report-sample``
      - the report itself
    * - F3
-     - ``make libs`` on 2 cores of a clean clone took 6:14 and about 588 s of CPU, and the
+     - ``make libs`` on 2 cores of that clone took 6:14 and about 588 s of CPU, and the
        change adds about 530 s of CPU to CI in all, so CI stays past the architecture's 45
        minutes.
      - medium
