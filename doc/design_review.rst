@@ -699,7 +699,8 @@ with the kit's own tables. The rows below were found while the fresh tt library 
      - the patterns use ``\y``, Tcl's word boundary
      - ``mapping-4``, ``mapping-5``
    * - P7
-     - In a clean-clone CI run on 2 cores of a loaded machine, ``mapping.test`` never ended.
+     - In clean-clone CI runs on 2 cores with a bare environment (``env -i``), ``mapping.test``
+       never ended, at this issue's first commits and at commit 39a4c38 alike.
        Yosys sat in synth's own ``abc`` pass, waiting on a pipe for the prompt of the
        ``yosys-abc -s`` process that it keeps open between calls, and that process waited in
        ``poll``.
@@ -709,6 +710,12 @@ with the kit's own tables. The rows below were found while the fresh tt library 
        ``strace``: ``-s -f abc.script`` instead of a bare ``-s``). The predecoder now maps to 12
        cells instead of 14.
      - ``mapping-1`` to ``-3`` (``mapping-2`` recomputed by hand for the new netlist, 0.1408 ns)
+   * - P8
+     - With a bare environment the locale is C, and gnuplot warned "iconv failed to convert
+       degree sign" on every plot script, which the plot runner treats as a failure.
+     - medium
+     - gnuplot runs with ``LC_ALL=C.UTF-8``, since the scripts are UTF-8
+     - ``plot-12``
 
 Periphery at end of life
 ------------------------

@@ -150,3 +150,22 @@ test plot-11 {samples with no spread still make a plot} -body {
     set png [plotWith $dir agedSquare {12 12} agedNoise {12} tenYears {11 11}]
     list [plotHead $png] [plotBlock [ember::readFile [file join $dir sram6t_tt_read_snm.dat]] 0]
 } -result [list 89504e470d0a1a0a "# bin centre, square count, noise count, bin width (mV)\n12 2 1 1"]
+
+test plot-12 {a caller in the C locale still gets a plot with no warning} -body {
+    set saved {}
+    foreach name {LANG LC_ALL LC_CTYPE} {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+            unset ::env($name)
+        }
+    }
+    set ::env(LANG) C
+    try {
+        plotHead [plotWith [scratch plot_c_locale]]
+    } finally {
+        unset ::env(LANG)
+        dict for {name value} $saved {
+            set ::env($name) $value
+        }
+    }
+} -result 89504e470d0a1a0a

@@ -197,8 +197,10 @@ proc ::ember::plot::run {dir script png} {
     set errors [file join $dir [file rootname $script].err]
     set here [pwd]
     cd $dir
+    # The script is UTF-8, which gnuplot in the C locale cannot convert and
+    # warns about, so it runs in C.UTF-8 whatever the caller's locale.
     try {
-        set status [catch {exec {*}$gnuplot $script 2>$errors} message]
+        set status [catch {exec env LC_ALL=C.UTF-8 {*}$gnuplot $script 2>$errors} message]
     } finally {
         cd $here
     }
