@@ -792,8 +792,10 @@ what was built for it.
      - CI took about 46 minutes on 2 cores, past the 45 of the budget and within the
        specification's 60, and the end-of-life library adds characterisation time.
      - medium
-     - one-cell fault builds. The larger grids of E1 cost more CPU than planned, and the closing
-       note gives the measured CI time on 2 and 8 cores against the specification's 60 minutes
+     - one-cell fault builds. The larger grids of E1 cost more CPU than planned. Clean-clone CI
+       runs side by side on 2 cores each took 3,016 s at commit 1325102 against 2,624 s at
+       commit 39a4c38, so CI now takes 50 minutes on 2 cores, within the specification's 60 and
+       past the architecture's 45
      - the closing notes
    * - E7
      - The swapped polarities move inv_4 by about 7% at a middle point, not the 20% that belongs
@@ -853,8 +855,8 @@ did not hold.
        minutes.
      - medium
      - none. The refined grids hold the bound between grid points, and the specification's 60
-       minutes stand. The closing note gives the CI time measured on a clean clone.
-     - the closing note
+       minutes stand. E6 gives the CI time measured on clean clones.
+     - E6
    * - F4
      - The point of ``char-centre-3`` became a grid point, so the test can no longer fail for
        interpolation, and only inv_4 had a test between grid points.

@@ -196,6 +196,12 @@ every delay and slew table at one grid point and one point between grid points (
 holds the median error against the kit's own tables to 25% at tt. ``tt_eol`` sets ``unlike_kit``,
 because its tables are meant to differ from the kit's.
 
+In the clean-clone CI run of commit 1325102 on 2 cores, signoff passed all 162 arcs items of
+the two corners. The largest delay or slew error per cell was -1.82% (inv_4), -0.54% (buf_8),
+-1.42% (nand2_1) and -1.70% (nand3_1) at tt, and -1.04%, -1.14%, +1.59% and -2.29% at
+``tt_eol``, each at a point between grid points. The median error against the kit's tables at
+tt was 4.89% over 3,124 entries.
+
 Two faults plant the shift faults of the bit cells (the NMOS and PMOS rows swapped, and the
 gate-source poles inverted) in a copy of the project, rebuild the ``tt_eol`` Liberty of
 ``sg13g2_inv_4`` alone, merge the corner again and must fail signoff's arcs of that cell at
