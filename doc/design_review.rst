@@ -707,8 +707,9 @@ with the kit's own tables. The rows below were found while the fresh tt library 
      - high
      - synth runs with ``-noabc``, and the one ``abc -liberty`` call goes through a wrapper
        script under another name, which Yosys starts afresh for each call (seen with
-       ``strace``: ``-s -f abc.script`` instead of a bare ``-s``). The predecoder now maps to 12
-       cells instead of 14.
+       ``strace``: ``-s -f abc.script`` instead of a bare ``-s``). On the small library of the
+       mapping tests the predecoder now maps to 12 cells instead of 14, and on the tt and
+       ``tt_eol`` libraries to the same 14 as before.
      - ``mapping-1`` to ``-3`` (``mapping-2`` recomputed by hand for the new netlist, 0.1408 ns)
    * - P8
      - With a bare environment the locale is C, and gnuplot warned "iconv failed to convert
