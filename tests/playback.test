@@ -253,9 +253,9 @@ test playback-periphery-5 {a fresh library corner has no reference reading, and 
 } -match glob -result {1 {playback: set fresh of corner tt has no reference reading, only the table set has} 1 {reference: duty table *no_such_table.tsv cannot be read} 0}
 
 test playback-periphery-6 {tt_eol and ss_eol take the models of tt and ss, and an unknown corner fails} -body {
-    list [ember::playback::modelCorner tt_eol] [ember::playback::modelCorner ss] \
+    list [ember::kit::modelCorner tt_eol] [ember::kit::modelCorner ss] \
         [ember::playback::agedCorner tt] [ember::playback::agedCorner ss] \
-        [catch {ember::playback::modelCorner xx_eol} message] $message
+        [catch {ember::kit::modelCorner xx_eol} message] $message
 } -result {tt ss tt_eol ss_eol 1 {unknown library corner 'xx_eol': the library corners are tt, ss, ff, tt_eol, ss_eol, ff_eol}}
 
 test playback-periphery-table-1 {a reference table that differs from the product's fails the PMOS of inv_4} -body {

@@ -98,6 +98,16 @@ proc ::ember::kit::libraryCorner {corner} {
     return [dict get $libraryCorners $corner]
 }
 
+# The kit corner of a library corner, whose models and header it takes. A
+# kit corner stands for itself, so the bit-cell corners pass through.
+proc ::ember::kit::modelCorner {corner} {
+    variable corners
+    if {[dict exists $corners $corner]} {
+        return $corner
+    }
+    return [dict get [libraryCorner $corner] corner]
+}
+
 proc ::ember::kit::section {corner} {
     set section mos_[dict get [corner $corner] process]
     set text [::ember::readFile [modelLibrary]]

@@ -427,25 +427,10 @@ proc ::ember::ratios::stackedDelays {dir cellName slews loads} {
     if {![dict size $depths]} {
         error "$cellName has no stacked NMOS"
     }
-    set shifts [::ember::shifts::forSet $subcircuit table]
-    foreach name [dict keys $depths] {
-        dict set shifts $name 0.0
-    }
-
-    # The template's parameters take names of their own, so that it can
-    # share a deck with the product template of the same cell.
-    set name [dict get $subcircuit name]_stacked_fresh
-    set renamed {}
-    foreach device [dict get $subcircuit devices] {
-        lappend renamed [dict replace $device parameter dvt_${name}_[dict get $device name]]
-    }
-    dict set subcircuit devices $renamed
-    set text "* $cellName at tt_eol with its stacked NMOS ([join [dict keys $depths] {, }]) at zero shift\n"
-    append text [::ember::netlist::gateSubcircuit $subcircuit -name $name]
-    append text [::ember::netlist::shiftParams $subcircuit $shifts]
-    file mkdir $dir
-    set path [file normalize [::ember::writeFile [file join $dir cell.sp] $text]]
-    set info [dict merge $info [dict create netlist $path subckt $name]]
+    set netlist [::ember::char::cellNetlist $dir $cellName tt_eol -variant stacked_fresh -fresh [dict keys $depths]]
+    set shifts [dict get $netlist shifts]
+    set path [dict get $netlist netlist]
+    set info [dict merge $info [dict remove $netlist shifts]]
 
     set grid [dict create slews_ns [lsort -real -unique $slews] loads_pf [lsort -real -unique $loads]]
     foreach axis {slews_ns loads_pf} {

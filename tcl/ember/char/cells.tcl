@@ -25,19 +25,35 @@ proc ::ember::char::spiceLibrary {} {
 }
 
 proc ::ember::char::cellInfo {corner cell} {
-    return [readCell [::ember::kit::libertyFile [kitCorner $corner]] [spiceLibrary] $cell]
+    return [readCell [::ember::kit::libertyFile [::ember::kit::modelCorner $corner]] [spiceLibrary] $cell]
 }
 
 # The cell as the characteriser simulates it: the kit's subcircuit with a
 # source on every gate, at zero on a fresh corner and at the corner's shift
-# set at end of life, so fresh and aged tables come from one deck
-proc ::ember::char::cellNetlist {dir cell corner} {
+# set at end of life, so fresh and aged tables come from one deck. -fresh
+# keeps the devices it lists at zero, and -variant names such a template.
+proc ::ember::char::cellNetlist {dir cell corner args} {
+    set options [dict merge {-variant "" -fresh {}} $args]
     set setName [dict get [::ember::kit::libraryCorner $corner] set]
     set subcircuit [::ember::netlist::parse [spiceLibrary] $cell periphery]
     set shifts [::ember::shifts::forSet $subcircuit $setName]
+    foreach device [dict get $options -fresh] {
+        dict set shifts $device 0.0
+    }
     set name [dict get $subcircuit name]_dvt
-    set text "* $cell at $corner with the shift set $setName\n"
-    append text [::ember::netlist::gateSubcircuit $subcircuit -name $name]
+    set text "* $cell at $corner with the shift set $setName"
+    if {[dict get $options -variant] ne ""} {
+        # A variant's parameters take names of their own, so that it can
+        # share a deck with the template of the same cell.
+        set name [dict get $subcircuit name]_[dict get $options -variant]
+        set renamed {}
+        foreach device [dict get $subcircuit devices] {
+            lappend renamed [dict replace $device parameter dvt_${name}_[dict get $device name]]
+        }
+        dict set subcircuit devices $renamed
+        append text ", [join [dict get $options -fresh] {, }] at zero shift"
+    }
+    append text \n [::ember::netlist::gateSubcircuit $subcircuit -name $name]
     append text [::ember::netlist::shiftParams $subcircuit $shifts]
     file mkdir $dir
     set path [file normalize [::ember::writeFile [file join $dir cell.sp] $text]]

@@ -547,7 +547,7 @@ proc ::ember::char::liberty::templates {cellTexts} {
 }
 
 proc ::ember::char::libertyLibrary {corner name cellTexts {command ""}} {
-    set kitCorner [kitCorner $corner]
+    set kitCorner [::ember::kit::modelCorner $corner]
     set kitFile [::ember::kit::libertyFile $kitCorner]
     set header [liberty::header $kitFile]
     if {![llength $cellTexts]} {
@@ -595,7 +595,7 @@ proc ::ember::char::mergeLibraries {corner files {command ""}} {
         error "merge needs at least one per-cell library"
     }
     set name ember_margin_$corner
-    set header [liberty::header [::ember::kit::libertyFile [kitCorner $corner]]]
+    set header [liberty::header [::ember::kit::libertyFile [::ember::kit::modelCorner $corner]]]
     set expected [lmap statement [liberty::statements [join [dict get $header lines] \n] "the header of corner $corner"] {
         liberty::normalise $statement
     }]

@@ -18,7 +18,7 @@ namespace eval ::ember::char {
 
 # Measurement conditions of a corner from the kit's Liberty header
 proc ::ember::char::conditions {corner} {
-    set header [::ember::kit::header [kitCorner $corner]]
+    set header [::ember::kit::header [::ember::kit::modelCorner $corner]]
     set fields {
         input_threshold_pct_rise input_threshold_pct_fall
         output_threshold_pct_rise output_threshold_pct_fall
@@ -81,15 +81,6 @@ proc ::ember::char::subcircuitName {info} {
         return [dict get $info subckt]
     }
     return [dict get $info name]
-}
-
-# The kit corner of a library corner, whose models and header it takes. A
-# kit corner stands for itself, so the bit-cell corners pass through.
-proc ::ember::char::kitCorner {corner} {
-    if {[dict exists $::ember::kit::corners $corner]} {
-        return $corner
-    }
-    return [dict get [::ember::kit::libraryCorner $corner] corner]
 }
 
 # supply nets of the port list, and no port the Liberty does not know
@@ -261,7 +252,7 @@ proc ::ember::char::arcDeck {info arc state grid corner conditions} {
     set values [list \
         @CELL@ [dict get $info name] @PIN@ [dict get $arc pin] @OUTPUT@ [dict get $arc output] \
         @CORNER@ $corner @STATE@ [stateLabel [dict get $state side]] \
-        @HEADER@ [string trimright [::ember::kit::spiceHeader [kitCorner $corner]]] @NETLIST@ [netlistFile $info] \
+        @HEADER@ [string trimright [::ember::kit::spiceHeader [::ember::kit::modelCorner $corner]]] @NETLIST@ [netlistFile $info] \
         @SUBCKT@ [subcircuitName $info] @VDD@ $vdd @LEAD@ [deckTime $leadNs] @RAMP_FRACTION@ [format %.9g $fraction] \
         @VDD_NET@ [dict get $supplies VDD] @VSS_NET@ [dict get $supplies VSS] \
         @SIDES@ [join $sides \n] @PORTS@ [join [dict get $info ports]] \
@@ -501,7 +492,7 @@ proc ::ember::char::leakageDeck {info corner vdd} {
         append power " - \$levels_$index\[\$k\] * i(vin_$input)"
     }
     set values [list @CELL@ [dict get $info name] @CORNER@ $corner \
-        @HEADER@ [string trimright [::ember::kit::spiceHeader [kitCorner $corner]]] @NETLIST@ [netlistFile $info] \
+        @HEADER@ [string trimright [::ember::kit::spiceHeader [::ember::kit::modelCorner $corner]]] @NETLIST@ [netlistFile $info] \
         @SUBCKT@ [subcircuitName $info] @VDD@ $vdd @LEVELS@ [join $parameters] @VDD_NET@ [dict get $supplies VDD] \
         @VSS_NET@ [dict get $supplies VSS] @INPUTS@ [join $sources \n] @PORTS@ [join [dict get $info ports]] \
         @LEVEL_LISTS@ [join $lists \n] @CHANGES@ [join $changes \n] \
@@ -514,7 +505,7 @@ proc ::ember::char::leakageDeck {info corner vdd} {
 # the leakage of sg13g2_inv_4 with A high.
 proc ::ember::char::leakage {dir info corner} {
     checkInfo $info
-    set vdd [::ember::kit::nominalSupply [kitCorner $corner]]
+    set vdd [::ember::kit::nominalSupply [::ember::kit::modelCorner $corner]]
     set runDir [::ember::spice::prepare [file join $dir leakage]]
     ::ember::writeFile [file join $runDir leakage.sp] [leakageDeck $info $corner $vdd]
     set results [::ember::spice::results [::ember::spice::run $runDir leakage.sp]]

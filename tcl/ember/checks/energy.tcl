@@ -418,7 +418,7 @@ proc ::ember::energy::deck {netlist corner vdd fraction} {
     variable leadNs
     variable stepNs
     set ramp [expr {$slew / $fraction}]
-    set kitCorner [dict get [::ember::kit::libraryCorner $corner] corner]
+    set kitCorner [::ember::kit::modelCorner $corner]
     set values [list @CELL@ $cell @CORNER@ $corner \
         @HEADER@ [string trimright [::ember::kit::spiceHeader $kitCorner]] \
         @NETLIST@ [file normalize $netlist] @PORTS@ [join [ports $netlist]] \
@@ -561,7 +561,7 @@ proc ::ember::energy::check {liberty netlist corner dir {limit ""}} {
         set limit $::ember::energy::limitPercent
     }
     checkLimit $limit
-    set kitCorner [dict get [::ember::kit::libraryCorner $corner] corner]
+    set kitCorner [::ember::kit::modelCorner $corner]
     set library [library $liberty]
     set vdd [::ember::kit::nominalSupply $kitCorner]
     if {abs([dict get $library vdd] - $vdd) > 1e-6} {

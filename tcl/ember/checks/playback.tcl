@@ -76,14 +76,6 @@ proc ::ember::playback::sweep {cell vdd label} {
     return $lines
 }
 
-# A library corner such as tt_eol takes the models of its kit corner
-proc ::ember::playback::modelCorner {corner} {
-    if {![catch {::ember::kit::corner $corner}]} {
-        return $corner
-    }
-    return [dict get [::ember::kit::libraryCorner $corner] corner]
-}
-
 # End-of-life library corner aged by the table set on the models of one kit corner
 proc ::ember::playback::agedCorner {corner} {
     ::ember::kit::corner $corner
@@ -99,7 +91,7 @@ proc ::ember::playback::agedCorner {corner} {
 proc ::ember::playback::deck {cell shifts corner vdd} {
     lassign [bench $cell $vdd] templates circuit
     set lines [list "* threshold playback of [dict get $cell name] at $corner" \
-        [string trimright [::ember::kit::spiceHeader [modelCorner $corner]]] \
+        [string trimright [::ember::kit::spiceHeader [::ember::kit::modelCorner $corner]]] \
         ".options reltol=1e-5 vntol=1e-9 abstol=1e-15" \
         [string trimright $templates] \
         [string trimright [::ember::netlist::shiftParams $cell $shifts]] \
@@ -124,7 +116,7 @@ proc ::ember::playback::deck {cell shifts corner vdd} {
 # Fresh and shifted threshold of every device in one ngspice run, as
 # device -> {fresh shifted rise} in volts
 proc ::ember::playback::measure {dir cell shifts corner} {
-    set vdd [::ember::kit::nominalSupply [modelCorner $corner]]
+    set vdd [::ember::kit::nominalSupply [::ember::kit::modelCorner $corner]]
     set text [deck $cell $shifts $corner $vdd]
     ::ember::spice::prepare $dir
     ::ember::writeFile [file join $dir playback.sp] $text
