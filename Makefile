@@ -10,7 +10,7 @@ EMBER := $(TCLSH) bin/ember
 
 CORNERS := tt ss ff sf fs
 BITCELLS := sram6t sram8t
-SOURCES := bin/ember $(wildcard tcl/ember/*.tcl tcl/ember/ageing/*.tcl) decks/bitcell.sp
+SOURCES := bin/ember $(wildcard tcl/ember/*.tcl tcl/ember/ageing/*.tcl tcl/ember/bitcell/*.tcl) decks/bitcell.sp
 
 .PHONY: all deps bitcells report report-sample test signoff pending clean checks check-reference check-playback check-second-simulation cet-map check-cet-map libs liberty-sample check-mapping check-energy periphery-report periphery-report-sample
 
@@ -92,8 +92,9 @@ LEFT_OUT_tt_eol :=
 lib_cells = $(filter-out $(LEFT_OUT_$(1)),$(GRID_CELLS))
 # the modules that the characteriser runs, so that an edit of a report or a
 # check does not remake every library
-CHAR_SOURCES := bin/ember $(addprefix tcl/ember/,ember.tcl pkgIndex.tcl kit.tcl spice.tcl netlist.tcl grid.tcl \
-    interp.tcl bitcell.tcl ageing/shifts.tcl) $(wildcard tcl/ember/char/*.tcl) decks/arc.sp decks/leakage.sp
+CHAR_SOURCES := bin/ember $(addprefix tcl/ember/,ember.tcl pkgIndex.tcl kit.tcl spice.tcl netlist.tcl \
+    bitcell/bitcell.tcl ageing/shifts.tcl $(addprefix char/,cells.tcl arcs.tcl nldm.tcl liberty.tcl grid.tcl interp.tcl)) \
+    decks/arc.sp decks/leakage.sp
 LIBS := $(foreach corner,$(LIB_CORNERS),build/lib/$(corner)/ember_margin_$(corner).lib)
 
 # The end-of-life tables also follow the shift path and the duty table.

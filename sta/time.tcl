@@ -1,4 +1,4 @@
-# Times a mapped design with one Liberty; filled in by tcl/ember/mapping.tcl
+# Times a mapped design with one Liberty; filled in by tcl/ember/char/mapping.tcl
 read_liberty @LIBERTY@
 read_verilog @NETLIST@
 link_design @TOP@

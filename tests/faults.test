@@ -94,6 +94,6 @@ test faults-make-3 {the merge that a fault's build runs takes exactly the cells 
 
 test faults-make-4 {an edit of a report, plot or check module remakes no library} -body {
     set inputs [concat [faultLibraryInputs tt] [faultLibraryInputs tt_eol]]
-    lmap file {tcl/ember/ratios.tcl tcl/ember/report.tcl tcl/ember/plot.tcl tcl/ember/mapping.tcl
+    lmap file {tcl/ember/char/ratios.tcl tcl/ember/bitcell/report.tcl tcl/ember/bitcell/plot.tcl tcl/ember/char/mapping.tcl
         tcl/ember/checks/reference.tcl tcl/ember/checks/energy.tcl} {expr {$file in $inputs}}
 } -result {0 0 0 0 0 0}

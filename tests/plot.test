@@ -1,7 +1,7 @@
 # Plots of the bit-cell samples
 
 if {[namespace which ::ember::plot::samples] eq ""} {
-    source [file join [file dirname $here] tcl ember plot.tcl]
+    source [file join [file dirname $here] tcl ember bitcell plot.tcl]
 }
 
 # A made-up set of one cell and corner, in mV. The square samples at 1e8 s
