@@ -2,19 +2,39 @@
 SHELL := /bin/bash
 comma := ,
 
-# one deck a core, each ngspice run on one thread
-MAKEFLAGS += -j$(shell nproc)
+# One deck a core, each ngspice run on one thread. nproc alone would take
+# OMP_NUM_THREADS for the core count, which an HPC shell often sets to 1, so
+# the count ignores it and keeps the CPU affinity (taskset) that nproc reads.
+CORE_COUNT := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+MAKEFLAGS += -j$(CORE_COUNT)
 export PDK := ihp-sg13g2
 TCLSH ?= tclsh
 EMBER := $(TCLSH) bin/ember
 
 CORNERS := tt ss ff sf fs
 BITCELLS := sram6t sram8t
-SOURCES := bin/ember $(wildcard tcl/ember/*.tcl tcl/ember/ageing/*.tcl tcl/ember/bitcell/*.tcl) decks/bitcell.sp
+# what the decks run, so that an edit of the report or the plots remakes no deck
+SOURCES := bin/ember $(wildcard tcl/ember/*.tcl tcl/ember/ageing/*.tcl) \
+    $(addprefix tcl/ember/bitcell/,bitcell.tcl snm.tcl) decks/bitcell.sp
 
-.PHONY: all deps bitcells report report-sample test signoff pending clean checks check-reference check-playback check-second-simulation cet-map check-cet-map libs liberty-sample check-mapping check-energy periphery-report periphery-report-sample
+.PHONY: all sample deps bitcells report report-sample test signoff signoff-full pending clean checks check-reference check-playback check-second-simulation cet-map check-cet-map libs liberty-sample check-mapping check-energy periphery-report periphery-report-sample
 
 all: report libs periphery-report
+
+# The CI sample, the one list of it: occupancy samples 1 to SAMPLE_COUNT at
+# every corner, every periphery cell at the pair corners, and the corner cells
+# at every other library corner. SCOPE=sample narrows every target to it, and
+# signoff/bitcells.toml, periphery.toml and periphery-corners.toml judge it.
+SAMPLE_COUNT := 3
+SAMPLE_PAIR := tt tt_eol
+SAMPLE_CORNER_CELLS := sg13g2_inv_4 sg13g2_nand2_1
+SCOPE ?= full
+ifeq ($(filter $(SCOPE),full sample),)
+$(error SCOPE is '$(SCOPE)', and must be full or sample)
+endif
+
+sample:
+	$(MAKE) --no-print-directory SCOPE=sample all
 
 deps:
 	bash tools/install_deps.sh
@@ -34,7 +54,7 @@ $(foreach corner,$(CORNERS),$(foreach cell,$(BITCELLS),$(foreach set,$(SETS),$(e
 # other corners, as the signoff benches run them, or SAMPLES at every corner.
 OCCUPANCY_COUNT_tt := 50
 OCCUPANCY_COUNT_other := 10
-occupancy_count = $(or $(SAMPLES),$(if $(filter tt,$(1)),$(OCCUPANCY_COUNT_tt),$(OCCUPANCY_COUNT_other)))
+occupancy_count = $(or $(SAMPLES),$(if $(filter sample,$(SCOPE)),$(SAMPLE_COUNT),$(if $(filter tt,$(1)),$(OCCUPANCY_COUNT_tt),$(OCCUPANCY_COUNT_other))))
 occupancy_samples = $(shell seq 1 $(call occupancy_count,$(1)))
 
 define occupancy_rule
@@ -49,9 +69,16 @@ BITCELL_SAMPLES := $(foreach set,$(SETS),$(foreach corner,$(CORNERS),$(foreach c
 bitcells: build/bitcell/samples.tsv build/bitcell/decks.tsv
 
 # The sample counts are kept in a file that changes only with them, so a
-# smaller count remerges the tables without the samples it leaves out.
+# smaller count remerges the tables without the samples it leaves out. Its
+# recipe runs whenever the file is needed and rewrites it only on a change,
+# and make then compares the unchanged time stamp as before.
 OCCUPANCY_PLAN := $(foreach corner,$(CORNERS),$(corner):$(call occupancy_count,$(corner)))
-$(shell mkdir -p build/bitcell && { echo '$(OCCUPANCY_PLAN)' | cmp -s - build/bitcell/plan.txt || echo '$(OCCUPANCY_PLAN)' > build/bitcell/plan.txt; })
+build/bitcell/plan.txt: FORCE
+	@mkdir -p $(@D)
+	@echo '$(OCCUPANCY_PLAN)' | cmp -s - $@ || echo '$(OCCUPANCY_PLAN)' > $@
+
+.PHONY: FORCE
+FORCE:
 
 # merged tables, written under a temporary name and renamed when complete
 build/bitcell/samples.tsv: $(BITCELL_SAMPLES) build/bitcell/plan.txt
@@ -87,9 +114,11 @@ GRID_CELLS := sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nand3_1
 
 # A cell whose tables miss signoff's bound stays out of its corner's library
 # and on signoff/pending with its measured error until its grid is mended.
+# The sample keeps every cell at its pair corners and the corner cells elsewhere.
 LEFT_OUT_tt :=
 LEFT_OUT_tt_eol :=
-lib_cells = $(filter-out $(LEFT_OUT_$(1)),$(GRID_CELLS))
+scope_cells = $(if $(and $(filter sample,$(SCOPE)),$(filter-out $(SAMPLE_PAIR),$(1))),$(filter $(SAMPLE_CORNER_CELLS),$(GRID_CELLS)),$(GRID_CELLS))
+lib_cells = $(filter-out $(LEFT_OUT_$(1)),$(call scope_cells,$(1)))
 # the modules that the characteriser runs, so that an edit of a report or a
 # check does not remake every library
 CHAR_SOURCES := bin/ember $(addprefix tcl/ember/,ember.tcl pkgIndex.tcl kit.tcl spice.tcl netlist.tcl \
@@ -105,8 +134,14 @@ define lib_rule
 build/lib/$(1)/cells/%.lib: $(CHAR_SOURCES) $(CORNER_INPUTS_$(1)) data/grids/%.tcl | deps
 	$$(EMBER) char -cell $$* -corner $(1)
 
-build/lib/$(1)/ember_margin_$(1).lib: $(foreach cell,$(call lib_cells,$(1)),build/lib/$(1)/cells/$(cell).lib)
-	$$(EMBER) merge -corner $(1) -out $$@ $$^
+build/lib/$(1)/ember_margin_$(1).lib: $(foreach cell,$(call lib_cells,$(1)),build/lib/$(1)/cells/$(cell).lib) build/lib/$(1)/cells.txt
+	$$(EMBER) merge -corner $(1) -out $$@ $$(filter %.lib,$$^)
+
+# the corner's cell list, rewritten only when it changes, so that a move
+# between the sample and the whole product merges the library again
+build/lib/$(1)/cells.txt: FORCE
+	@mkdir -p $$(@D)
+	@echo '$(call lib_cells,$(1))' | cmp -s - $$@ || echo '$(call lib_cells,$(1))' > $$@
 endef
 $(foreach corner,$(LIB_CORNERS),$(eval $(call lib_rule,$(corner))))
 
@@ -119,7 +154,7 @@ $(MERGE_TARGETS): merge-%:
 
 # Netlists that signoff simulates: the kit's subcircuit at a fresh corner,
 # and at end of life the reference, written apart from the characteriser
-NETLISTS := $(foreach corner,$(LIB_CORNERS),$(foreach cell,$(GRID_CELLS),build/netlist/$(corner)/$(cell).sp))
+NETLISTS := $(foreach corner,$(LIB_CORNERS),$(foreach cell,$(call lib_cells,$(corner)),build/netlist/$(corner)/$(cell).sp))
 REFERENCE_SOURCES := bin/ember tcl/ember/ember.tcl tcl/ember/kit.tcl tcl/ember/checks/reference.tcl data/duty_table.tsv
 
 define netlist_rule
@@ -202,10 +237,21 @@ $(TEST_RESULTS)/%.record: tests/%.test
 	@echo "test $*.test"
 	@$(TCLSH) tests/all.tcl -record $@ $*.test > $(TEST_RESULTS)/$*.out 2>&1 || true
 
-signoff: bitcells libs
+# signoff on the CI sample, and on the whole product with the report of
+# that run in reports/signoff.md
+SIGNOFF_SAMPLE := bitcells periphery periphery-corners
+SIGNOFF_FULL := bitcells-full periphery-full
+
+signoff:
 	@command -v signoff >/dev/null || { echo "signoff is not installed" >&2; exit 1; }
-	signoff run signoff/bitcells.toml
-	signoff run signoff/periphery.toml
+	$(MAKE) --no-print-directory SCOPE=sample bitcells libs
+	@status=0; for name in $(SIGNOFF_SAMPLE); do signoff run signoff/$$name.toml || status=1; done; exit $$status
+
+signoff-full:
+	@command -v signoff >/dev/null || { echo "signoff is not installed" >&2; exit 1; }
+	$(MAKE) --no-print-directory SCOPE=full all
+	@status=0; for name in $(SIGNOFF_FULL); do signoff run signoff/$$name.toml || status=1; done; \
+	    $(EMBER) signoffs -out reports/signoff.md $(SIGNOFF_FULL) || status=1; exit $$status
 
 pending:
 	$(EMBER) pending signoff/pending

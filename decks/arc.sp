@@ -2,8 +2,8 @@
 @HEADER@
 .include "@NETLIST@"
 * A tight reltol with trtol 1 lets the truncation error control resolve a
-* fast output under a slow input ramp. At reltol 1e-4 and a step limit of
-* one fiftieth of the ramp, the 20-80% time of sg13g2_inv_4 came out 3% long.
+* fast output under a slow input ramp. At reltol 1e-4 the transitions of
+* sg13g2_inv_4 at tt came out up to 4.2% long (the periphery note names the run).
 .options reltol=1e-6 trtol=1 method=trap
 .param vsup=@VDD@ slew=1e-11 load=1e-15 window=1e-9 held=0
 .param lead=@LEAD@ ramp={slew/@RAMP_FRACTION@}

@@ -54,9 +54,10 @@ there and are refused with the cell named. A bit cell whose gate sits on an unkn
 an error, so a misspelt storage node cannot be aged silently.
 
 Note that the upper NMOS of a NAND stack takes the 50:50 row too. When a lower input is low its
-source floats up to about 1.03 V, so its gate-source stress is about 0.17 V, and under random
-inputs it sees full stress only 25% (``sg13g2_nand2_1``) or 12.5% and 25% (``sg13g2_nand3_1``)
-of the time. The profile is locked, so the library keeps the 50:50 row, and the Liberty comment
+source floats up, so its gate-source stress is small. With A high and B low at tt, the node
+between the two NMOS of ``sg13g2_nand2_1`` sits at 1.03 V, which leaves 0.17 V on the upper gate
+(test ``ratios-stack-node-1``). Under random inputs the upper device sees full stress only 25%
+(``sg13g2_nand2_1``) or 12.5% and 25% (``sg13g2_nand3_1``) of the time. The profile is locked, so the library keeps the 50:50 row, and the Liberty comment
 and ``reports/periphery.md`` say so. The report gives the nand fall ratios with the stacked NMOS
 left fresh beside the locked ones.
 
@@ -89,7 +90,9 @@ does not settle, or a measure that fails, stops the cell with the cell, arc, sta
 named, and no Liberty is written.
 
 The time step is limited to a tenth of the input ramp with a floor of 2 ps, with
-``reltol=1e-6``. At ``reltol=1e-4`` the 20-80% time of the inverter came out 3% long.
+``reltol=1e-6``. A coarser solve moves the transitions most. The tt table of ``sg13g2_inv_4``
+run again at ``reltol=1e-4`` (commit 6ba5616, the deck of a7b7726) gave transitions up to 3.8%
+(rise) and 4.2% (fall) longer, both at 63 ps and 1.83 fF, and delays within 1.4%.
 
 =================== ==========================================================================
 figure              definition

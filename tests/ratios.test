@@ -195,6 +195,18 @@ test ratios-run-2 {the stacked template of nand2_1 shares no parameter or subcir
     list [llength $names] [llength [lsort -unique $names]]
 } -result {10 10}
 
+test ratios-stack-node-1 {nand2_1 at tt with A high and B low: the stack node at 1.03 V, so the upper NMOS sees 0.17 V} -body {
+    set dir [ember::spice::prepare [scratch ratios_stack]]
+    writeText [file join $dir stack.sp] [join [list "* stack node of sg13g2_nand2_1" \
+        [string trimright [ember::kit::spiceHeader tt]] ".include \"[ember::char::spiceLibrary]\"" \
+        "vsupply vdd 0 1.2" "va a 0 1.2" "vb b 0 0" "xcell y a b vdd 0 sg13g2_nand2_1" \
+        .control op {echo "EMBER stack $&v(xcell.net1)"} {echo "EMBER output $&v(y)"} \
+        {echo "EMBER done"} quit .endc .end] \n]\n
+    set results [ember::spice::results [ember::spice::run $dir stack.sp]]
+    set stack [ember::spice::value $results stack]
+    list [format %.2f $stack] [format %.2f [expr {1.2 - $stack}]] [format %.2f [ember::spice::value $results output]]
+} -result {1.03 0.17 1.20}
+
 # Report
 
 proc ratiosStacked {} {

@@ -1,8 +1,9 @@
 # Bit-cell stability decks, sample results and the signoff bench
 
 namespace eval ::ember::bitcell {
-    # occupancy samples of a signoff bench, and of make unless SAMPLES is
-    # given: 50 at tt and 10 at the other corners (the Makefile's counts)
+    # occupancy samples of the full signoff bench, and of make unless SAMPLES
+    # or the CI sample is given: 50 at tt and 10 at the other corners (the
+    # Makefile's counts)
     variable benchSamples {tt 50 other 10}
 
     # port roles of each cell
@@ -482,9 +483,12 @@ proc ::ember::bitcell::trends {freshRows agedRows supplies} {
     return $trends
 }
 
-proc ::ember::bitcell::benchSamples {corner} {
+proc ::ember::bitcell::benchSamples {corner {count ""}} {
     variable benchSamples
     ::ember::kit::corner $corner
+    if {$count ne ""} {
+        return [::ember::occupancy::sampleNumber $count]
+    }
     if {[dict exists $benchSamples $corner]} {
         return [dict get $benchSamples $corner]
     }

@@ -569,7 +569,8 @@ proc ::ember::ratios::markdown {rows stacked runName} {
     if {[llength $stacked]} {
         append text "\n## Stacked NMOS\n\n"
         append text [::ember::report::prose "The upper NMOS of a stack sees only about 0.17 V
-            gate-source stress while a lower input is low, so under random inputs it is under
+            gate-source stress while a lower input is low (sg13g2_nand2_1 at tt with A high and B
+            low puts the node between its NMOS at 1.03 V, test ratios-stack-node-1), so under random inputs it is under
             full stress only while all inputs below it are high. The locked profile still gives
             it the 50:50 row. The second ratio of each point below comes from a run with the
             stacked NMOS at zero shift and all other devices at their table shifts."]\n

@@ -42,7 +42,7 @@ Ratios far from 1 at slow input slews and light loads come from the moved switch
 
 ## Stacked NMOS
 
-The upper NMOS of a stack sees only about 0.17 V gate-source stress while a lower input is low, so under random inputs it is under full stress only while all inputs below it are high. The locked profile still gives it the 50:50 row. The second ratio of each point below comes from a run with the stacked NMOS at zero shift and all other devices at their table shifts.
+The upper NMOS of a stack sees only about 0.17 V gate-source stress while a lower input is low (sg13g2_nand2_1 at tt with A high and B low puts the node between its NMOS at 1.03 V, test ratios-stack-node-1), so under random inputs it is under full stress only while all inputs below it are high. The locked profile still gives it the 50:50 row. The second ratio of each point below comes from a run with the stacked NMOS at zero shift and all other devices at their table shifts.
 
 ### sg13g2_nand2_1
 
