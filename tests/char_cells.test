@@ -64,6 +64,17 @@ test char-cells-small-5 {a missing SPICE file fails} -body {
     ember::char::readCell [file join $here cases char_small.lib] [file join $here cases char_no_such.sp] small_nand2
 } -returnCodes error -match glob -result {SPICE file *char_no_such.sp cannot be read}
 
+# port lists of spaced parameters
+test char-cells-ports-1 {w = 1u, w= 1u, w =1u, params: and a continued card all end the port list} -body {
+    lmap cell {cellx cell_tight cell_loose cell_params cell_params_upper cell_continued} {
+        lindex [ember::char::subcircuit [file join $here cases spaced_params.sp] $cell] 0
+    }
+} -result {{A Y} {A Y} {A Y} {A Y} {A Y} {A Y}}
+
+test char-cells-ports-2 {a card with a parameter straight after the cell name has no ports and fails} -body {
+    ember::char::subcircuit [file join $here cases spaced_params.sp] cell_nameless
+} -returnCodes error -result {the subcircuit of cell cell_nameless in spaced_params.sp line 29 has no ports}
+
 # faults
 test char-cells-fault-1 {a pin without direction fails with its cell and line} -body {
     smallCell no_direction char_faults.lib

@@ -72,6 +72,10 @@ test kit-header-4 {the measurement thresholds are read} -body {
         [dict get $header time_unit]
 } -result {20 50 1ns}
 
+test kit-header-5 {a nom_temperature that is not a number fails by its own name} -body {
+    ember::kit::libertyHeader [file join $here cases liberty_header_garbled_temperature.lib]
+} -returnCodes error -result {nom_temperature in liberty_header_garbled_temperature.lib is not a number: hot}
+
 test kit-spice-1 {our model header names the corner's section and temperature} -body {
     set text [ember::kit::spiceHeader ss]
     list [regexp {cornerMOSlv.lib mos_ss} $text] [regexp {\.temp 125} $text]

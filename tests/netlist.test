@@ -137,3 +137,50 @@ test netlist-periphery-1 {a periphery cell's parameters carry the cell, and a bi
 test netlist-periphery-2 {an instance of another cell inside a kit cell is refused by cell, instance and model} -body {
     ember::netlist::parse [file join $here cases netlist_nested.sp] nested_buffer periphery
 } -returnCodes error -match glob -result "instance X0 of nested_buffer in *netlist_nested.sp is an instance of my_nmos_buffer, which is not one of the kit's MOS devices"
+
+# spaced parameters and node counts
+proc spacedCell {cell} {
+    set parsed [ember::netlist::parse [file join $::here cases spaced_params.sp] $cell]
+    set device [lindex [dict get $parsed devices] 0]
+    list [dict get $parsed ports] [lmap role {drain gate source bulk model params} {dict get $device $role}]
+}
+
+test netlist-spaced-1 {w = 1u, w= 1u, w =1u, params: and continued cards give the ports, nodes and name=value parameters} -body {
+    lmap cell {cellx cell_tight cell_loose cell_params cell_params_upper cell_continued} {spacedCell $cell}
+} -result {{{a y} {y a vss vss sg13_lv_nmos {w=1u l=0.13u ng=1 m=1}}} {{a y} {y a vss vss sg13_lv_nmos {w=1u l=0.13u ng=1 m=1}}} {{a y} {y a vss vss sg13_lv_nmos {w=1u l=0.13u ng=1 m=1}}} {{a y} {y a vss vss sg13_lv_nmos {w=1u l=0.13u}}} {{a y} {y a vss vss sg13_lv_nmos {w=1u l=0.13u}}} {{a y} {y a vss vss sg13_lv_nmos {w=1u l=0.13u}}}}
+
+test netlist-spaced-2 {a spaced parameter without a value, without a name, or with two equals signs fails} -body {
+    lmap cell {cell_no_value cell_no_name cell_two_equals} {
+        list [catch {spacedCell $cell} message] $message
+    }
+} -result {{1 {instance XN0 of cell_no_value has a parameter without a value: w=}} {1 {instance XN0 of cell_no_name has a parameter without a name: =}} {1 {instance XN0 of cell_two_equals has a parameter without a value: w=}}}
+
+test netlist-spaced-3 {a card with a parameter straight after the cell name has no ports and fails} -body {
+    spacedCell cell_nameless
+} -returnCodes error -match glob -result {subcircuit cell_nameless in *spaced_params.sp has no ports}
+
+test netlist-nodes-1 {an instance with a sixth node ahead of its parameters is refused} -body {
+    spacedCell cell_extra_node
+} -returnCodes error -result {instance XM1 of cell_extra_node does not have drain, gate, source, bulk and a model}
+
+test netlist-nodes-2 {an instance with four nodes is refused} -body {
+    spacedCell cell_missing_node
+} -returnCodes error -result {instance XM1 of cell_missing_node does not have drain, gate, source, bulk and a model}
+
+# The reference check reads netlists with its own reader, so the same
+# cases go through it as well.
+proc referenceSpaced {cell} {
+    lassign [ember::reference::cell [file join $::here cases spaced_params.sp] $cell] ports devices
+    set device [lindex $devices 0]
+    list $ports [lmap role {drain gate source bulk model parameters} {dict get $device $role}]
+}
+
+test netlist-reference-spaced-1 {the reference reader gives the same ports, nodes and parameters for spaced parameters} -body {
+    lmap cell {cellx cell_tight cell_loose cell_params cell_params_upper cell_continued} {referenceSpaced $cell}
+} -result {{{a y} {y a vss vss sg13_lv_nmos {w=1u l=0.13u ng=1 m=1}}} {{a y} {y a vss vss sg13_lv_nmos {w=1u l=0.13u ng=1 m=1}}} {{a y} {y a vss vss sg13_lv_nmos {w=1u l=0.13u ng=1 m=1}}} {{a y} {y a vss vss sg13_lv_nmos {w=1u l=0.13u}}} {{a y} {y a vss vss sg13_lv_nmos {w=1u l=0.13u}}} {{a y} {y a vss vss sg13_lv_nmos {w=1u l=0.13u}}}}
+
+test netlist-reference-spaced-2 {the reference reader refuses the garbled cards, a sixth node and a fourth} -body {
+    lmap cell {cell_no_value cell_no_name cell_two_equals cell_nameless cell_extra_node cell_missing_node} {
+        list [catch {referenceSpaced $cell} message] $message
+    }
+} -result {{1 {reference: cell_no_value has a garbled parameter w=: XN0 Y A VSS VSS sg13_lv_nmos l=0.13u w =}} {1 {reference: cell_no_name has an element without a name: XN0 = 1u Y A VSS VSS sg13_lv_nmos}} {1 {reference: cell_two_equals has a garbled parameter w==1u: XN0 Y A VSS VSS sg13_lv_nmos w = = 1u l=0.13u}} {1 {reference: subcircuit cell_nameless has no ports}} {1 {reference: xm1 of cell_extra_node does not have four nets and a model}} {1 {reference: xm1 of cell_missing_node does not have four nets and a model}}}

@@ -61,6 +61,26 @@ test playback-bench-1 {a device with its gate on its drain cannot be biased} -bo
     ember::playback::bench [ember::netlist::parse $path diode] 1.2
 } -returnCodes error -result "device xd of diode has its drain and gate on one net, so it cannot be biased on its own"
 
+# A looser solve goes through the bound: at reltol=1e-3 and at 1e-1 every
+# rise of the 6T, 8T, inv_4 and nand2_1 table sets came out as at 1e-5, to
+# the 1 uV that the deck prints. The tolerances are held here instead.
+test playback-options-1 {the deck sets reltol=1e-5, vntol=1e-9 and abstol=1e-15 on one .options line} -body {
+    set cell [ember::netlist::parse [file join $here cases pair.sp] pair]
+    set text [ember::playback::deck $cell {xmn 0.05 xmp 0.05} tt 1.2]
+    set options [lsearch -all -inline -regexp [split $text \n] {(?i)^\s*\.options?\M}]
+    if {[llength $options] != 1} {
+        error "the deck has [llength $options] .options lines"
+    }
+    set values {}
+    foreach word [lrange [regexp -all -inline {\S+} [lindex $options 0]] 1 end] {
+        if {![regexp {^([a-z]+)=(\S+)$} $word -> name value] || ![ember::isNumber $value]} {
+            error "the .options line cannot be read at $word"
+        }
+        dict set values $name $value
+    }
+    dict map {name value} $values {format %g $value}
+} -result {reltol 1e-05 vntol 1e-09 abstol 1e-15}
+
 # Hand case: one NMOS and one PMOS, each with a 50 mV gate source. The
 # source carries no current, so the threshold must rise by exactly dvt.
 proc playbackPair {name dvt} {

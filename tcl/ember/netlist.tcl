@@ -59,7 +59,11 @@ proc ::ember::netlist::parse {path cell {kind bitcell}} {
                 set inside 1
                 set found 1
                 foreach word [lrange $words 2 end] {
-                    if {[string first = $word] >= 0} {
+                    if {[string first = $word] >= 0 || [string equal -nocase $word params:]} {
+                        # spaced parameter (w = 1u, w =1u), whose name was taken for a port
+                        if {[string index $word 0] eq "="} {
+                            set ports [lrange $ports 0 end-1]
+                        }
                         break
                     }
                     lappend ports [string tolower $word]
@@ -77,15 +81,8 @@ proc ::ember::netlist::parse {path cell {kind bitcell}} {
         if {[string index $keyword 0] ne "x"} {
             error "subcircuit $cell has an element that is not a MOS instance: $line"
         }
-        set nodes {}
-        set params {}
-        foreach word [lrange $words 1 end] {
-            if {[string first = $word] >= 0} {
-                lappend params $word
-            } else {
-                lappend nodes [string tolower $word]
-            }
-        }
+        lassign [instanceWords [lrange $words 1 end] "instance [lindex $words 0] of $cell"] nodes params
+        set nodes [lmap node $nodes {string tolower $node}]
         if {[llength $nodes] != 5} {
             error "instance [lindex $words 0] of $cell does not have drain, gate, source, bulk and a model"
         }
@@ -110,6 +107,9 @@ proc ::ember::netlist::parse {path cell {kind bitcell}} {
     }
     if {$inside} {
         error "subcircuit $cell in $path has no .ends"
+    }
+    if {![llength $ports]} {
+        error "subcircuit $cell in $path has no ports"
     }
     if {![llength $devices]} {
         error "subcircuit $cell in $path has no devices"
@@ -251,4 +251,36 @@ proc ::ember::netlist::geometry {device} {
         lappend result $size
     }
     return $result
+}
+
+# Nodes and name=value parameters of an instance. A spaced parameter
+# (w = 1u, w= 1u, w =1u) is joined, because its name would otherwise be
+# counted as a node.
+proc ::ember::netlist::instanceWords {words where} {
+    set nodes {}
+    set params {}
+    set open 0
+    foreach word $words {
+        if {$open} {
+            if {[string first = $word] >= 0} {
+                error "$where has a parameter without a value: [lindex $params end]"
+            }
+            lset params end [lindex $params end]$word
+        } elseif {[string index $word 0] eq "="} {
+            if {![llength $nodes]} {
+                error "$where has a parameter without a name: $word"
+            }
+            lappend params [lindex $nodes end]$word
+            set nodes [lrange $nodes 0 end-1]
+        } elseif {[string first = $word] >= 0} {
+            lappend params $word
+        } else {
+            lappend nodes $word
+        }
+        set open [expr {[llength $params] && [string index [lindex $params end] end] eq "="}]
+    }
+    if {$open} {
+        error "$where has a parameter without a value: [lindex $params end]"
+    }
+    return [list $nodes $params]
 }

@@ -495,6 +495,10 @@ proc ::ember::char::subcircuit {path cell} {
             set ports {}
             foreach word [lrange $words 2 end] {
                 if {[string first = $word] >= 0 || [string equal -nocase $word params:]} {
+                    # spaced parameter (w = 1u, w =1u), whose name was taken for a port
+                    if {[string index $word 0] eq "="} {
+                        set ports [lrange $ports 0 end-1]
+                    }
                     break
                 }
                 lappend ports $word

@@ -116,6 +116,13 @@ proc ::ember::reference::subcircuitLines {path name} {
     error "reference: $path has no subcircuit $name"
 }
 
+# Words of a card in lower case. Spaced parameters (w = 1u, w= 1u, w =1u)
+# are closed up first, so that a parameter name is never taken for a port
+# or a net.
+proc ::ember::reference::words {line} {
+    return [regexp -all -inline {\S+} [regsub -all {\s*=\s*} [string tolower $line] =]]
+}
+
 # Transistors of a subcircuit
 proc ::ember::reference::cell {path name} {
     set joined {}
@@ -131,10 +138,20 @@ proc ::ember::reference::cell {path name} {
         }
     }
 
-    set ports [lrange [regexp -all -inline {\S+} [string tolower [lindex $joined 0]]] 2 end]
+    set ports {}
+    foreach word [lrange [words [lindex $joined 0]] 2 end] {
+        if {[string first = $word] >= 0 || $word eq "params:"} {
+            break
+        }
+        lappend ports $word
+    }
+    if {![llength $ports]} {
+        error "reference: subcircuit $name has no ports"
+    }
+
     set devices {}
     foreach line [lrange $joined 1 end-1] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set words [words $line]
         if {[string index [lindex $words 0] 0] ne "x"} {
             error "reference: $name has an element that is not a transistor: $line"
         }
@@ -145,10 +162,18 @@ proc ::ember::reference::cell {path name} {
         if {[llength $nodes] != 5} {
             error "reference: [lindex $words 0] of $name does not have four nets and a model"
         }
+        set parameters [lsearch -all -inline -glob [lrange $words 1 end] *=*]
+        foreach parameter $parameters {
+            if {![regexp {^[^=]+=[^=]+$} $parameter]} {
+                error "reference: $name has a garbled parameter $parameter: $line"
+            }
+        }
+        if {[string first = [lindex $words 0]] >= 0} {
+            error "reference: $name has an element without a name: $line"
+        }
         lassign $nodes drain gate source bulk model
         lappend devices [dict create name [lindex $words 0] drain $drain gate $gate \
-            source $source bulk $bulk model $model \
-            parameters [lsearch -all -inline -glob [lrange $words 1 end] *=*]]
+            source $source bulk $bulk model $model parameters $parameters]
     }
     return [list $ports $devices]
 }
