@@ -152,11 +152,32 @@ Mapping
 
 ``make check-mapping`` has Yosys map ``designs/predecoder.v`` (a 2-to-4 predecoder with an enable)
 onto each written library with ``synth -noabc`` and one ``abc -liberty`` call, requires that only
-library cells remain, and has
-OpenSTA time the mapped netlist at an input slew of 0.1 ns and a load of 5 fF. A warning or error
-line from either tool fails the check. ABC is called through a small wrapper script in the run folder, because Yosys keeps
+library cells remain, and has OpenSTA time the mapped netlist at an input slew of 0.1 ns and a
+load of 5 fF. ABC is called through a small wrapper script in the run folder, because Yosys keeps
 its own ``yosys-abc`` open between calls and waits for its prompt, and one such wait never ended
 in a CI run.
+
+Any line of the Yosys or OpenSTA log that holds the word "warning" or "error", in any case and
+anywhere in the line, fails the check. The word is often not at the start of the line, because
+ABC's lines reach the Yosys log with a prefix (``ABC: Warning: ...``). Plurals and longer words,
+such as ``0 warnings`` or a net called ``error_flag``, do not count. The lines below are
+excepted. Each must match the whole line exactly (leading and trailing spaces aside), so any
+other text with the same word still fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - excepted line
+     - reason
+   * - ``ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").``
+     - The default ABC script that Yosys runs for a Liberty includes ``scorr``, which works on
+       latches. The predecoder has none, so ``scorr`` prints this line and returns without
+       changing the network.
+
+With Yosys 0.69 this is the only warning that either tool printed for the predecoder, both with
+the tt library of the four cells and with the small library of the tests, and neither printed an
+error.
 
 Own checks
 ----------
@@ -173,7 +194,9 @@ check                       what it compares
                             89.63 fF and its leakage with A high, at tt and ``tt_eol``, against
                             a second simulation of the netlist that signoff runs, within 5%,
                             and ``max_capacitance`` equal to the last load index
-``make check-mapping``      Yosys and OpenSTA on the predecoder with each written library
+``make check-mapping``      Yosys and OpenSTA on the predecoder with each written library,
+                            with no warning or error line in either log other than the
+                            excepted ABC line of the mapping section
 =========================== =================================================================
 
 The energy check takes a point where both edges lie well away from zero and the output settles

@@ -26,9 +26,10 @@ test cli-options-5 {an option followed by another option name and an empty corne
     list [ember bitcell -cell -corner tt] [ember bitcell -cell sram6t -corner "" -out $out] [file exists $out]
 } -result {{1 {ember: bitcell: option -cell needs a value, but -corner follows it}} {1 {ember: unknown corner '': the corners are tt, ss, ff, sf, fs}} 0}
 
-test cli-options-1 {a missing option is named} -body {
+test cli-options-1 {a missing option is named, with the command's usage line} -body {
     ember bitcell -cell sram6t
-} -result {1 {ember: bitcell: option -corner is missing}}
+} -result {1 {ember: bitcell: option -corner is missing
+usage: ember bitcell -cell NAME -corner CORNER ?-set fresh|table|occupancy? ?-sample K? ?-out DIR?}}
 
 test cli-options-2 {an unknown option is named} -body {
     ember bitcell -bogus 1
@@ -153,6 +154,64 @@ test cli-bitcell-8 {a failing occupancy deck names its sample and the key of its
     }
     list $status [string match "ember: occupancy sample 12 of sram6t at tt (trap seeds 7919/12/<device>) failed: ngspice failed on*" $message]
 } -result {1 1}
+
+test cli-bitcell-9 {sample 201 is refused by name before any run folder or deck is written} -body {
+    set dir [scratch cli_sample_last]
+    set out [file join $dir run]
+    set path $::env(PATH)
+    set ::env(PATH) [failingSimulator $dir]:$path
+    set previous [pwd]
+    cd $dir
+    try {
+        list [ember bitcell -cell sram6t -corner tt -set occupancy -sample 201 -out $out] \
+            [ember bitcell -cell sram6t -corner tt -set occupancy -sample 201] \
+            [lsort [glob -nocomplain -tails -directory $dir *]]
+    } finally {
+        cd $previous
+        set ::env(PATH) $path
+    }
+} -result {{1 {ember: occupancy sample 201 is above the limit of 200 samples}} {1 {ember: occupancy sample 201 is above the limit of 200 samples}} bin}
+
+test cli-occupancy-1 {a count of 201 samples is refused by name} -body {
+    ember occupancy -cell sram6t -samples 201
+} -result {1 {ember: occupancy: the sample count 201 is above the limit of 200 samples}}
+
+# The exit code of bin/ember and everything it printed. Tcl adds a line of
+# its own to the output of a child that exits with an error, which is cut.
+proc emberExit {args} {
+    if {[catch {exec tclsh [file join $::here .. bin ember] {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "bin/ember did not exit by itself: $code"
+        }
+        regsub {\nchild process exited abnormally$} $output "" output
+        return [list [lindex $code 2] [string trim $output]]
+    }
+    return [list 0 [string trim $output]]
+}
+
+test cli-usage-1 {a command that needs options or files, given none, prints its usage line with the error} -body {
+    lmap command {bitcell bench pending occupancy char merge mapping netlist} {
+        lassign [emberExit $command] code output
+        set lines [split $output \n]
+        list $command $code [llength $lines] [string match "ember: $command: *" [lindex $lines 0]] \
+            [string match "usage: ember $command *" [lindex $lines 1]]
+    }
+} -result {{bitcell 1 2 1 1} {bench 1 2 1 1} {pending 1 2 1 1} {occupancy 1 2 1 1} {char 1 2 1 1} {merge 1 2 1 1} {mapping 1 2 1 1} {netlist 1 2 1 1}}
+
+test cli-usage-2 {a missing option is named and the usage line follows} -body {
+    list [emberExit char -cell sg13g2_inv_4] [emberExit char -corner tt] [emberExit merge -out none.lib a.lib]
+} -result {{1 {ember: char: option -corner is missing
+usage: ember char -cell NAME -corner CORNER ?-out DIR? ?-runs DIR?   (one periphery cell into DIR/NAME.lib)}} {1 {ember: char: option -cell is missing
+usage: ember char -cell NAME -corner CORNER ?-out DIR? ?-runs DIR?   (one periphery cell into DIR/NAME.lib)}} {1 {ember: merge: option -corner is missing
+usage: ember merge -corner CORNER ?-out PATH? FILE ...   (one library from per-cell libraries)}}}
+
+test cli-usage-3 {an error that is not about the command line prints no usage} -body {
+    set dir [scratch cli_usage_other]
+    list [emberExit bitcell -cell sram6t -corner xx -out [file join $dir run]] \
+        [emberExit report -in [file join $dir none.tsv]] \
+        [emberExit occupancy -cell nocell]
+} -match glob -result {{1 {ember: unknown corner 'xx': the corners are tt, ss, ff, sf, fs}} {1 {ember: results table */none.tsv cannot be read}} {1 {ember: unknown bit cell nocell: *}}}
 
 test cli-plot-1 {the plot command draws each cell, corner and metric at the nominal supply} -body {
     set dir [scratch cli_plot]

@@ -170,15 +170,36 @@ test energy-run-1 {the tt sample agrees with the second simulation} -body {
         error "the kit has no sg13g2_inv_4"
     }
     set netlist [writeText [file join $dir sg13g2_inv_4.sp] $subcircuit\n]
-    set lines [ember::energy::check $energySample $netlist tt [file join $dir run]]
-    lmap line $lines {lindex $line end}
-} -result {pass pass pass pass}
+    set rows [ember::energy::measure $energySample $netlist tt [file join $dir run]]
+    list [lmap row $rows {lindex [ember::energy::line tt $row 5] end}] [ember::energy::verdict tt $rows 5]
+} -result {{pass pass pass pass} {}}
 
 # The fresh sample against the cell with its end-of-life shifts: the fall
 # energy moves by 5.9% and the leakage with A high drops from 320 to 127 pW.
 test energy-run-2 {the tt sample against the shifted cell fails on the fall energy and the leakage} -body {
     set dir [scratch energy_shifted]
-    list [catch {ember::energy::check $energySample [file join $here cases energy_inv_4_shifted.sp] \
-        tt_eol [file join $dir run]} message] [regexp -all -line {^tt_eol sg13g2_inv_4 (\S+).*FAIL$} $message] \
+    set rows [ember::energy::measure $energySample [file join $here cases energy_inv_4_shifted.sp] \
+        tt_eol [file join $dir run]]
+    list [catch {ember::energy::verdict tt_eol $rows 5} message] [regexp -all -line {^tt_eol sg13g2_inv_4 (\S+).*FAIL$} $message] \
         [lmap line [lrange [split $message \n] 1 end] {lindex $line 2}]
 } -result {1 2 {fall_power leakage}}
+
+# as make check-energy runs it, with the files in place under build/
+test energy-run-3 {the command prints a line per figure and fails with the lines past the limit} -body {
+    set dir [scratch energy_command_shifted]
+    file mkdir [file join $dir build lib tt_eol] [file join $dir build netlist tt_eol]
+    file copy $energySample [file join $dir build lib tt_eol ember_margin_tt_eol.lib]
+    file copy [file join $here cases energy_inv_4_shifted.sp] [file join $dir build netlist tt_eol sg13g2_inv_4.sp]
+    set previous [pwd]
+    cd $dir
+    try {
+        set status [catch {exec tclsh [file join $here .. bin ember] energy -corners tt_eol -out runs \
+            > printed.txt 2> errors.txt}]
+    } finally {
+        cd $previous
+    }
+    set printed [split [string trim [ember::readFile [file join $dir printed.txt]]] \n]
+    set errors [split [string trim [ember::readFile [file join $dir errors.txt]]] \n]
+    list $status [lmap line $printed {list [lindex $line 2] [lindex $line end]}] \
+        [lindex $errors 0] [lmap line [lrange $errors 1 end] {list [lindex $line 2] [lindex $line end]}]
+} -result {1 {{rise_power pass} {fall_power FAIL} {leakage FAIL} {max_capacitance: pass}} {ember: tt_eol: energy check failed:} {{fall_power FAIL} {leakage FAIL}}}

@@ -53,6 +53,48 @@ test mapping-5 {warning and error lines of either tool are found, other lines ar
     ember::mapping::problems "Warning: ABC: merged\nWarning 1294: port Q\nERROR: no\nError: x\n0 warnings\nno errors found\nwarnings of the run: 0"
 } -result {{Warning: ABC: merged} {Warning 1294: port Q} {ERROR: no} {Error: x}}
 
+test mapping-7 {the word warning or error in the middle of a line is found, in any case} -body {
+    ember::mapping::problems [join {
+        {ABC: Warning: Cell small_inv has no function.}
+        {Liberty: warning at line 12}
+        {read_liberty: syntax error near 'values'}
+        {ABC: Error: The current network is empty.}
+        {stage 3 [ERROR] out of memory}
+    } \n]
+} -result {{ABC: Warning: Cell small_inv has no function.} {Liberty: warning at line 12} {read_liberty: syntax error near 'values'} {ABC: Error: The current network is empty.} {stage 3 [ERROR] out of memory}}
+
+# The word must stand alone: a plural or a longer name (a signal called
+# error_flag, a summary of 0 warnings) is not a report of one.
+test mapping-8 {the words inside longer words are not found} -body {
+    ember::mapping::problems "nowarnings\nerrors: 0\nwire error_flag;\nprewarning_latch\nterror"
+} -result {}
+
+test mapping-9 {the ABC line of scorr passes exactly as ABC prints it, and any other ABC warning fails} -body {
+    set scorr {ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").}
+    list [ember::mapping::problems "ABC: + scorr \n$scorr\nABC: + dc2 "] \
+        [ember::mapping::problems "   $scorr   "] \
+        [ember::mapping::problems [join [list \
+            {ABC: Warning: The network is combinational.} \
+            {ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep"). Latches: 2} \
+            {Warning: The network is combinational (run "fraig" or "fraig_sweep").} \
+            {ABC: Error: The network is combinational (run "fraig" or "fraig_sweep").} \
+            {ABC: warning: the network is combinational (run "fraig" or "fraig_sweep").} \
+            {ABC: Warning: The network is sequential (run "fraig" or "fraig_sweep").}] \n]]
+} -result {{} {} {{ABC: Warning: The network is combinational.} {ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep"). Latches: 2} {Warning: The network is combinational (run "fraig" or "fraig_sweep").} {ABC: Error: The network is combinational (run "fraig" or "fraig_sweep").} {ABC: warning: the network is combinational (run "fraig" or "fraig_sweep").} {ABC: Warning: The network is sequential (run "fraig" or "fraig_sweep").}}}
+
+test mapping-10 {every exception is a pattern with a reason} -body {
+    set exceptions $ember::mapping::exceptions
+    list [expr {[llength $exceptions] % 2}] \
+        [lmap {pattern reason} $exceptions {expr {[string match {^*$} $pattern] && [string length $reason] > 20}}]
+} -result {0 1}
+
+test mapping-11 {a mapping of the small library passes with the scorr line in the Yosys log} -body {
+    set dir [scratch mapping_log]
+    set mapped [ember::mapping::map $dir $mappingSmall]
+    set log [ember::readFile [file join $dir map.log]]
+    list [regexp -line -all {^ABC: Warning: The network is combinational} $log] [dict exists $mapped netlist]
+} -result {1 1}
+
 test mapping-6 {a netlist with no cell instance fails} -body {
     set path [writeText [file join [scratch mapping_empty] netlist.v] "module top(a, y);\n  input a;\n  output y;\n  assign y = a;\nendmodule\n"]
     list [catch {ember::mapping::cells $path} message] [string match "mapping: * holds no cell instance" $message]

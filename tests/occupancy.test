@@ -523,6 +523,18 @@ test occupancy-sets-9 {sample 1 is the first, and samples 0, -1, 1.5 and a fail}
         {*}[lmap sample {0 -1 1.5 a} {occupancyRefusal occupancySet $occupancySix $sample}]
 } -result {2 {an occupancy sample is a whole number from 1, not '0'} {an occupancy sample is a whole number from 1, not '-1'} {an occupancy sample is a whole number from 1, not '1.5'} {an occupancy sample is a whole number from 1, not 'a'}}
 
+test occupancy-sets-11 {sample 200 is the last, and 201 fails by name} -body {
+    list [ember::occupancy::sampleNumber 200] [dict size [occupancySet $occupancySix 200]] \
+        [occupancyRefusal ember::occupancy::sampleNumber 201] [occupancyRefusal occupancySet $occupancySix 201]
+} -result {200 2 {occupancy sample 201 is above the limit of 200 samples} {occupancy sample 201 is above the limit of 200 samples}}
+
+test occupancy-count-1 {a count of 200 samples gives a row per device, and 201 fails before any draw} -body {
+    set rows [ember::occupancy::summary $occupancySix nominal 200 $occupancyGood]
+    list [lsort [lmap row $rows {lindex $row 0}]] \
+        [occupancyRefusal ember::occupancy::summary $occupancySix nominal 201 $occupancyGood] \
+        [occupancyRefusal ember::occupancy::summary $occupancySix nominal 201 {}]
+} -result {{xal xar xnl xnr xpl xpr} {occupancy: the sample count 201 is above the limit of 200 samples} {occupancy: the sample count 201 is above the limit of 200 samples}}
+
 test occupancy-sets-10 {a device with m=2 fails} -body {
     set cell $occupancySix
     set devices [dict get $cell devices]

@@ -554,13 +554,23 @@ proc ::ember::occupancy::deviceShift {traps duty times frequency} {
 
 # Shift sets
 
+namespace eval ::ember::occupancy {
+    # samples 1 to 200, the largest draw of the specification
+    variable lastSample 200
+}
+
 # A sample number is read as decimal, because Tcl reads 08 as bad octal
 # and 07 would name a folder other than 7.
 proc ::ember::occupancy::sampleNumber {sample} {
+    variable lastSample
     if {![regexp {^[0-9]{1,9}$} $sample] || [scan $sample %d] < 1} {
         error "an occupancy sample is a whole number from 1, not '$sample'"
     }
-    return [scan $sample %d]
+    set number [scan $sample %d]
+    if {$number > $lastSample} {
+        error "occupancy sample $number is above the limit of $lastSample samples"
+    }
+    return $number
 }
 
 # shifts by time and device
@@ -602,8 +612,12 @@ proc ::ember::occupancy::shifts {cell profile sample {times ""} {map ""}} {
 proc ::ember::occupancy::summary {cell profile count {map ""}} {
     variable agedTime
     variable tenYears
+    variable lastSample
     if {![string is integer -strict $count] || $count < 2} {
         error "occupancy: the sample count must be a whole number from 2, not '$count'"
+    }
+    if {$count > $lastSample} {
+        error "occupancy: the sample count $count is above the limit of $lastSample samples"
     }
     if {$map eq ""} {
         set map [readMap]

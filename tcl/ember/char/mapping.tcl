@@ -8,9 +8,17 @@ namespace eval ::ember::mapping {
     variable slew 0.1
     variable load 0.005
 
-    # A tool line that voids a run. Yosys prints "Warning:" and "ERROR:",
-    # OpenSTA "Warning:" and "Error:".
-    variable failures {{(?i)^\s*warning\y} {(?i)^\s*error\y}}
+    # The word warning or error anywhere in a line voids a run, because the
+    # tools put text before it (ABC's lines reach the Yosys log as "ABC:
+    # Warning: ...") or a number after it (OpenSTA's "Warning 1294:").
+    # Plurals and longer words (0 warnings, error_flag) are not the word.
+    variable failures {{(?i)\ywarning\y} {(?i)\yerror\y}}
+
+    # Exact lines that do not void a run, each with its reason
+    variable exceptions {
+        {^ABC: Warning: The network is combinational \(run "fraig" or "fraig_sweep"\)\.$}
+        {scorr in the default ABC script of Yosys finds no latch in the predecoder and returns without changing the network}
+    }
 }
 
 proc ::ember::mapping::template {name} {
@@ -32,14 +40,27 @@ proc ::ember::mapping::problems {text} {
     variable failures
     set found {}
     foreach line [split $text \n] {
-        foreach pattern $failures {
-            if {[regexp -- $pattern $line]} {
-                lappend found [string trim $line]
-                break
+        set line [string trim $line]
+        if {![excepted $line]} {
+            foreach pattern $failures {
+                if {[regexp -- $pattern $line]} {
+                    lappend found $line
+                    break
+                }
             }
         }
     }
     return $found
+}
+
+proc ::ember::mapping::excepted {line} {
+    variable exceptions
+    foreach {pattern reason} $exceptions {
+        if {[regexp -- $pattern $line]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Yosys maps the design; the result names the netlist and its cells

@@ -554,9 +554,8 @@ proc ::ember::energy::checkLimit {limit} {
     return $limit
 }
 
-# One library and netlist of a corner: prints a line per figure and fails
-# on any figure past its limit
-proc ::ember::energy::check {liberty netlist corner dir {limit ""}} {
+# A judged row per figure of one library and netlist of a corner
+proc ::ember::energy::measure {liberty netlist corner dir {limit ""}} {
     if {$limit eq ""} {
         set limit $::ember::energy::limitPercent
     }
@@ -568,11 +567,7 @@ proc ::ember::energy::check {liberty netlist corner dir {limit ""}} {
         error "[file tail $liberty] gives nom_voltage [dict get $library vdd] V, and corner $corner runs at $vdd V"
     }
     set log [simulate $dir $netlist $corner $vdd [dict get $library fraction]]
-    set rows [rows $library [second $log] $limit]
-    set lines [lmap row $rows {line $corner $row $limit}]
-    puts [join $lines \n]
-    verdict $corner $rows $limit
-    return $lines
+    return [rows $library [second $log] $limit]
 }
 
 proc ::ember::energy::command {arguments} {
@@ -594,7 +589,11 @@ proc ::ember::energy::command {arguments} {
     foreach corner $names {
         set liberty [file join build lib $corner ember_margin_$corner.lib]
         set netlist [file join build netlist $corner $cell.sp]
-        if {[catch {check $liberty $netlist $corner [file join [dict get $option out] $corner] $limit} message]} {
+        if {[catch {
+            set rows [measure $liberty $netlist $corner [file join [dict get $option out] $corner] $limit]
+            puts [join [lmap row $rows {line $corner $row $limit}] \n]
+            verdict $corner $rows $limit
+        } message]} {
             lappend failures "$corner: $message"
         }
     }
