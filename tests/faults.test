@@ -83,14 +83,14 @@ test faults-make-3 {the merge that a fault's build runs takes exactly the cells 
     set rule {}
     foreach line [split $database \n] {
         if {[string match "build/lib/tt_eol/ember_margin_tt_eol.lib: *" $line]} {
-            set rule [lrange [split $line] 1 end]
+            set rule [lsearch -all -inline -glob [lrange [split $line] 1 end] *.lib]
         }
     }
-    set command [exec make --no-print-directory -C $root -n merge-tt_eol]
+    set command [exec make --no-print-directory -C $root -n SCOPE=sample merge-tt_eol]
     set merged [lsearch -all -inline -glob [split $command] build/lib/tt_eol/cells/*]
     list [llength $rule] [expr {$rule eq $merged}] \
-        [string match "*make merge-tt_eol*" [ember::readFile [file join $root signoff periphery.toml]]]
-} -result {4 1 1}
+        [regexp -all {make SCOPE=sample merge-tt_eol} [ember::readFile [file join $root signoff periphery.toml]]]
+} -result {4 1 2}
 
 test faults-make-4 {an edit of a report, plot or check module remakes no library} -body {
     set inputs [concat [faultLibraryInputs tt] [faultLibraryInputs tt_eol]]

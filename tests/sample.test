@@ -1,0 +1,94 @@
+# The CI sample: one list in the Makefile, and the signoff configurations that judge it
+
+set root [file dirname $here]
+
+# A Makefile function or variable as make expands it, for the given scope
+proc makeValue {text {scope ""} args} {
+    set arguments [list make --no-print-directory -C $::root {*}$args]
+    if {$scope ne ""} {
+        lappend arguments SCOPE=$scope
+    }
+    lappend arguments "--eval=ember-show: ; @echo $text" ember-show
+    return [string trim [exec {*}$arguments 2>@1]]
+}
+
+# Commands that make would run for a target from an empty build
+proc makeCommands {target {scope ""}} {
+    set arguments [list make --no-print-directory -C $::root -B -n]
+    if {$scope ne ""} {
+        lappend arguments SCOPE=$scope
+    }
+    return [split [exec {*}$arguments $target 2>@1] \n]
+}
+
+proc occupancyDecks {lines} {
+    set counts {}
+    foreach line $lines {
+        if {[regexp {bitcell -corner (\S+) -cell (\S+) -set occupancy -sample (\d+)$} $line -> corner cell sample]} {
+            dict lappend counts $corner/$cell $sample
+        }
+    }
+    return [dict map {place samples} $counts {
+        list [llength $samples] [tcl::mathfunc::min {*}$samples] [tcl::mathfunc::max {*}$samples]
+    }]
+}
+
+test sample-1 {the sample runs occupancy samples 1 to 3 at every corner, the whole product 50 at tt and 10 elsewhere} -body {
+    set sample [occupancyDecks [makeCommands build/bitcell/samples.tsv sample]]
+    set full [occupancyDecks [makeCommands build/bitcell/samples.tsv]]
+    list [lsort -unique [dict values $sample]] [dict size $sample] \
+        [dict get $full tt/sram6t] [dict get $full tt/sram8t] [dict get $full ss/sram8t] [dict get $full fs/sram6t]
+} -result {{{3 1 3}} 10 {50 1 50} {50 1 50} {10 1 10} {10 1 10}}
+
+test sample-2 {SAMPLES still overrides both scopes} -body {
+    list [lsort -unique [dict values [occupancyDecks [makeCommands build/bitcell/samples.tsv sample] ]]] \
+        [makeValue {$(call occupancy_count,tt) $(call occupancy_count,ss)} sample SAMPLES=7] \
+        [makeValue {$(call occupancy_count,tt) $(call occupancy_count,ss)} full SAMPLES=7]
+} -result {{{3 1 3}} {7 7} {7 7}}
+
+test sample-3 {the sample keeps every cell at its pair corners and the corner cells elsewhere} -body {
+    list [makeValue {$(call lib_cells,tt)} sample] [makeValue {$(call lib_cells,tt_eol)} sample] \
+        [makeValue {$(call lib_cells,ss)} sample] [makeValue {$(call lib_cells,ff_eol)} sample] \
+        [makeValue {$(call lib_cells,ss)}]
+} -result {{sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nand3_1} {sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nand3_1} {sg13g2_inv_4 sg13g2_nand2_1} {sg13g2_inv_4 sg13g2_nand2_1} {sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nand3_1}}
+
+test sample-4 {a scope other than full or sample stops make} -body {
+    list [catch {makeValue {x} nokit} message] [string match "*SCOPE is 'nokit', and must be full or sample*" $message]
+} -result {1 1}
+
+test sample-5 {the bit-cell benches of CI run the Makefile's sample count, the full ones the default counts} -body {
+    set count [makeValue {$(SAMPLE_COUNT)}]
+    set sample [ember::readFile [file join $root signoff bitcells.toml]]
+    set full [ember::readFile [file join $root signoff bitcells-full.toml]]
+    list $count [regexp -all -inline -line {^command = "tclsh bin/ember bench \S+ -samples (\d+)"$} $sample] \
+        [regexp -all -line {^command = "tclsh bin/ember bench \S+"$} $full] \
+        [regexp -all -line {^command = } $full]
+} -result {3 {{command = "tclsh bin/ember bench sram6t -samples 3"} 3 {command = "tclsh bin/ember bench sram8t -samples 3"} 3} 2 2}
+
+test sample-6 {periphery-corners judges exactly the Makefile's corner cells, and each periphery configuration its scope} -body {
+    set cells [makeValue {$(SAMPLE_CORNER_CELLS)}]
+    set words {}
+    foreach name {periphery-corners periphery periphery-full} {
+        set text [ember::readFile [file join $root signoff $name.toml]]
+        regexp {\ncells = \[([^\]]*)\]} $text -> list
+        lappend words [lmap word [split $list ", \n"] {
+            if {$word eq ""} continue
+            string trim $word \"
+        }]
+    }
+    list [expr {[lindex $words 0] eq $cells}] [lindex $words 0] [llength [lindex $words 1]] \
+        [expr {[lindex $words 1] eq [lindex $words 2]}]
+} -result {1 {sg13g2_inv_4 sg13g2_nand2_1} 7 1}
+
+test sample-7 {the CI configurations include the locked limits that hold their corners} -body {
+    lmap name {bitcells bitcells-full periphery periphery-corners periphery-full} {
+        regexp -inline -line {^include = .*$} [ember::readFile [file join $root signoff $name.toml]]
+    }
+} -result {{{include = "signoff/bitcells.limits.toml"}} {{include = "signoff/bitcells.limits.toml"}} {{include = "signoff/periphery-tt.limits.toml"}} {{include = "signoff/periphery.limits.toml"}} {{include = "signoff/periphery.limits.toml"}}}
+
+test sample-8 {the bench refuses a sample count past 200 or below 1 before it looks for signoff} -body {
+    lmap count {0 201 three} {
+        catch {exec tclsh [file join $root bin ember] bench sram6t -samples $count} message
+        lindex [split $message \n] 0
+    }
+} -match glob -result {{ember: *'0'*} {ember: *201*} {ember: *'three'*}}
