@@ -37,11 +37,18 @@ make test     # unit tests, hand calculations and a docutils parse of doc/*.rst,
               # ending with "N passed, N failed"
 ```
 
-`make` uses every core by default, because the Makefile adds `-j$(nproc)` to `MAKEFLAGS`. Each
+`make` builds the whole product: the fresh and table decks of both bit cells at the five corners,
+occupancy samples 1 to 50 at tt and 1 to 10 elsewhere (200 decks in all), and every periphery
+cell at every library corner.
+
+`make` uses every core by default, because the Makefile adds `-j` with the core count to
+`MAKEFLAGS`. The count is what `nproc` gives with `OMP_NUM_THREADS` and `OMP_THREAD_LIMIT` left
+out, so a shell that sets them to 1 still gets every core, and `taskset` still narrows it. Each
 ngspice run is held to one thread, so one deck takes one core, and `make -j1` runs one deck at a
 time. `make test` runs each test file in its own tclsh in the same way, keeps each file's output
 and counts under `build/tests/results/`, and then prints them in file order with one summary line
-(`tclsh tests/all.tcl -collect`). `tclsh tests/all.tcl NAME.test` runs one file in the foreground. `make` ends by printing a results table for each cell and writing the report to
+(`tclsh tests/all.tcl -collect`). `tclsh tests/all.tcl NAME.test` runs one file in the foreground.
+`make` ends by printing a results table for each cell and writing the report to
 `build/reports/bitcells.md`. That step is `tclsh bin/ember report`, which `make report` runs.
 The report reads the merged `samples.tsv` and `decks.tsv` (`-in`, `-decks`), names the commit
 of the run and marks it "with local changes" when anything under `bin`, `tcl`, `decks`,
@@ -54,38 +61,56 @@ The machine must also provide ngspice 45 and the ihp-sg13g2 kit under `$PDK_ROOT
 `PDK` at another kit, and the kit's `.spiceinit` finds its compiled device models through
 `$PDK`, so a deck would otherwise load the wrong models.
 
-`signoff`, the project's sign-off tool, is needed by `make signoff` and by CI, not by
-`make test`. `make signoff` runs `signoff run signoff/bitcells.toml`, which re-runs the benches
-at every locked corner and judges them, and `signoff run signoff/periphery.toml`, which reads the
-written Liberty with OpenSTA and Yosys and re-simulates its tables. Only a run whose last line
-reads `SIGNOFF PASS` is signed off. The signoff run also plants the deliberate test bugs of `tests/faults/` in a copy of
-the project, one at a time, and each must fail the check that its entry names.
+## The CI sample and sign-off
+
+`signoff`, the project's sign-off tool, is needed by `make signoff`, `make signoff-full` and CI,
+not by `make test`. It reads each written Liberty with OpenSTA and Yosys, re-simulates its tables,
+re-runs the bit-cell benches on its own netlists and plants the deliberate test bugs of
+`tests/faults/` in a copy of the project, one at a time. Only a run whose last line reads
+`SIGNOFF PASS` is signed off.
+
+CI builds a fixed sample and not the whole product, because the whole product does not fit its
+time. The sample is one list in the Makefile (`SAMPLE_COUNT`, `SAMPLE_PAIR` and
+`SAMPLE_CORNER_CELLS`), and `SCOPE=sample` narrows every target to it.
+
+| | CI sample (`make sample`, `make signoff`) | whole product (`make`, `make signoff-full`) |
+|---|---|---|
+| bit cells | fresh, table and occupancy samples 1 to 3, both cells, every corner | occupancy samples 1 to 50 at tt and 1 to 10 elsewhere |
+| periphery | every cell at `tt` and `tt_eol`, `sg13g2_inv_4` and `sg13g2_nand2_1` at every other library corner | every cell at every library corner |
+| signoff configurations | `bitcells`, `periphery`, `periphery-corners` | `bitcells-full`, `periphery-full` |
+
+`make signoff-full` runs `make` and the two full configurations, and writes `reports/signoff.md`
+with each configuration's verdict, the worst arc error and the kit median of each cell and
+corner, the commit and the date. Every accuracy figure in the design notes names that report's
+run. The faults and the committed Liberty samples (`[[rebuilt]]`) stay in the CI configurations.
 
 `make checks` runs our own checks of the shift path: the reference deck (`make check-reference`),
 threshold playback (`make check-playback`) and the `delvto` second simulation
 (`make check-second-simulation`), the energy and leakage of `sg13g2_inv_4` against a second
 simulation (`make check-energy`), and the mapping of a small design with every written library
-(`make check-mapping`). `.ci/run` runs the tests, rebuilds the decks and the libraries from an
-empty `build/`, runs these checks and then both signoff configurations. A test listed as a `miss:` row in
-`signoff/pending` may fail without failing `make test`, and one that passes while listed fails it.
+(`make check-mapping`). `.ci/run` runs the tests, builds the sample from an empty `build/`, runs
+these checks and then the three CI configurations, and prints the seconds of each stage and the
+total. A test listed as a `miss:` row in `signoff/pending` may fail without failing `make test`,
+and one that passes while listed fails it.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| `bin/ember` | command line: `bitcell`, `bench`, `pending`, `report`, `plot`, `reference`, `playback`, `delvto`, `occupancy`, `char`, `merge`, `mapping`, `netlist`, `energy`, `ratios` |
-| `tcl/ember/char/` | the periphery characteriser: cells and arcs from the kit, measurement decks, the Liberty writer |
+| `bin/ember` | command line: `bitcell`, `bench`, `pending`, `report`, `plot`, `reference`, `playback`, `delvto`, `occupancy`, `char`, `merge`, `mapping`, `netlist`, `energy`, `ratios`, `verdicts` |
+| `tcl/ember/` | the core of the package: kit access, the deck runner, netlist templates, the pending list and statistics |
+| `tcl/ember/bitcell/` | the bit-cell decks and stability methods, the result tables, the report and its plots |
+| `tcl/ember/char/` | the periphery characteriser: cells and arcs from the kit, measurement decks, grids and interpolation, the Liberty writer, the delay ratios and the mapping check |
 | `tcl/ember/checks/` | our own checks, apart from the flow: the independent reference, threshold playback, the `delvto` second simulation, energy and leakage |
 | `data/grids/` | the slew and load grid of each periphery cell, refined by `make grids` outside CI |
 | `liberty/` | a committed sample of the written Liberty, compared by signoff's `[[rebuilt]]` |
 | `designs/`, `yosys/`, `sta/` | the predecoder that `make check-mapping` maps with Yosys and times with OpenSTA |
-| `tcl/ember/` | the package: kit access, deck runner, netlist templates, stability methods |
 | `tcl/ember/ageing/` | stress profiles, the duty-cycle table, the occupancy method and shift sets |
 | `data/` | `duty_table.tsv`, generated by `tools/extract_duty_table.tcl`, and `cet_map.tcl`, generated by `tools/fit_cet_map.tcl` |
 | `tools/` | dependency set-up, the copy of the source documents, the table extractor and the CET map fit |
 | `decks/` | SPICE deck templates |
 | `cells/` | the bit cells |
-| `signoff/` | signoff configuration, locked limits and the pending list |
+| `signoff/` | signoff configurations of the CI sample and of the whole product, locked limits and the pending list |
 | `tests/` | tcltest files, `tests/cases/` for inputs we write, `tests/fixtures/` for the source documents, `tests/faults/` for deliberate test bugs |
 | `reports/` | `bitcells.md`, the committed sample of the report, and the six plots it shows (`reports/plots/`), refreshed by `make report-sample`; `periphery.md`, the delay ratios of the end-of-life library, refreshed by `make periphery-report-sample` |
 | `doc/` | design notes and the design review |
@@ -97,8 +122,7 @@ Results go to `build/bitcell/<corner>/<cell>/<set>/` (`samples.tsv`, `deck.tsv` 
 folder) for the sets `fresh` and `table`, and to `build/bitcell/<corner>/<cell>/occupancy/<K>/`
 for occupancy sample K. `make bitcells` merges them into `build/bitcell/samples.tsv` and
 `build/bitcell/decks.tsv`. `make bitcells SAMPLES=N` runs occupancy samples 1 to N at every
-corner instead of 50 at tt and 10 elsewhere (CI runs 3, because the signoff benches run the full
-counts on their own). `make report` draws one plot per cell, corner and metric at the nominal
+corner instead of 50 at tt and 10 elsewhere (the CI sample runs 3). `make report` draws one plot per cell, corner and metric at the nominal
 supply into `build/plots/` (`tclsh bin/ember plot`, with gnuplot) and writes the report, which
 shows the six plots of tt. The columns of `samples.tsv` and the metric names are given in the
 design note *Bit-cell stability*, section *Results*, and both ageing methods in the design note
