@@ -907,3 +907,79 @@ did not hold.
      - low
      - the rows give what was built
      - this file
+
+Liberty conventions and the CI sample
+-------------------------------------
+
+A reading of the written tt and ``tt_eol`` libraries apart from the project (V) changed the
+periphery measurement and the Liberty conventions, and a reader who had no part in that change
+tried to break the new plan (D). Each finding was reproduced before the plan changed. R34 and R36
+are built with the CI sample of issue 25. The others are built by the issue that each row names
+and stay open until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R30 (V)
+     - The straight input ramp made the fresh tables fast against the kit's, with medians of 0.926
+       to 0.991 per cell and arc kind and inv_4 and buf_8 below 1 up to the 90th percentile. The
+       kit's inv_4 driven through the kit's inv_2 came within 0.967 to 1.021 of its tables at 94
+       to 720 fF.
+     - medium
+     - one normalized edge from a kit driver, with the same points in signoff's ``[models]
+       waveform``, adopted when every arc kind's median moves closer to 1. Not built yet.
+     - issue 26, the study of ramp against edge on inv_4 and nand2_1
+   * - R31 (V)
+     - Pin capacitance integrated over the whole settle window took in the Miller charge of the
+       output edge, so every pin read 1.13 to 1.30 times the kit's value with rise equal to fall,
+       and the predecoder path grew 6.8%.
+     - medium
+     - the capacitance that gives a driver the same delay as the real pin, its window chosen by
+       delay matching at three driver slews within 2%, rise and fall apart. Not built yet.
+     - issue 26, the delay-matching runs
+   * - R32 (D)
+     - A session that reads the kit's library and then our end-of-life one takes our tables but
+       links each instance to the kit's cell, so a derate on the kit's cells reaches the aged
+       tables. Two inv_4 in series went from 0.1990 ns to 0.2985 ns under a factor of 1.5.
+     - high
+     - one SDC per fresh library set, and no derate SDC in a session that holds an end-of-life
+       library. Not built yet.
+     - pending ``unbuilt:derate_sdc``; the integrators' note of issue 26
+   * - R33 (D)
+     - A mapping check of the mixed session cannot pass. ABC aborts on two libraries with the
+       same cell names, and OpenSTA warns (1110) that our ``pg_pin`` groups are missing from the
+       kit's cells.
+     - medium
+     - every library is mapped and timed alone. The mixed session is documented and not gated.
+     - ``make check-mapping``, which maps and times each written library alone; the note of issue 26
+   * - R34 (D)
+     - A CI sample of inv_4 alone at four corners writes libraries that Yosys cannot map (no
+       two-input gate), leaves six cells unbuilt at corners where signoff judges every cell, and
+       gives the derates no pair of libraries.
+     - high
+     - CI takes whole corner pairs. ``signoff/periphery.toml`` holds every cell at tt and
+       ``tt_eol`` on the locked ``periphery-tt.limits.toml``, ``signoff/periphery-corners.toml``
+       holds inv_4 and nand2_1 at every locked corner, and the sample is one list in the Makefile
+       (``SAMPLE_PAIR``, ``SAMPLE_CORNER_CELLS``, ``SAMPLE_COUNT``).
+     - ``make check-mapping`` in CI maps the predecoder with every library of the sample;
+       ``sample-1`` to ``sample-8``
+   * - R35 (D)
+     - A commit hash in the written Liberty makes the committed sample differ from every
+       rebuild, so ``[[rebuilt]]`` would fail at each landing.
+     - medium
+     - no commit goes into a Liberty file. The reports and the run log name it.
+     - signoff's ``[[rebuilt]]`` in ``signoff/periphery.toml``; the comment attribute of issue 26
+   * - R36 (D)
+     - The periphery budget counted cells, but the cost follows runs times grid points (0.276 s a
+       run-point in ``make -j3 libs`` of a7b7726), so the whole product is about 83 minutes of
+       CPU and not 48.
+     - medium
+     - the budget counts run-points, CI builds the fixed sample, and the whole product is signed
+       off by ``make signoff-full`` outside CI.
+     - the 2-core CI runs of issue 25 and their stage seconds
