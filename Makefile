@@ -24,10 +24,12 @@ all: report libs periphery-report
 # The CI sample, the one list of it: occupancy samples 1 to SAMPLE_COUNT at
 # every corner, every periphery cell at the pair corners, and the corner cells
 # at every other library corner. SCOPE=sample narrows every target to it, and
-# signoff/bitcells.toml, periphery.toml and periphery-corners.toml judge it.
+# signoff/bitcells.toml, periphery-tt.toml and periphery-corners.toml judge it.
+# ABC refuses a library of fewer than three cell classes, so buf_8 joins the
+# inverter and the two-input gate to keep every sample library mappable.
 SAMPLE_COUNT := 3
 SAMPLE_PAIR := tt tt_eol
-SAMPLE_CORNER_CELLS := sg13g2_inv_4 sg13g2_nand2_1
+SAMPLE_CORNER_CELLS := sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1
 SCOPE ?= full
 ifeq ($(filter $(SCOPE),full sample),)
 $(error SCOPE is '$(SCOPE)', and must be full or sample)
@@ -126,6 +128,12 @@ CHAR_SOURCES := bin/ember $(addprefix tcl/ember/,ember.tcl pkgIndex.tcl kit.tcl 
     decks/arc.sp decks/leakage.sp
 LIBS := $(foreach corner,$(LIB_CORNERS),build/lib/$(corner)/ember_margin_$(corner).lib)
 
+# The corner cells alone at every corner, the libraries that
+# signoff/periphery-corners.toml judges. signoff refuses a library that holds
+# a cell its configuration does not list, so these are merged apart.
+corner_cells = $(filter $(SAMPLE_CORNER_CELLS),$(call lib_cells,$(1)))
+CORNER_SAMPLE_LIBS := $(foreach corner,$(LIB_CORNERS),build/lib/$(corner)/ember_margin_$(corner)_corner_sample.lib)
+
 # The end-of-life tables also follow the shift path and the duty table.
 CORNER_INPUTS_tt :=
 CORNER_INPUTS_tt_eol := $(wildcard tcl/ember/ageing/*.tcl) data/duty_table.tsv
@@ -137,11 +145,18 @@ build/lib/$(1)/cells/%.lib: $(CHAR_SOURCES) $(CORNER_INPUTS_$(1)) data/grids/%.t
 build/lib/$(1)/ember_margin_$(1).lib: $(foreach cell,$(call lib_cells,$(1)),build/lib/$(1)/cells/$(cell).lib) build/lib/$(1)/cells.txt
 	$$(EMBER) merge -corner $(1) -out $$@ $$(filter %.lib,$$^)
 
-# the corner's cell list, rewritten only when it changes, so that a move
-# between the sample and the whole product merges the library again
+build/lib/$(1)/ember_margin_$(1)_corner_sample.lib: $(foreach cell,$(call corner_cells,$(1)),build/lib/$(1)/cells/$(cell).lib) build/lib/$(1)/corner_cells.txt
+	$$(EMBER) merge -corner $(1) -out $$@ $$(filter %.lib,$$^)
+
+# the cell lists, rewritten only when they change, so that a move between
+# the sample and the whole product, or a new corner cell, merges again
 build/lib/$(1)/cells.txt: FORCE
 	@mkdir -p $$(@D)
 	@echo '$(call lib_cells,$(1))' | cmp -s - $$@ || echo '$(call lib_cells,$(1))' > $$@
+
+build/lib/$(1)/corner_cells.txt: FORCE
+	@mkdir -p $$(@D)
+	@echo '$(call corner_cells,$(1))' | cmp -s - $$@ || echo '$(call corner_cells,$(1))' > $$@
 endef
 $(foreach corner,$(LIB_CORNERS),$(eval $(call lib_rule,$(corner))))
 
@@ -163,7 +178,7 @@ build/netlist/$(1)/%.sp: $(REFERENCE_SOURCES) | deps
 endef
 $(foreach corner,$(LIB_CORNERS),$(eval $(call netlist_rule,$(corner))))
 
-libs: $(LIBS) $(NETLISTS)
+libs: $(LIBS) $(CORNER_SAMPLE_LIBS) $(NETLISTS)
 
 # end-of-life to fresh delay ratios of the periphery cells, under build/
 # and as the committed sample in reports/
@@ -208,8 +223,8 @@ check-energy: $(LIBS) $(NETLISTS)
 	$(EMBER) energy -corners $(subst $(eval) ,$(comma),$(LIB_CORNERS))
 
 # Yosys maps the predecoder with every written library and OpenSTA times it
-check-mapping: $(LIBS)
-	$(EMBER) mapping $(LIBS)
+check-mapping: $(LIBS) $(CORNER_SAMPLE_LIBS)
+	$(EMBER) mapping $(LIBS) $(CORNER_SAMPLE_LIBS)
 
 # CET map of the occupancy method, refitted outside CI; check-cet-map
 # refits it under build/ and fails unless the committed file comes back
@@ -239,7 +254,7 @@ $(TEST_RESULTS)/%.record: tests/%.test
 
 # signoff on the CI sample, and on the whole product with the report of
 # that run in reports/signoff.md
-SIGNOFF_SAMPLE := bitcells periphery periphery-corners
+SIGNOFF_SAMPLE := bitcells periphery-tt periphery-corners
 SIGNOFF_FULL := bitcells-full periphery-full
 
 signoff:

@@ -175,12 +175,15 @@ tt and 1.2 V as one two-age deck and as two one-age decks, and the figures agree
 digit. A point limit of about 30,000 DC points holds per age, so a two-age deck takes about twice
 the points and time of a one-age deck.
 
-``make`` runs occupancy samples 1 to 50 at tt and 1 to 10 at the other corners, and
-``make SAMPLES=N`` runs samples 1 to N at every corner (CI runs 3). A sample whose deck fails
-stops make with the sample's run folder named, and nothing is dropped. The signoff benches run
-the fresh and table decks and the same occupancy counts on signoff's netlist, side by side on
-``EMBER_JOBS`` decks (by default ``nproc``, which is 1 under signoff because it sets
-``OMP_NUM_THREADS=1`` and runs several benches at once). Every gap of every set, sample, age and
+``make`` runs occupancy samples 1 to 50 at tt and 1 to 10 at the other corners, the CI sample
+(``make sample``) runs samples 1 to 3 at every corner, and ``make SAMPLES=N`` runs samples 1 to N
+at every corner. A sample number above 200 is refused. A sample whose deck fails stops make with
+the sample's run folder named, and nothing is dropped. The signoff benches run the fresh and table
+decks and the occupancy samples on signoff's netlist: ``bench NAME -samples 3`` in
+``signoff/bitcells.toml`` for CI, and the counts of ``make`` in ``signoff/bitcells-full.toml``,
+which ``make signoff-full`` runs. A bench runs its decks side by side on ``EMBER_JOBS`` decks (by
+default ``nproc``, which is 1 under signoff because it sets ``OMP_NUM_THREADS=1`` and runs several
+benches at once). Every gap of every set, sample, age and
 supply is printed, so the locked 10 mV rows hold each one.
 
 Figures

@@ -963,8 +963,8 @@ and stay open until it lands.
        two-input gate), leaves six cells unbuilt at corners where signoff judges every cell, and
        gives the derates no pair of libraries.
      - high
-     - CI takes whole corner pairs. ``signoff/periphery.toml`` holds every cell at tt and
-       ``tt_eol`` on the locked ``periphery-tt.limits.toml``, ``signoff/periphery-corners.toml``
+     - CI takes whole corner pairs. ``signoff/periphery-tt.toml`` holds every built cell at tt
+       and ``tt_eol`` on the locked ``periphery-tt.limits.toml``, ``signoff/periphery-corners.toml``
        holds inv_4 and nand2_1 at every locked corner, and the sample is one list in the Makefile
        (``SAMPLE_PAIR``, ``SAMPLE_CORNER_CELLS``, ``SAMPLE_COUNT``).
      - ``make check-mapping`` in CI maps the predecoder with every library of the sample;
@@ -974,7 +974,7 @@ and stay open until it lands.
        rebuild, so ``[[rebuilt]]`` would fail at each landing.
      - medium
      - no commit goes into a Liberty file. The reports and the run log name it.
-     - signoff's ``[[rebuilt]]`` in ``signoff/periphery.toml``; the comment attribute of issue 26
+     - signoff's ``[[rebuilt]]`` in ``signoff/periphery-tt.toml``; the comment attribute of issue 26
    * - R36 (D)
      - The periphery budget counted cells, but the cost follows runs times grid points (0.276 s a
        run-point in ``make -j3 libs`` of a7b7726), so the whole product is about 83 minutes of

@@ -89,7 +89,7 @@ test faults-make-3 {the merge that a fault's build runs takes exactly the cells 
     set command [exec make --no-print-directory -C $root -n SCOPE=sample merge-tt_eol]
     set merged [lsearch -all -inline -glob [split $command] build/lib/tt_eol/cells/*]
     list [llength $rule] [expr {$rule eq $merged}] \
-        [regexp -all {make SCOPE=sample merge-tt_eol} [ember::readFile [file join $root signoff periphery.toml]]]
+        [regexp -all {make SCOPE=sample merge-tt_eol} [ember::readFile [file join $root signoff periphery-tt.toml]]]
 } -result {4 1 2}
 
 test faults-make-4 {an edit of a report, plot or check module remakes no library} -body {

@@ -50,7 +50,7 @@ test sample-3 {the sample keeps every cell at its pair corners and the corner ce
     list [makeValue {$(call lib_cells,tt)} sample] [makeValue {$(call lib_cells,tt_eol)} sample] \
         [makeValue {$(call lib_cells,ss)} sample] [makeValue {$(call lib_cells,ff_eol)} sample] \
         [makeValue {$(call lib_cells,ss)}]
-} -result {{sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nand3_1} {sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nand3_1} {sg13g2_inv_4 sg13g2_nand2_1} {sg13g2_inv_4 sg13g2_nand2_1} {sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nand3_1}}
+} -result {{sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nand3_1} {sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nand3_1} {sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1} {sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1} {sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nand3_1}}
 
 test sample-4 {a scope other than full or sample stops make} -body {
     list [catch {makeValue {x} nokit} message] [string match "*SCOPE is 'nokit', and must be full or sample*" $message]
@@ -65,10 +65,10 @@ test sample-5 {the bit-cell benches of CI run the Makefile's sample count, the f
         [regexp -all -line {^command = } $full]
 } -result {3 {{command = "tclsh bin/ember bench sram6t -samples 3"} 3 {command = "tclsh bin/ember bench sram8t -samples 3"} 3} 2 2}
 
-test sample-6 {periphery-corners judges exactly the Makefile's corner cells, and each periphery configuration its scope} -body {
+test sample-6 {periphery-corners judges exactly the Makefile's corner cells, periphery-tt the built cells and periphery-full all seven} -body {
     set cells [makeValue {$(SAMPLE_CORNER_CELLS)}]
     set words {}
-    foreach name {periphery-corners periphery periphery-full} {
+    foreach name {periphery-corners periphery-tt periphery-full} {
         set text [ember::readFile [file join $root signoff $name.toml]]
         regexp {\ncells = \[([^\]]*)\]} $text -> list
         lappend words [lmap word [split $list ", \n"] {
@@ -76,12 +76,12 @@ test sample-6 {periphery-corners judges exactly the Makefile's corner cells, and
             string trim $word \"
         }]
     }
-    list [expr {[lindex $words 0] eq $cells}] [lindex $words 0] [llength [lindex $words 1]] \
-        [expr {[lindex $words 1] eq [lindex $words 2]}]
-} -result {1 {sg13g2_inv_4 sg13g2_nand2_1} 7 1}
+    list [expr {[lindex $words 0] eq $cells}] [lindex $words 0] \
+        [expr {[lindex $words 1] eq [makeValue {$(GRID_CELLS)}]}] [llength [lindex $words 2]]
+} -result {1 {sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1} 1 7}
 
 test sample-7 {the CI configurations include the locked limits that hold their corners} -body {
-    lmap name {bitcells bitcells-full periphery periphery-corners periphery-full} {
+    lmap name {bitcells bitcells-full periphery-tt periphery-corners periphery-full} {
         regexp -inline -line {^include = .*$} [ember::readFile [file join $root signoff $name.toml]]
     }
 } -result {{{include = "signoff/bitcells.limits.toml"}} {{include = "signoff/bitcells.limits.toml"}} {{include = "signoff/periphery-tt.limits.toml"}} {{include = "signoff/periphery.limits.toml"}} {{include = "signoff/periphery.limits.toml"}}}

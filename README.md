@@ -76,8 +76,8 @@ time. The sample is one list in the Makefile (`SAMPLE_COUNT`, `SAMPLE_PAIR` and
 | | CI sample (`make sample`, `make signoff`) | whole product (`make`, `make signoff-full`) |
 |---|---|---|
 | bit cells | fresh, table and occupancy samples 1 to 3, both cells, every corner | occupancy samples 1 to 50 at tt and 1 to 10 elsewhere |
-| periphery | every cell at `tt` and `tt_eol`, `sg13g2_inv_4` and `sg13g2_nand2_1` at every other library corner | every cell at every library corner |
-| signoff configurations | `bitcells`, `periphery`, `periphery-corners` | `bitcells-full`, `periphery-full` |
+| periphery | every cell at `tt` and `tt_eol`, and `sg13g2_inv_4`, `sg13g2_buf_8` and `sg13g2_nand2_1` at every other library corner | every cell at every library corner |
+| signoff configurations | `bitcells`, `periphery-tt`, `periphery-corners` | `bitcells-full`, `periphery-full` |
 
 `make signoff-full` runs `make` and the two full configurations, and writes `reports/signoff.md`
 with each configuration's verdict, the worst arc error and the kit median of each cell and
