@@ -266,7 +266,7 @@ signoff-full:
 	@command -v signoff >/dev/null || { echo "signoff is not installed" >&2; exit 1; }
 	$(MAKE) --no-print-directory SCOPE=full all
 	@status=0; for name in $(SIGNOFF_FULL); do signoff run signoff/$$name.toml || status=1; done; \
-	    $(EMBER) signoffs -out reports/signoff.md $(SIGNOFF_FULL) || status=1; exit $$status
+	    $(EMBER) verdicts -out reports/signoff.md $(SIGNOFF_FULL) || status=1; exit $$status
 
 pending:
 	$(EMBER) pending signoff/pending

@@ -118,6 +118,6 @@ proc ::ember::checkLimit {command limit} {
     return $limit
 }
 
-foreach part {kit spice netlist ageing/dutytable ageing/profile ageing/occupancy ageing/shifts stats bitcell/plot bitcell/snm bitcell/bitcell pending bitcell/tables bitcell/report checks/reference checks/playback checks/delvto checks/energy char/ratios char/interp char/grid char/cells char/arcs char/nldm char/liberty char/mapping} {
+foreach part {kit spice netlist verdicts ageing/dutytable ageing/profile ageing/occupancy ageing/shifts stats bitcell/plot bitcell/snm bitcell/bitcell pending bitcell/tables bitcell/report checks/reference checks/playback checks/delvto checks/energy char/ratios char/interp char/grid char/cells char/arcs char/nldm char/liberty char/mapping} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
