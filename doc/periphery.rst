@@ -7,9 +7,9 @@ subcircuits, the same ones that signoff simulates. Pin names, directions, functi
 max_capacitance are read from the kit's Liberty of the corner. Every timing, capacitance, power
 and leakage figure comes from our own runs, and none is taken from the kit's tables.
 
-Two corners are built today. The fresh tt corner (1.2 V, 25 C, model section ``mos_tt``) and
-its end-of-life twin ``tt_eol`` (the same models and conditions, with every transistor aged by
-the table method) each hold the four cells below.
+Two corners are built today, the fresh tt corner and its end-of-life twin ``tt_eol``, which
+runs the same models and conditions with every transistor aged by the table method (see End of
+life for both). Each holds the four cells below.
 
 ================== ========================= =========================================
 cell               function                  arcs
@@ -37,14 +37,18 @@ deck. The deck runner also fails on ngspice's "redefinition" warning, which it p
 keeps the first of two subcircuits with one name.
 
 A fresh corner writes zero on every source, and an end-of-life corner writes the shift set of its
-method through ``ageing/shifts.tcl``, the same path as the bit cells. The corners are
+method through ``ageing/shifts.tcl``, the same path as the bit cells. The nominal supply and
+temperature of a corner are those of the kit's Liberty header of its kit corner.
 
-========== ============ ========== ===============================================
-corner     kit corner   shift set  shifts
-========== ============ ========== ===============================================
-``tt``     tt           fresh      none
-``tt_eol`` tt           table      the table's 50:50 row on every transistor
-========== ============ ========== ===============================================
+========== ============ ============= ========== ===========================================
+corner     kit corner   supply, temp  shift set  shifts
+========== ============ ============= ========== ===========================================
+``tt``     tt           1.2 V, 25 C   fresh      none
+``tt_eol`` tt           1.2 V, 25 C   table      the table's 50:50 row on every transistor
+========== ============ ============= ========== ===========================================
+
+The locked corners still to be built are ss (1.08 V, 125 C) and ff (1.32 V, -40 C) with their
+end-of-life twins ``ss_eol`` and ``ff_eol``.
 
 A periphery gate follows logic rather than stored data, so the profile gives its duty from the
 kind of cell and not from the net on the gate. A cell read from the kit's standard-cell file is
@@ -210,27 +214,42 @@ simulation's value.
 Sign-off
 --------
 
-``signoff/periphery.toml`` includes the locked limits and gives each built corner its library.
-``netlist = "build/netlist/{corner}/{cell}.sp"`` names what signoff simulates. ``ember netlist``
-writes these files. At tt each is the kit's subcircuit as the kit gives it. At ``tt_eol`` it is
-the reference netlist of ``checks/reference.tcl``, written from the kit's SPICE and the duty table
-alone, with the cell's name and ports, so signoff's direct runs are runs of the shifts in place
-by code that the characteriser does not share.
-
 signoff reads the libraries with OpenSTA and Yosys, checks the logic of every cell, re-simulates
 every delay and slew table at one grid point and one point between grid points (5% or 2 ps), and
 holds the median error against the kit's own tables to 25% at tt. ``tt_eol`` sets ``unlike_kit``,
-because its tables are meant to differ from the kit's.
+because its tables are meant to differ from the kit's. ``netlist =
+"build/netlist/{corner}/{cell}.sp"`` names what signoff simulates, and ``ember netlist`` writes
+these files. At tt each is the kit's subcircuit as the kit gives it. At ``tt_eol`` it is the
+reference netlist of ``checks/reference.tcl``, written from the kit's SPICE and the duty table
+alone, with the cell's name and ports, so signoff's direct runs are runs of the shifts in place by
+code that the characteriser does not share.
 
-In the clean-clone CI run of commit 1325102 on 2 cores, signoff passed all 162 arcs items of
-the two corners. The largest delay or slew error per cell was -1.82% (inv_4), -0.54% (buf_8),
--1.42% (nand2_1) and -1.70% (nand3_1) at tt, and -1.04%, -1.14%, +1.59% and -2.29% at
-``tt_eol``, each at a point between grid points. The median error against the kit's tables at
-tt was 4.89% over 3,124 entries.
+signoff judges every cell of a configuration at every corner of the limits it includes, and it
+fails a library that holds a cell the configuration does not list. The periphery therefore has
+three configurations.
+
+============================== ================================= ===================================
+configuration                  cells and corners                 run by
+============================== ================================= ===================================
+``signoff/periphery-tt.toml``  every built cell at tt and        CI, with the two faults and the
+                               ``tt_eol`` (locked limits         committed Liberty samples
+                               ``periphery-tt.limits.toml``)
+``periphery-corners.toml``     inv_4, buf_8 and nand2_1 at every CI, on libraries of those three
+                               locked corner                     cells alone (``make libs`` merges
+                                                                 them as ``*_corner_sample.lib``)
+``periphery-full.toml``        every cell at every locked corner ``make signoff-full``
+============================== ================================= ===================================
+
+signoff's lock holds a configuration to the locked limits file of its own name, so the tt pair
+runs as ``periphery-tt`` and not as ``periphery``, which would have to include all six corners.
+The corner sample holds buf_8 beside inv_4 and nand2_1, because ABC refuses a library of fewer
+than three cell classes ("Library with only 2 cell classes cannot be used") and the mapping check
+maps every library of the sample. Corners without a library stand on the pending list. The worst
+arc error of each cell and corner and the kit median of the whole product are in
+``reports/signoff.md``, written by ``make signoff-full``, which names its run.
 
 Two faults plant the shift faults of the bit cells (the NMOS and PMOS rows swapped, and the
 gate-source poles inverted) in a copy of the project, rebuild the ``tt_eol`` Liberty of
 ``sg13g2_inv_4`` alone, merge the corner again and must fail signoff's arcs of that cell at
 ``tt_eol``. They are built on the inverter and not on ``sg13g2_buf_8``, whose two stages nearly
-cancel a swap of the polarities (design review E7). The corners without a library stand on the
-pending list.
+cancel a swap of the polarities (design review E7).
