@@ -22,7 +22,7 @@ proc rounded {errors} {
 test verdicts-read-1 {the small report reads with its name, verdict and checks} -body {
     set report [ember::verdicts::read $smallReport]
     list [dict get $report name] [dict get $report verdict] [dict keys [dict get $report checks]]
-} -result {periphery-small OPEN {lock liberty arcs spec}}
+} -result {periphery-small OPEN {lock liberty arcs spec goals}}
 
 test verdicts-read-2 {a missing report, one that is not JSON, and one without a verdict or checks fail} -body {
     set results {}
@@ -93,14 +93,15 @@ test verdicts-markdown-1 {the report names the run and gives the verdict, the op
     set text [ember::verdicts::markdown [list [ember::verdicts::read $smallReport]] "the make run of 2026-12-21 at commit abc1234"]
     lmap pattern {
         {*the make run of 2026-12-21 at commit abc1234 of `make signoff-full`*}
-        {*| periphery-small | OPEN | pass: lock, arcs; open: liberty; n/a: spec |*}
+        {*| periphery-small | OPEN | pass: lock, arcs, spec; open: liberty; n/a: goals |*}
+        {*| periphery-small | cella_gap | pass | 0.25 mV (at most 10) at tt; 4 values from 0 to 0.25 |*}
         {*| periphery-small | liberty/ss/present | not built yet: ss |*}
         {*| periphery-small | cella | tt | slew/A-Y/rise/between | 97.00 | 100.00 | -3.00% |*}
         {*| periphery-small | cella | tt_eol | delay/A-Y/rise | 50.00 | 49.00 | +2.04% |*}
         {*| periphery-small | cellb | tt | delay/B-Y/fall | 200.00 | 196.00 | +2.04% |*}
         {*| periphery-small | ss | 6.25% |*}
     } {string match $pattern $text}
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 test verdicts-command-1 {the command refuses a report of another configuration and no names} -body {
     set runs [scratch verdicts_runs]

@@ -114,6 +114,16 @@ proc ::ember::verdicts::openItems {report} {
     return $open
 }
 
+# Items of the [[spec]] rows as {row status text}
+proc ::ember::verdicts::specItems {report} {
+    if {![dict exists $report checks spec items]} {
+        return {}
+    }
+    return [lmap item [dict get $report checks spec items] {
+        list [dict get $item name] [dict get $item status] [dict get $item text]
+    }]
+}
+
 proc ::ember::verdicts::checkSummary {report} {
     set groups {}
     dict for {check entry} [dict get $report checks] {
@@ -170,6 +180,21 @@ proc ::ember::verdicts::markdown {reports runName} {
             figure over signoff's ngspice figure less one. The bound is 5% or 2 ps."]\n\n
         append text [::ember::report::markdownTable {configuration cell corner item {table (ps)} {ngspice (ps)} error} \
             $rows {configuration cell corner item}]
+    }
+
+    set rows {}
+    foreach report $reports {
+        foreach item [specItems $report] {
+            lappend rows [list [dict get $report name] {*}$item]
+        }
+    }
+    if {[llength $rows]} {
+        append text "\n## Benches\n\n"
+        append text [::ember::report::prose "Each binding row of the specification, as signoff
+            judged the figures that the benches printed over every corner, supply, age and
+            sample."]\n\n
+        append text [::ember::report::markdownTable {configuration row status {signoff's figure}} \
+            $rows {configuration row status {signoff's figure}}]
     }
 
     set medians {}
