@@ -92,3 +92,31 @@ test sample-8 {the bench refuses a sample count past 200 or below 1 before it lo
         lindex [split $message \n] 0
     }
 } -match glob -result {{ember: *'0'*} {ember: *201*} {ember: *'three'*}}
+
+test sample-9 {the core count ignores OMP_NUM_THREADS and keeps the CPU affinity} -body {
+    set full [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
+    set count [exec env OMP_NUM_THREADS=1 make --no-print-directory -C $root \
+        "--eval=ember-show: ; @echo \$(CORE_COUNT)" ember-show]
+    set pinned [exec env OMP_NUM_THREADS=1 taskset -c 0 make --no-print-directory -C $root \
+        "--eval=ember-show: ; @echo \$(CORE_COUNT)" ember-show]
+    list [expr {$count == $full}] $pinned
+} -result {1 1}
+
+# The plan rule of the Makefile, run in a scratch folder of its own
+proc planRun {dir args} {
+    exec make --no-print-directory -f [file join $::root Makefile] -C $dir {*}$args build/bitcell/plan.txt 2>@1
+    return [file join $dir build bitcell plan.txt]
+}
+
+test sample-10 {the plan file is rewritten only when the sample counts change} -body {
+    set dir [scratch sample_plan]
+    set path [planRun $dir]
+    set first [ember::readFile $path]
+    file mtime $path 1000000000
+    planRun $dir
+    set kept [file mtime $path]
+    planRun $dir SAMPLES=7
+    list $first $kept [expr {[file mtime $path] > 1000000000}] [ember::readFile $path]
+} -result {{tt:50 ss:10 ff:10 sf:10 fs:10
+} 1000000000 1 {tt:7 ss:7 ff:7 sf:7 fs:7
+}}
