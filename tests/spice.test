@@ -113,11 +113,20 @@ test spice-batch-3 {a job count of 0, -1 or 1.5 fails, and a folder without .spi
         [catch {ember::spice::runMany [list [list $bare deck.sp]] 1} message] [string match "*has no .spiceinit" $message]
 } -result {1 1 1 1 1}
 
-test spice-batch-4 {a status of a code and milliseconds reads, and a garbled or missing one fails} -body {
+test spice-batch-4 {a status of a code, milliseconds and the run's token reads, and a garbled or missing one fails} -body {
     set dir [scratch spice_batch_status]
     set results {}
-    foreach {name text} {good "0 7214\n" failed "3 12\n" one "0\n" word "zero 12\n" three "0 1 2\n" empty ""} {
-        lappend results [catch {ember::spice::readStatus [writeText [file join $dir $name.status] $text]} message] $message
+    foreach {name text} {good "0 7214 run-1\n" failed "3 12 run-1\n" one "0\n" word "zero 12 run-1\n" four "0 1 run-1 2\n" empty ""} {
+        lappend results [catch {ember::spice::readStatus [writeText [file join $dir $name.status] $text] run-1} message] $message
     }
-    list {*}$results [catch {ember::spice::readStatus [file join $dir none.status]}]
-} -match glob -result {0 {0 7.214} 0 {3 0.012} 1 {status file */one.status is garbled: 0} 1 {status file */word.status is garbled: zero 12} 1 {status file */three.status is garbled: 0 1 2} 1 {status file */empty.status is garbled: } 1}
+    list {*}$results [catch {ember::spice::readStatus [file join $dir none.status] run-1} message] $message
+} -match glob -result {0 {0 7.214} 0 {3 0.012} 1 {status file */one.status is garbled: 0} 1 {status file */word.status is garbled: zero 12 run-1} 1 {status file */four.status is garbled: 0 1 run-1 2} 1 {status file */empty.status is garbled: } 1 {status file */none.status cannot be read}}
+
+test spice-batch-5 {a status without a token or with another run's token fails and names its file} -body {
+    set dir [scratch spice_batch_token]
+    set results {}
+    foreach {name text} {bare "0 7214\n" other "0 7214 run-2\n" prefix "0 7214 run-10\n"} {
+        lappend results [catch {ember::spice::readStatus [writeText [file join $dir $name.status] $text] run-1} message] $message
+    }
+    set results
+} -match glob -result {1 {status file */bare.status has no run token} 1 {status file */other.status belongs to another run: token run-2, not run-1} 1 {status file */prefix.status belongs to another run: token run-10, not run-1}}

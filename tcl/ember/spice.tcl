@@ -21,6 +21,39 @@ namespace eval ::ember::spice {
         {cannot open}
         {not found}
     }
+
+    # The shell around one ngspice run. setsid makes the run a process group
+    # of its own, and the shell's stdin is a pipe that only the runner holds.
+    # When the runner dies by any signal that pipe ends and the watcher kills
+    # the group, because Tcl cannot catch the signal itself.
+    variable wrapper {
+        cd "$1" || exit 1
+        started=$(date +%s%N)
+
+        # A background job reads /dev/null unless told otherwise, so the
+        # watcher gets the pipe through fd 3. ngspice's stderr goes to its
+        # own file, because its notes would otherwise break into the
+        # buffered result lines on stdout.
+        exec 3<&0
+        ngspice -b "$2" > "$3.log" 2> "$3.err" < /dev/null 3<&- &
+        spice=$!
+        { read -r line <&3; kill -KILL 0; } > /dev/null 2>&1 &
+        watcher=$!
+        exec 3<&-
+
+        wait $spice
+        code=$?
+        kill -KILL $watcher 2> /dev/null
+        wait $watcher 2> /dev/null
+
+        # status last, under the run's token
+        if [ -n "$4" ]; then
+            echo $code $(( ($(date +%s%N) - started) / 1000000 )) "$4" > "$3.status.$4"
+            mv "$3.status.$4" "$3.status"
+        fi
+        exit $code
+    }
+    variable launched 0
 }
 
 proc ::ember::spice::fill {template values} {
@@ -50,17 +83,14 @@ proc ::ember::spice::prepare {dir} {
 
 proc ::ember::spice::run {dir deck} {
     set dir [ready $dir]
-    # stderr goes to its own file, because its notes would otherwise break
-    # into the buffered result lines on stdout
-    set log [file join $dir [file rootname $deck].log]
-    set errors [file join $dir [file rootname $deck].err]
-    set here [pwd]
-    cd $dir
+    set channel [launch $dir $deck ""]
     try {
-        set status [catch {exec ngspice -b $deck >$log 2>$errors} message]
-    } finally {
-        cd $here
+        read $channel
+    } on error {message options} {
+        catch {close $channel}
+        return -options $options $message
     }
+    set status [catch {close $channel} message]
     return [check $dir $deck $status $message]
 }
 
@@ -74,82 +104,121 @@ proc ::ember::spice::ready {dir} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not installed"
     }
+    if {[auto_execok setsid] eq ""} {
+        error "setsid is not installed"
+    }
     return $dir
 }
 
+# One deck started in a process group of its own, as a channel that reaches
+# end of file when the run is over. The old log, errors and status are
+# removed first, so that an earlier run that is still going writes to
+# unlinked files and never into this run's.
+proc ::ember::spice::launch {dir deck token} {
+    variable wrapper
+    set base [file rootname $deck]
+    foreach extension {log err status} {
+        file delete -force [file join $dir $base.$extension]
+    }
+    return [open |[list setsid sh -c $wrapper sh $dir $deck $base $token] r+]
+}
+
+proc ::ember::spice::newToken {} {
+    variable launched
+    return [pid]-[clock microseconds]-[incr launched]
+}
+
 # Several decks at once, at most jobs running, each {dir deck}. Each run's
-# shell writes its exit status and milliseconds last, so a status file marks
-# a finished run. The results come back in the order given as {log seconds},
-# and every failed run is named.
+# shell writes its exit status, milliseconds and token last. The results
+# come back in the order given as {log seconds}, and every failed run is
+# named. A failure carries {EMBER RUNS outcomes} as its error code, one
+# {failed log} a run, with the log only where the status is the run's own.
 proc ::ember::spice::runMany {runs jobs {poll 100}} {
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "the job count must be a whole number from 1, not '$jobs'"
     }
     set waiting {}
+    set tokens {}
     foreach run $runs {
         lassign $run dir deck
-        set dir [ready $dir]
-        file delete -force [file join $dir [file rootname $deck].status]
-        lappend waiting [list $dir $deck]
+        lappend waiting [list [ready $dir] $deck]
+        lappend tokens [newToken]
     }
+
+    set next 0
     set running {}
-    set finished {}
-    while {[llength $waiting] || [llength $running]} {
-        while {[llength $running] < $jobs && [llength $waiting]} {
-            set waiting [lassign $waiting run]
-            lassign $run dir deck
-            set base [file rootname $deck]
-            exec sh -c {cd "$1" && { started=$(date +%s%N); ngspice -b "$2" > "$3.log" 2> "$3.err"; \
-                echo $? $(( ($(date +%s%N) - started) / 1000000 )) > "$3.status.partial"; \
-                mv "$3.status.partial" "$3.status"; }} sh $dir $deck $base &
-            lappend running $run
-        }
-        after $poll
-        set still {}
-        foreach run $running {
-            lassign $run dir deck
-            if {[file exists [file join $dir [file rootname $deck].status]]} {
-                lappend finished $run
-            } else {
-                lappend still $run
+    try {
+        while {$next < [llength $waiting] || [dict size $running]} {
+            while {[dict size $running] < $jobs && $next < [llength $waiting]} {
+                lassign [lindex $waiting $next] dir deck
+                set channel [launch $dir $deck [lindex $tokens $next]]
+                chan configure $channel -blocking 0
+                dict set running $next $channel
+                incr next
+            }
+            after $poll
+            dict for {index channel} $running {
+                read $channel
+                if {[eof $channel]} {
+                    chan configure $channel -blocking 1
+                    catch {close $channel}
+                    dict unset running $index
+                }
             }
         }
-        set running $still
+    } finally {
+        # closing the pipe ends a run that is still going
+        dict for {index channel} $running {
+            catch {close $channel}
+        }
     }
 
     set logs {}
     set failed {}
-    foreach run $runs {
+    set outcomes {}
+    foreach run $waiting token $tokens {
         lassign $run dir deck
-        set dir [file normalize $dir]
-        if {[catch {readStatus [file join $dir [file rootname $deck].status]} status]} {
+        set base [file rootname $deck]
+        if {[catch {readStatus [file join $dir $base.status] $token} status]} {
             lappend failed $status
-            lappend logs {}
+            lappend outcomes [list 1 ""]
             continue
         }
         lassign $status code seconds
         if {[catch {check $dir $deck [expr {$code != 0}] "exit status $code"} text]} {
+            set path [file join $dir $base.log]
             lappend failed $text
-            lappend logs {}
+            lappend outcomes [list 1 [expr {[file exists $path] ? [::ember::readFile $path] : ""}]]
         } else {
             lappend logs [list $text $seconds]
+            lappend outcomes [list 0 $text]
         }
     }
     if {[llength $failed]} {
-        error "[llength $failed] of [llength $runs] runs failed:\n[join $failed \n]"
+        error "[llength $failed] of [llength $runs] runs failed:\n[join $failed \n]" "" [list EMBER RUNS $outcomes]
     }
     return $logs
 }
 
-# exit code and seconds of a finished run
-proc ::ember::spice::readStatus {path} {
+# Exit code and seconds of a finished run. A status without the run's own
+# token was written by another run, maybe an orphan in the same folder.
+proc ::ember::spice::readStatus {path token} {
     if {![file readable $path]} {
         error "status file $path cannot be read"
     }
     set words [regexp -all -inline {\S+} [::ember::readFile $path]]
-    lassign $words code milliseconds
-    if {[llength $words] != 2 || ![string is integer -strict $code] || ![string is integer -strict $milliseconds]} {
+    lassign $words code milliseconds owner
+    if {![string is integer -strict $code] || ![string is integer -strict $milliseconds]} {
         error "status file $path is garbled: [join $words]"
+    }
+    if {[llength $words] == 2} {
+        error "status file $path has no run token"
+    }
+    if {[llength $words] != 3} {
+        error "status file $path is garbled: [join $words]"
+    }
+    if {$owner ne $token} {
+        error "status file $path belongs to another run: token $owner, not $token"
     }
     return [list $code [expr {$milliseconds / 1000.0}]]
 }

@@ -448,14 +448,19 @@ proc ::ember::char::measureArc {dir info arc grid corner} {
         lappend names [arcName $info $arc $state]
     }
 
-    if {[catch {::ember::spice::runMany $runs [::ember::bitcell::jobs]} logs]} {
+    # A failed run's log comes from the runner, which reads a log only under
+    # a status of that run's own. Any other error leaves every state failed.
+    if {[catch {::ember::spice::runMany $runs [::ember::bitcell::jobs]} logs options]} {
+        set code [dict get $options -errorcode]
+        if {[lrange $code 0 1] eq {EMBER RUNS} && [llength [lindex $code 2]] == [llength $runs]} {
+            set outcomes [lindex $code 2]
+        } else {
+            set outcomes [lrepeat [llength $runs] {1 {}}]
+        }
         set failures {}
-        foreach run $runs name $names {
-            set runDir [lindex $run 0]
-            if {[catch {::ember::spice::readStatus [file join $runDir arc.status]} status]
-                    || [lindex $status 0] != 0 || [catch {::ember::spice::check $runDir arc.sp 0 ""}]} {
-                set path [file join $runDir arc.log]
-                set log [expr {[file exists $path] ? [::ember::readFile $path] : ""}]
+        foreach outcome $outcomes name $names {
+            lassign $outcome failed log
+            if {$failed} {
                 lappend failures "$name: [failedPoint $log $grid]"
             }
         }
