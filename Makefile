@@ -238,7 +238,7 @@ check-cet-map: | deps
 
 # one interpreter a test file, run side by side, then one summary
 # The slowest files start first.
-TEST_SLOW := calibration.test occupancy.test bitcell.test playback.test char_centre.test char_template.test
+TEST_SLOW := calibration.test occupancy.test bitcell.test playback.test char_centre.test char_template.test kill.test
 TEST_FILES := $(TEST_SLOW) $(filter-out $(TEST_SLOW),$(notdir $(wildcard tests/*.test)))
 TEST_RESULTS := build/tests/results
 

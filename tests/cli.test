@@ -12,7 +12,7 @@ test cli-command-1 {no command prints the usage} -body {
 
 test cli-command-2 {an unknown command is named} -body {
     ember bogus
-} -result {1 {ember: unknown command bogus (the commands are bitcell, bench, pending, report, plot, reference, playback, delvto, occupancy, char, merge, mapping, netlist, energy, ratios, and help)}}
+} -result {1 {ember: unknown command bogus (the commands are bitcell, bench, pending, report, plot, reference, playback, delvto, occupancy, char, merge, mapping, netlist, energy, ratios, verdicts, and help)}}
 
 test cli-command-3 {help and -h print the usage and exit 0, and the usage gives the build/ defaults} -body {
     lmap word {help -h} {

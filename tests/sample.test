@@ -2,9 +2,12 @@
 
 set root [file dirname $here]
 
+# A child make starts clean, whether or not the tests run under make's jobserver
+set cleanMake [list env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL]
+
 # A Makefile function or variable as make expands it, for the given scope
 proc makeValue {text {scope ""} args} {
-    set arguments [list make --no-print-directory -C $::root {*}$args]
+    set arguments [list {*}$::cleanMake make --no-print-directory -C $::root {*}$args]
     if {$scope ne ""} {
         lappend arguments SCOPE=$scope
     }
@@ -14,7 +17,7 @@ proc makeValue {text {scope ""} args} {
 
 # Commands that make would run for a target from an empty build
 proc makeCommands {target {scope ""}} {
-    set arguments [list make --no-print-directory -C $::root -B -n]
+    set arguments [list {*}$::cleanMake make --no-print-directory -C $::root -B -n]
     if {$scope ne ""} {
         lappend arguments SCOPE=$scope
     }
@@ -95,16 +98,17 @@ test sample-8 {the bench refuses a sample count past 200 or below 1 before it lo
 
 test sample-9 {the core count ignores OMP_NUM_THREADS and keeps the CPU affinity} -body {
     set full [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
-    set count [exec env OMP_NUM_THREADS=1 make --no-print-directory -C $root \
+    set count [exec {*}$cleanMake OMP_NUM_THREADS=1 make --no-print-directory -C $root \
         "--eval=ember-show: ; @echo \$(CORE_COUNT)" ember-show]
-    set pinned [exec env OMP_NUM_THREADS=1 taskset -c 0 make --no-print-directory -C $root \
+    set pinned [exec {*}$cleanMake OMP_NUM_THREADS=1 taskset -c 0 make --no-print-directory -C $root \
         "--eval=ember-show: ; @echo \$(CORE_COUNT)" ember-show]
     list [expr {$count == $full}] $pinned
 } -result {1 1}
 
 # The plan rule of the Makefile, run in a scratch folder of its own
 proc planRun {dir args} {
-    exec make --no-print-directory -f [file join $::root Makefile] -C $dir {*}$args build/bitcell/plan.txt 2>@1
+    exec {*}$::cleanMake make --no-print-directory -f [file join $::root Makefile] -C $dir {*}$args \
+        build/bitcell/plan.txt 2>@1
     return [file join $dir build bitcell plan.txt]
 }
 
