@@ -124,3 +124,23 @@ test sample-10 {the plan file is rewritten only when the sample counts change} -
 } -result {{tt:50 ss:10 ff:10 sf:10 fs:10
 } 1000000000 1 {tt:7 ss:7 ff:7 sf:7 fs:7
 }}
+
+test sample-11 {the cell lists of a corner change only with the cells, so a merged library follows them} -body {
+    set dir [scratch sample_cells]
+    set results {}
+    foreach {target override} {
+        build/lib/tt/cells.txt LEFT_OUT_tt=sg13g2_buf_8
+        build/lib/tt_eol/corner_cells.txt SAMPLE_CORNER_CELLS=sg13g2_inv_4
+    } {
+        set make [list {*}$cleanMake make --no-print-directory -f [file join $root Makefile] -C $dir]
+        exec {*}$make $target 2>@1
+        set path [file join $dir $target]
+        set first [string trim [ember::readFile $path]]
+        file mtime $path 1000000000
+        exec {*}$make $target 2>@1
+        set kept [file mtime $path]
+        exec {*}$make $override $target 2>@1
+        lappend results $first $kept [expr {[file mtime $path] > 1000000000}] [string trim [ember::readFile $path]]
+    }
+    set results
+} -result {{sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nand3_1} 1000000000 1 {sg13g2_inv_4 sg13g2_nand2_1 sg13g2_nand3_1} {sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1} 1000000000 1 sg13g2_inv_4}
