@@ -13,9 +13,9 @@ EMBER := $(TCLSH) bin/ember
 
 CORNERS := tt ss ff sf fs
 BITCELLS := sram6t sram8t
-# what the decks run, so that an edit of the report or the plots remakes no deck
-SOURCES := bin/ember $(wildcard tcl/ember/*.tcl tcl/ember/ageing/*.tcl) \
-    $(addprefix tcl/ember/bitcell/,bitcell.tcl snm.tcl) decks/bitcell.sp
+# what the decks run, so that an edit of a report or the plots remakes no deck
+SOURCES := bin/ember $(filter-out tcl/ember/verdicts.tcl,$(wildcard tcl/ember/*.tcl)) \
+    $(wildcard tcl/ember/ageing/*.tcl) $(addprefix tcl/ember/bitcell/,bitcell.tcl snm.tcl) decks/bitcell.sp
 
 .PHONY: all sample deps bitcells report report-sample test signoff signoff-full pending clean checks check-reference check-playback check-second-simulation cet-map check-cet-map libs liberty-sample check-mapping check-energy periphery-report periphery-report-sample
 
@@ -30,13 +30,25 @@ all: report libs periphery-report
 SAMPLE_COUNT := 3
 SAMPLE_PAIR := tt tt_eol
 SAMPLE_CORNER_CELLS := sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1
-SCOPE ?= full
+
+# The scope comes from the command line or the goal sample, never from the
+# environment, so that a plain make always builds the whole product.
+ifneq ($(origin SCOPE),command line)
+SCOPE := $(if $(filter sample,$(MAKECMDGOALS)),sample,full)
+endif
 ifeq ($(filter $(SCOPE),full sample),)
 $(error SCOPE is '$(SCOPE)', and must be full or sample)
 endif
+ifneq ($(and $(filter sample,$(MAKECMDGOALS)),$(filter full,$(SCOPE))),)
+$(error the goal sample cannot run with SCOPE=full)
+endif
+ifneq ($(SAMPLES),)
+ifeq ($(shell [ "$(SAMPLES)" -ge 1 ] 2>/dev/null && [ "$(SAMPLES)" -le 200 ] && echo whole),)
+$(error SAMPLES is '$(SAMPLES)', and must be a whole number from 1 to 200)
+endif
+endif
 
-sample:
-	$(MAKE) --no-print-directory SCOPE=sample all
+sample: all
 
 deps:
 	bash tools/install_deps.sh
@@ -135,11 +147,10 @@ corner_cells = $(filter $(SAMPLE_CORNER_CELLS),$(call lib_cells,$(1)))
 CORNER_SAMPLE_LIBS := $(foreach corner,$(LIB_CORNERS),build/lib/$(corner)/ember_margin_$(corner)_corner_sample.lib)
 
 # The end-of-life tables also follow the shift path and the duty table.
-CORNER_INPUTS_tt :=
-CORNER_INPUTS_tt_eol := $(wildcard tcl/ember/ageing/*.tcl) data/duty_table.tsv
+corner_inputs = $(if $(filter %_eol,$(1)),$(wildcard tcl/ember/ageing/*.tcl) data/duty_table.tsv)
 
 define lib_rule
-build/lib/$(1)/cells/%.lib: $(CHAR_SOURCES) $(CORNER_INPUTS_$(1)) data/grids/%.tcl | deps
+build/lib/$(1)/cells/%.lib: $(CHAR_SOURCES) $(call corner_inputs,$(1)) data/grids/%.tcl | deps
 	$$(EMBER) char -cell $$* -corner $(1)
 
 build/lib/$(1)/ember_margin_$(1).lib: $(foreach cell,$(call lib_cells,$(1)),build/lib/$(1)/cells/$(cell).lib) build/lib/$(1)/cells.txt
@@ -257,6 +268,9 @@ $(TEST_RESULTS)/%.record: tests/%.test
 SIGNOFF_SAMPLE := bitcells periphery-tt periphery-corners
 SIGNOFF_FULL := bitcells-full periphery-full
 
+# A report.json of an earlier run is removed before each run, and verdicts
+# refuses any report older than the stamp, so a run that signoff could not
+# finish never reaches the report with an old verdict.
 signoff:
 	@command -v signoff >/dev/null || { echo "signoff is not installed" >&2; exit 1; }
 	$(MAKE) --no-print-directory SCOPE=sample bitcells libs
@@ -264,9 +278,12 @@ signoff:
 
 signoff-full:
 	@command -v signoff >/dev/null || { echo "signoff is not installed" >&2; exit 1; }
-	$(MAKE) --no-print-directory SCOPE=full all
-	@status=0; for name in $(SIGNOFF_FULL); do signoff run signoff/$$name.toml || status=1; done; \
-	    $(EMBER) verdicts -out reports/signoff.md $(SIGNOFF_FULL) || status=1; exit $$status
+	@mkdir -p build/signoff && touch build/signoff/full.stamp
+	$(MAKE) --no-print-directory SCOPE=full all checks
+	@status=0; for name in $(SIGNOFF_FULL); do rm -f build/signoff/$$name/report.json; \
+	    signoff run signoff/$$name.toml || status=1; done; \
+	    $(EMBER) verdicts -out reports/signoff.md -since build/signoff/full.stamp $(SIGNOFF_FULL) || status=1; \
+	    exit $$status
 
 pending:
 	$(EMBER) pending signoff/pending

@@ -965,10 +965,10 @@ and stay open until it lands.
      - high
      - CI takes whole corner pairs. ``signoff/periphery-tt.toml`` holds every built cell at tt
        and ``tt_eol`` on the locked ``periphery-tt.limits.toml``, ``signoff/periphery-corners.toml``
-       holds inv_4 and nand2_1 at every locked corner, and the sample is one list in the Makefile
-       (``SAMPLE_PAIR``, ``SAMPLE_CORNER_CELLS``, ``SAMPLE_COUNT``).
+       holds inv_4, buf_8 and nand2_1 at every locked corner (S1), and the sample is one list in
+       the Makefile (``SAMPLE_PAIR``, ``SAMPLE_CORNER_CELLS``, ``SAMPLE_COUNT``).
      - ``make check-mapping`` in CI maps the predecoder with every library of the sample;
-       ``sample-1`` to ``sample-8``
+       ``sample-1`` to ``sample-16``
    * - R35 (D)
      - A commit hash in the written Liberty makes the committed sample differ from every
        rebuild, so ``[[rebuilt]]`` would fail at each landing.
@@ -983,3 +983,118 @@ and stay open until it lands.
      - the budget counts run-points, CI builds the fixed sample, and the whole product is signed
        off by ``make signoff-full`` outside CI.
      - the 2-core CI runs of issue 25 and their stage seconds
+
+The CI sample, as built
+-----------------------
+
+The rows S1 to S5 were found while the sample was built, each by the run that the row names. The
+built change at commit 875f701 was then given to a reader who had no part in it, with the
+requirements of the sample, and tried in its own clones (T1 to T7). The reader ran ``.ci/run``
+on 2 cores of a fresh clone, the scope switches, a fault build, a stand-in for a signoff run
+that cannot read its configuration, and the deviations S1, S3 and S4 again, and judged those
+three sound. A whole ``make signoff-full`` and any build at ss were not part of that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - S1
+     - A library of inv_4 and nand2_1 alone cannot be mapped. ``ember mapping`` on the two cells
+       at tt stopped in ABC with "Library with only 2 cell classes cannot be used" and "Current
+       library is not available", so the corner sample as planned would write unmappable libraries
+       at ss, ff, ss_eol and ff_eol.
+     - high
+     - buf_8 joins the corner sample, the cheapest third cell class (108 run-points a corner
+       against 396 for nand3_1). With inv_4, buf_8 and nand2_1 the predecoder maps to 8 inv_4
+       and 8 nand2_1.
+     - ``make check-mapping`` on the corner-sample libraries of tt and ``tt_eol``; ``sample-3``
+   * - S2
+     - ABC exits with a segmentation fault (code 139) on a library of inv_4, nand2_1 and nand3_1
+       alone, in three runs of ``ember mapping`` on such a merged tt library at commit 2e6d8f2.
+     - low
+     - none in the project, because no written library holds exactly those cells. It is a fault
+       of the installed ABC, which we did not reduce further.
+     - none
+   * - S3
+     - signoff's lock holds a configuration to the locked limits file of its own name. A
+       ``signoff/periphery.toml`` on ``periphery-tt.limits.toml`` alone failed the lock ("1
+       locked limits files of this name are not included"), and with both files included it
+       judges all six corners.
+     - medium
+     - the tt pair runs as ``signoff/periphery-tt.toml``, which lists the built cells. The
+       locked rows ``periphery:...`` that no configuration uses any more are dropped.
+     - the lock check of CI's ``signoff run signoff/periphery-tt.toml``; ``sample-7``
+   * - S4
+     - signoff fails a library that holds a cell its configuration does not list ("2 cells of
+       the lib are not in library.cells, and so are unchecked"), so ``periphery-corners`` could
+       not judge the pair libraries of four cells.
+     - medium
+     - ``make libs`` merges a library of the corner cells alone at every corner
+       (``ember_margin_CORNER_corner_sample.lib``), which ``periphery-corners`` judges
+     - CI's ``signoff run signoff/periphery-corners.toml``; ``sample-6``
+   * - S5
+     - A merged library did not follow a change of its cell list. Its prerequisites were the
+       per-cell files alone, all older than the merged file, so adding buf_8 to the corner
+       sample left the library of two cells in place.
+     - medium
+     - each merged library also depends on a file of its cell list, rewritten only when the list
+       changes, as the bit-cell plan file is
+     - ``sample-10``, ``sample-11``
+   * - T1
+     - ``.ci/run`` on a fresh clone at commit 7ab6767 stopped after the tests with 2 failed:
+       ``cli-command-2`` did not expect the new command ``verdicts``, and ``sample-9`` failed on
+       make's warning "-j1 forced in makefile" under the jobserver of ``make test``.
+     - high
+     - the expected command list names ``verdicts``, and the child makes of ``sample.test``
+       start without ``MAKEFLAGS``
+     - ``cli-command-2``, ``sample-9``; the 2-core CI runs of issue 25
+   * - T2
+     - When signoff cannot read a configuration it leaves the old ``report.json`` in place, so
+       ``make signoff-full`` wrote the verdict of an earlier run into ``reports/signoff.md``.
+     - medium
+     - the recipe removes each ``report.json`` before its run and stamps the start, and
+       ``ember verdicts -since`` refuses a report older than the stamp
+     - ``verdicts-command-3``
+   * - T3
+     - ``tcl/ember/verdicts.tcl`` sat under the Makefile's wildcard of the core, so an edit of
+       the report writer remade all 200 bit-cell decks.
+     - medium
+     - the deck rules leave the report writers out
+     - ``sample-14``
+   * - T4
+     - Nothing tied the Makefile's library corners to the configurations, so a corner built
+       before its ``[[corner]]`` entries would stay OPEN and green, never judged. The aged
+       corners' inputs were listed by hand per corner, and ``make signoff-full`` ran none of our
+       checks on the whole product.
+     - medium
+     - every library corner must have its libraries in the periphery configurations and no
+       "not built yet" row, an end-of-life corner of any name takes the shift path and the duty
+       table as inputs, and ``make signoff-full`` runs ``make checks`` on the whole product
+     - ``sample-15``, ``sample-16``
+   * - T5
+     - ``make sample check-mapping`` ran two makes of different scopes over the same files at
+       once, and ``ember char`` for buf_8 ran twice side by side.
+     - low
+     - the goal ``sample`` sets the scope of the whole make and builds ``all`` in it
+     - ``sample-12``
+   * - T6
+     - The run name of ``reports/signoff.md`` did not count edits under ``signoff/`` or
+       ``tests/faults/``.
+     - low
+     - the sign-off report counts both
+     - ``verdicts-run-1``
+   * - T7
+     - ``SCOPE=sample`` in the environment narrowed a plain ``make``, ``SAMPLES=abc`` failed
+       only in the plots, a failed CI stage printed no stage seconds, the report left out the
+       checks that did not run, and three files still named ``periphery.toml`` or inv_4 and
+       nand2_1 alone.
+     - low
+     - the scope is taken from the command line or the goal only, ``SAMPLES`` must be a whole
+       number from 1 to 200, ``.ci/run`` prints the stages on any exit, the report names the
+       checks that did not run, and the texts are mended
+     - ``sample-12``, ``sample-13``, ``verdicts-markdown-2``

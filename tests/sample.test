@@ -144,3 +144,64 @@ test sample-11 {the cell lists of a corner change only with the cells, so a merg
     }
     set results
 } -result {{sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nand3_1} 1000000000 1 {sg13g2_inv_4 sg13g2_nand2_1 sg13g2_nand3_1} {sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand2_1} 1000000000 1 sg13g2_inv_4}
+
+test sample-12 {the scope comes from the command line or the goal sample, never from the environment} -body {
+    set fromEnvironment [exec env SCOPE=sample {*}$cleanMake make --no-print-directory -C $root \
+        "--eval=ember-show: ; @echo \$(SCOPE) \$(call occupancy_count,tt)" ember-show]
+    set fromGoal [exec {*}$cleanMake make --no-print-directory -C $root -B -n sample 2>@1]
+    list $fromEnvironment [dict size [occupancyDecks [split $fromGoal \n]]] \
+        [catch {exec {*}$cleanMake make --no-print-directory -C $root -n SCOPE=full sample 2>@1} message] \
+        [string match "*the goal sample cannot run with SCOPE=full*" $message]
+} -result {{full 50} 10 1 1}
+
+test sample-13 {SAMPLES must be a whole number from 1 to 200} -body {
+    set results {}
+    foreach value {1 200 0 201 abc 2.5} {
+        lappend results $value [catch {makeValue {$(call occupancy_count,ss)} sample SAMPLES=$value} message]
+    }
+    list $results [string match "*SAMPLES is '2.5', and must be a whole number from 1 to 200*" $message]
+} -result {{1 0 200 0 0 1 201 1 abc 1 2.5 1} 1}
+
+test sample-14 {an edit of a report, the plots or the sign-off report remakes no bit-cell deck} -body {
+    catch {exec {*}$cleanMake make --no-print-directory -C $root -pqn 2>@1} database
+    set inputs {}
+    foreach line [split $database \n] {
+        if {[string match "build/bitcell/tt/sram6t/fresh/samples.tsv: *" $line]} {
+            set inputs [lrange [split [lindex [split $line |] 0]] 1 end]
+        }
+    }
+    list [llength $inputs] [lmap file {tcl/ember/verdicts.tcl tcl/ember/bitcell/report.tcl tcl/ember/bitcell/tables.tcl
+        tcl/ember/bitcell/plot.tcl tcl/ember/bitcell/bitcell.tcl tcl/ember/bitcell/snm.tcl tcl/ember/spice.tcl} {
+        expr {$file in $inputs}
+    }]
+} -match glob -result {* {0 0 0 0 1 1 1}}
+
+test sample-15 {an end-of-life corner of any name follows the shift path and the duty table, a fresh one does not} -body {
+    list [expr {[makeValue {$(words $(call corner_inputs,tt_eol))}] > 1}] \
+        [makeValue {$(filter data/duty_table.tsv,$(call corner_inputs,ss_eol))}] [makeValue {"<$(call corner_inputs,ss)>"}]
+} -result {1 data/duty_table.tsv <>}
+
+# [[corner]] names with a lib in one configuration
+proc cornersWithLib {name} {
+    set corners {}
+    foreach block [lrange [split [ember::readFile [file join $::root signoff $name.toml]] \[] 1 end] {
+        if {[regexp {^\[corner\]\]\s*\nname = "([^"]+)"\s*\nlib = } "\[$block" -> corner]} {
+            lappend corners $corner
+        }
+    }
+    return $corners
+}
+
+test sample-16 {every library corner has its libraries in the periphery configurations and no row that says it is not built} -body {
+    set corners [makeValue {$(LIB_CORNERS)}]
+    set pair [makeValue {$(SAMPLE_PAIR)}]
+    set pending [ember::readFile [file join $root signoff pending]]
+    set results {}
+    foreach corner $corners {
+        lappend results $corner [expr {$corner in [cornersWithLib periphery-corners]}] \
+            [expr {$corner in [cornersWithLib periphery-full]}] \
+            [expr {$corner ni $pair || $corner in [cornersWithLib periphery-tt]}] \
+            [regexp -line "^periphery\[^:\]*:liberty:$corner/present\\s" $pending]
+    }
+    set results
+} -result {tt 1 1 1 0 tt_eol 1 1 1 0}

@@ -122,3 +122,47 @@ test verdicts-command-2 {the command writes the report of a configuration} -body
     exec tclsh $ember verdicts -runs $runs -out [file join $runs signoff.md] -run "a test run" periphery-small
     lindex [split [ember::readFile [file join $runs signoff.md]] \n] 0
 } -result {# Sign-off of the whole product}
+
+test verdicts-command-3 {a report older than the run's start stamp is refused, a newer one taken} -body {
+    set runs [scratch verdicts_stamp]
+    file mkdir [file join $runs periphery-small]
+    set report [file join $runs periphery-small report.json]
+    file copy $smallReport $report
+    set stamp [writeText [file join $runs full.stamp] ""]
+    set ember [file join [file dirname $here] bin ember]
+    set results {}
+    foreach {reportTime stampTime} {1000000000 1000000001 1000000001 1000000000} {
+        file mtime $report $reportTime
+        file mtime $stamp $stampTime
+        lappend results [catch {exec tclsh $ember verdicts -runs $runs -out [file join $runs out.md] -run "a test run" \
+            -since $stamp periphery-small} message] [string match "*is older than*so it is not the report of this run*" $message]
+    }
+    lappend results [catch {exec tclsh $ember verdicts -runs $runs -since [file join $runs none.stamp] periphery-small} message] \
+        [string match "*does not exist*" $message]
+} -result {1 1 0 0 1 1}
+
+test verdicts-markdown-2 {checks that did not run are named with the verdict} -body {
+    set report [ember::verdicts::read [damagedReport notrun {"not_run": []} {"not_run": ["arcs", "reference"]}]]
+    string match "*| periphery-small | OPEN | pass: lock, arcs, spec; open: liberty; n/a: goals; not run: arcs, reference |*" \
+        [ember::verdicts::markdown [list $report] "a test run"]
+} -result 1
+
+test verdicts-run-1 {an edit of a configuration, the pending list or a fault marks the run, which the bit-cell report does not count} -body {
+    set dir [scratch verdicts_run]
+    foreach file {bin/ember signoff/pending signoff/periphery-tt.toml tests/faults/a.patch} {
+        file mkdir [file dirname [file join $dir $file]]
+        writeText [file join $dir $file] "first\n"
+    }
+    exec git -c init.defaultBranch=main init -q $dir 2>@1
+    exec git -C $dir add -A 2>@1
+    exec git -C $dir -c user.name=tests -c user.email=tests@localhost -c commit.gpgsign=false commit -q -m first 2>@1
+    set table [writeText [file join $dir report.json] "{}\n"]
+    set names {}
+    foreach file {signoff/pending signoff/periphery-tt.toml tests/faults/a.patch} {
+        writeText [file join $dir $file] "second\n"
+        lappend names [string match "*with local changes" [ember::report::runName $dir $table $ember::verdicts::sourcePaths]] \
+            [string match "*with local changes" [ember::report::runName $dir $table]]
+        writeText [file join $dir $file] "first\n"
+    }
+    set names
+} -result {1 0 1 0 1 0}

@@ -5,6 +5,11 @@ package require json
 namespace eval ::ember::verdicts {
     variable verdicts {PASS OPEN FAIL PARTIAL ERROR}
     variable statuses {pass fail open n/a}
+
+    # A change under any of these marks the run as having local changes. The
+    # configurations, the pending list and the faults are among them, because
+    # each changes what signoff judges.
+    variable sourcePaths {bin tcl decks cells data Makefile signoff tests/faults}
 }
 
 # One report.json as a dict, refused when it is not signoff's
@@ -149,6 +154,9 @@ proc ::ember::verdicts::markdown {reports runName} {
             if {![dict exists $groups $status]} continue
             string cat $status ": " [join [dict get $groups $status] ", "]
         }]
+        if {[dict exists $report not_run] && [llength [dict get $report not_run]]} {
+            lappend words "not run: [join [dict get $report not_run] {, }]"
+        }
         lappend lines [list [dict get $report name] [dict get $report verdict] [join $words "; "]]
     }
     append text [::ember::report::markdownTable {configuration verdict checks} $lines {configuration verdict checks}]
@@ -219,17 +227,25 @@ proc ::ember::verdicts::command {arguments} {
         lappend options {*}[lrange $arguments 0 1]
         set arguments [lrange $arguments 2 end]
     }
+    variable sourcePaths
     set option [::ember::parseOptions verdicts $options {
-        {out 0 build/reports/signoff.md} {runs 0 build/signoff} {run 0 ""}
+        {out 0 build/reports/signoff.md} {runs 0 build/signoff} {run 0 ""} {since 0 ""}
     }]
     if {![llength $arguments]} {
         error "verdicts: give at least one configuration name after the options"
+    }
+    set since [dict get $option since]
+    if {$since ne "" && ![file exists $since]} {
+        error "verdicts: the start stamp $since does not exist"
     }
     set reports {}
     set paths {}
     foreach name $arguments {
         set path [file join [dict get $option runs] $name report.json]
         set report [read $path]
+        if {$since ne "" && [file mtime $path] < [file mtime $since]} {
+            error "verdicts: $path is older than $since, so it is not the report of this run"
+        }
         if {[dict get $report name] ne $name} {
             error "verdicts: $path is the report of [dict get $report name], not $name"
         }
@@ -238,7 +254,7 @@ proc ::ember::verdicts::command {arguments} {
     }
     set run [dict get $option run]
     if {$run eq ""} {
-        set run [::ember::report::runName $::ember::root [lindex $paths 0]]
+        set run [::ember::report::runName $::ember::root [lindex $paths 0] $sourcePaths]
     }
     set path [dict get $option out]
     file mkdir [file dirname $path]

@@ -876,14 +876,17 @@ proc ::ember::report::plotMarkdown {cells folder} {
 }
 
 # Run name
-proc ::ember::report::runName {root table} {
+proc ::ember::report::runName {root table {paths ""}} {
     variable sourcePaths
+    if {$paths eq ""} {
+        set paths $sourcePaths
+    }
     if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
         error "report: git cannot name the commit of $root, so give the run with -run"
     }
     set date [clock format [file mtime $table] -format %Y-%m-%d]
     set name "the make run of $date at commit $commit"
-    if {[exec git -C $root status --porcelain --untracked-files=no -- {*}$sourcePaths] ne ""} {
+    if {[exec git -C $root status --porcelain --untracked-files=no -- {*}$paths] ne ""} {
         append name ", with local changes"
     }
     return $name
