@@ -3,7 +3,7 @@
 # that the machine itself provides
 set -euo pipefail
 
-packages=(make patch tcl tcllib python3-docutils gnuplot-nox)
+packages=(make patch tcl tcllib python3-docutils gnuplot-nox util-linux)
 missing=()
 for package in "${packages[@]}"; do
     if ! dpkg-query -W -f='${Status}' "$package" 2>/dev/null | grep -q "install ok installed"; then
