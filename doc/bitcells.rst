@@ -215,5 +215,6 @@ sram8t 0.23 (ss, 1.35) 0.23 (ss, 1.35) 0.25
 
 The WTP gap is 0.25 mV everywhere because the flip sweep reports the middle of a 0.5 mV step and
 the bisection the middle of a 0.5 mV bracket. A fresh deck holds 26,577 (ss) to 30,960 (ff) DC
-points. In the first clean-clone run of the fresh decks one took 5.4 to 7.6 s with ten decks
-sharing eight cores, and 3.7 to 4.3 s alone.
+points. In the ``make`` run of commit 68af308 on 21 December 2026 (a clean clone on eight cores,
+eight decks side by side), a fresh deck took 6.0 to 7.8 s and a two-age occupancy deck 8.7 to
+16.5 s, with a median of 12.5 s over the 180 occupancy decks (``build/bitcell/decks.tsv``).

@@ -246,7 +246,9 @@ The corner sample holds buf_8 beside inv_4 and nand2_1, because ABC refuses a li
 than three cell classes ("Library with only 2 cell classes cannot be used") and the mapping check
 maps every library of the sample. Corners without a library stand on the pending list. The worst
 arc error of each cell and corner and the kit median of the whole product are in
-``reports/signoff.md``, written by ``make signoff-full``, which names its run.
+``reports/signoff.md``, written by ``make signoff-full``, which names its run. In the run of
+commit 68af308 every arc item passed, the worst being -2.29% (``sg13g2_nand3_1`` at ``tt_eol``,
+a slew between grid points), and the median error against the kit's tables at tt was 4.89%.
 
 Two faults plant the shift faults of the bit cells (the NMOS and PMOS rows swapped, and the
 gate-source poles inverted) in a copy of the project, rebuild the ``tt_eol`` Liberty of

@@ -1,6 +1,6 @@
 # Periphery cells at end of life
 
-These figures come from the make run of 2026-12-21 at commit f2ae0dd.
+These figures come from the make run of 2026-12-21 at commit 68af308.
 
 A ratio is the end-of-life delay of one table entry over its fresh delay, so 1.100 is a delay 10% longer at end of life. The end-of-life library ages all transistors with the table method and the nominal profile, which puts each of them at 50:50. Its threshold shifts are those of the duty-cycle table of "Aging Degradation Impact on the Stability of 6T-SRAM Bit-cell" (Section 4.2, Table 2) at the aged point 1e8 s, 33.75 mV on each NMOS and 68.57 mV on each PMOS. Each cell's table gives the ratio at the first slew and load, at the middle of both axes and at the last slew and load, and the largest and smallest ratio over the grid with where they sit.
 
