@@ -981,7 +981,9 @@ and stay open until it lands.
        CPU and not 48.
      - medium
      - the budget counts run-points, CI builds the fixed sample, and the whole product is signed
-       off by ``make signoff-full`` outside CI.
+       off by ``make signoff-full`` outside CI. On 2 cores of a clean clone, CI took 1,726 s at
+       commit a7b7726 (1,120 s of it the signoff benches of 200 decks) and 813 s at commit
+       064c902 (241 s for the benches of the sample's 50 decks).
      - the 2-core CI runs of issue 25 and their stage seconds
 
 The CI sample, as built

@@ -40,7 +40,9 @@ make test     # unit tests, hand calculations and a docutils parse of doc/*.rst,
 `make` builds the whole product: the fresh and table decks of both bit cells at the five corners,
 occupancy samples 1 to 50 at tt and 1 to 10 elsewhere (200 decks in all), and every periphery
 cell at every library corner (today four cells at tt and `tt_eol`, 14 arc runs of 1,972 grid
-points). From an empty `build/` at commit 68af308, `make` took 419 s on 8 cores.
+points). From an empty `build/` of a clean clone, `make` took 419 s on 8 cores (commit 68af308)
+and 1,347 s on 2 cores (`taskset -c 2,3`, commit 064c902, whose decks and libraries are those of
+68af308).
 
 `make` uses every core by default, because the Makefile adds `-j` with the core count to
 `MAKEFLAGS`. The count is what `nproc` gives with `OMP_NUM_THREADS` and `OMP_THREAD_LIMIT` left
