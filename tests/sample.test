@@ -205,3 +205,92 @@ test sample-16 {every library corner has its libraries in the periphery configur
     }
     set results
 } -result {tt 1 1 1 0 tt_eol 1 1 1 0}
+
+# Occupancy sample counts of the whole product
+
+# Samples per corner and cell in make's plan, which must run 1 to N
+proc occupancyPlan {lines} {
+    set found {}
+    foreach line $lines {
+        if {![string match "*-set occupancy*" $line]} {
+            continue
+        }
+        if {![regexp {bitcell -corner (\S+) -cell (\S+) -set occupancy -sample ([1-9][0-9]*)$} $line -> corner cell sample]} {
+            error "make's plan has a garbled occupancy deck: $line"
+        }
+        dict lappend found [list $corner $cell] $sample
+    }
+    if {![dict size $found]} {
+        error "make's plan has no occupancy decks"
+    }
+    return [dict map {place samples} $found {
+        set count [llength $samples]
+        set expected [lmap number [lsort -integer $samples] {incr index}]
+        unset index
+        if {[lsort -integer $samples] ne $expected} {
+            error "make's plan runs occupancy samples [lsort -integer $samples] of [lindex $place 1] at [lindex $place 0], not 1 to $count"
+        }
+        set count
+    }]
+}
+
+# Places outside 50 to 200 samples, the specification's draw, or not planned
+proc occupancyCountFaults {plan corners cells} {
+    set faults {}
+    foreach corner $corners {
+        foreach cell $cells {
+            if {![dict exists $plan [list $corner $cell]]} {
+                lappend faults "$cell at $corner has no occupancy samples"
+                continue
+            }
+            set count [dict get $plan [list $corner $cell]]
+            if {$count < 50 || $count > 200} {
+                lappend faults "$cell at $corner runs $count occupancy samples"
+            }
+        }
+    }
+    dict for {place count} $plan {
+        lassign $place corner cell
+        if {$corner ni $corners || $cell ni $cells} {
+            lappend faults "$cell at $corner is planned but is not a bit cell at a corner of the kit"
+        }
+    }
+    return $faults
+}
+
+# Plan lines as make prints them, with counts per corner and cell
+proc plannedDecks {counts} {
+    set lines {}
+    foreach {corner cell count} $counts {
+        for {set sample 1} {$sample <= $count} {incr sample} {
+            lappend lines "tclsh bin/ember bitcell -corner $corner -cell $cell -set occupancy -sample $sample"
+        }
+    }
+    return $lines
+}
+
+set kitCorners [dict keys $ember::kit::corners]
+set bitCells [dict keys $ember::bitcell::cells]
+
+test occupancy-count-1 {the whole product runs 50 to 200 occupancy samples at every corner and for both cells} -body {
+    occupancyCountFaults [occupancyPlan [makeCommands build/bitcell/samples.tsv]] $kitCorners $bitCells
+} -result {}
+
+test occupancy-count-2 {49 and 201 samples are faults, 50 and 200 are not} -body {
+    set plan [occupancyPlan [plannedDecks {tt sram6t 49 tt sram8t 50 ss sram6t 200 ss sram8t 201}]]
+    list $plan [occupancyCountFaults $plan {tt ss} {sram6t sram8t}]
+} -result {{{tt sram6t} 49 {tt sram8t} 50 {ss sram6t} 200 {ss sram8t} 201} {{sram6t at tt runs 49 occupancy samples} {sram8t at ss runs 201 occupancy samples}}}
+
+test occupancy-count-3 {a corner or cell that the plan leaves out is a fault, as is one the kit does not have} -body {
+    set plan [occupancyPlan [plannedDecks {tt sram6t 50 tt sram8t 50 ss sram6t 50 nokit sram6t 50}]]
+    occupancyCountFaults $plan {tt ss} {sram6t sram8t}
+} -result {{sram8t at ss has no occupancy samples} {sram6t at nokit is planned but is not a bit cell at a corner of the kit}}
+
+test occupancy-count-4 {an empty plan, a garbled sample and a gap in the samples fail} -body {
+    set gap [lreplace [plannedDecks {tt sram6t 4}] 1 1]
+    list [catch {occupancyPlan {}} message] $message \
+        [catch {occupancyPlan {{tclsh bin/ember bitcell -corner tt -cell sram6t -set occupancy -sample 07}}} message] $message \
+        [catch {occupancyPlan [concat [plannedDecks {tt sram6t 2}] {{tclsh bin/ember bitcell -corner tt -cell sram6t -set occupancy -sample}}]} message] $message \
+        [catch {occupancyPlan $gap} message] $message \
+        [catch {occupancyPlan [concat [plannedDecks {tt sram6t 3}] [plannedDecks {tt sram6t 1}]]} message] $message
+} -result {1 {make's plan has no occupancy decks} 1 {make's plan has a garbled occupancy deck: tclsh bin/ember bitcell -corner tt -cell sram6t -set occupancy -sample 07} 1 {make's plan has a garbled occupancy deck: tclsh bin/ember bitcell -corner tt -cell sram6t -set occupancy -sample} 1 {make's plan runs occupancy samples 1 3 4 of sram6t at tt, not 1 to 3} 1 {make's plan runs occupancy samples 1 1 2 3 of sram6t at tt, not 1 to 4}}
