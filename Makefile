@@ -64,11 +64,10 @@ build/bitcell/$(1)/$(2)/$(3)/samples.tsv: $(SOURCES) cells/$(2).sp $(SET_INPUTS_
 endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(BITCELLS),$(foreach set,$(SETS),$(eval $(call bitcell_rule,$(corner),$(cell),$(set))))))
 
-# Occupancy samples 1 to N, one two-age deck each: 50 at tt and 10 at the
-# other corners, as the signoff benches run them, or SAMPLES at every corner.
-OCCUPANCY_COUNT_tt := 50
-OCCUPANCY_COUNT_other := 10
-occupancy_count = $(or $(SAMPLES),$(if $(filter sample,$(SCOPE)),$(SAMPLE_COUNT),$(if $(filter tt,$(1)),$(OCCUPANCY_COUNT_tt),$(OCCUPANCY_COUNT_other))))
+# Occupancy samples 1 to N, one two-age deck each: 50 at every corner, as
+# the signoff benches run them, or SAMPLES at every corner.
+OCCUPANCY_COUNT := 50
+occupancy_count = $(or $(SAMPLES),$(if $(filter sample,$(SCOPE)),$(SAMPLE_COUNT),$(OCCUPANCY_COUNT)))
 occupancy_samples = $(shell seq 1 $(call occupancy_count,$(1)))
 
 define occupancy_rule

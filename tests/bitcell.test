@@ -330,13 +330,12 @@ test bitcell-ages-5 {each set's ages: fresh at 0, the table at the aged point, a
 
 # Bench counts and the mean of samples
 
-test bitcell-bench-4 {50 samples at tt and 10 elsewhere, as the Makefile counts them, and an unknown corner fails} -body {
+test bitcell-bench-4 {50 samples at every corner, as the Makefile counts them, and an unknown corner fails} -body {
     set makefile [ember::readFile [file join $here .. Makefile]]
-    regexp -line {^OCCUPANCY_COUNT_tt := (\d+)$} $makefile -> makeTt
-    regexp -line {^OCCUPANCY_COUNT_other := (\d+)$} $makefile -> makeOther
-    list [lmap corner {tt ss ff sf fs} {ember::bitcell::benchSamples $corner}] $makeTt $makeOther \
+    set makeCount [regexp -inline -line {^OCCUPANCY_COUNT := (\d+)$} $makefile]
+    list [lmap corner {tt ss ff sf fs} {ember::bitcell::benchSamples $corner}] [lindex $makeCount 1] \
         [catch {ember::bitcell::benchSamples nokit}]
-} -result {{50 10 10 10 10} 50 10 1}
+} -result {{50 50 50 50 50} 50 1}
 
 test bitcell-bench-5 {EMBER_JOBS gives the job count, and 0, -2 or a word fail} -body {
     set saved [expr {[info exists ::env(EMBER_JOBS)] ? $::env(EMBER_JOBS) : ""}]

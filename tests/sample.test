@@ -36,12 +36,12 @@ proc occupancyDecks {lines} {
     }]
 }
 
-test sample-1 {the sample runs occupancy samples 1 to 3 at every corner, the whole product 50 at tt and 10 elsewhere} -body {
+test sample-1 {the sample runs occupancy samples 1 to 3 at every corner, the whole product 50} -body {
     set sample [occupancyDecks [makeCommands build/bitcell/samples.tsv sample]]
     set full [occupancyDecks [makeCommands build/bitcell/samples.tsv]]
     list [lsort -unique [dict values $sample]] [dict size $sample] \
         [dict get $full tt/sram6t] [dict get $full tt/sram8t] [dict get $full ss/sram8t] [dict get $full fs/sram6t]
-} -result {{{3 1 3}} 10 {50 1 50} {50 1 50} {10 1 10} {10 1 10}}
+} -result {{{3 1 3}} 10 {50 1 50} {50 1 50} {50 1 50} {50 1 50}}
 
 test sample-2 {SAMPLES still overrides both scopes} -body {
     list [lsort -unique [dict values [occupancyDecks [makeCommands build/bitcell/samples.tsv sample] ]]] \
@@ -121,7 +121,7 @@ test sample-10 {the plan file is rewritten only when the sample counts change} -
     set kept [file mtime $path]
     planRun $dir SAMPLES=7
     list $first $kept [expr {[file mtime $path] > 1000000000}] [ember::readFile $path]
-} -result {{tt:50 ss:10 ff:10 sf:10 fs:10
+} -result {{tt:50 ss:50 ff:50 sf:50 fs:50
 } 1000000000 1 {tt:7 ss:7 ff:7 sf:7 fs:7
 }}
 

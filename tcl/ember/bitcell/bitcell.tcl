@@ -1,10 +1,9 @@
 # Bit-cell stability decks, sample results and the signoff bench
 
 namespace eval ::ember::bitcell {
-    # occupancy samples of the full signoff bench, and of make unless SAMPLES
-    # or the CI sample is given: 50 at tt and 10 at the other corners (the
-    # Makefile's counts)
-    variable benchSamples {tt 50 other 10}
+    # occupancy samples of the full signoff bench at every corner, and of make
+    # unless SAMPLES or the CI sample is given (the Makefile's count)
+    variable benchSamples 50
 
     # port roles of each cell
     variable cells {
@@ -489,10 +488,7 @@ proc ::ember::bitcell::benchSamples {corner {count ""}} {
     if {$count ne ""} {
         return [::ember::occupancy::sampleNumber $count]
     }
-    if {[dict exists $benchSamples $corner]} {
-        return [dict get $benchSamples $corner]
-    }
-    return [dict get $benchSamples other]
+    return $benchSamples
 }
 
 # Decks that run side by side: EMBER_JOBS, else every core
