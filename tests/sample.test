@@ -272,21 +272,21 @@ proc plannedDecks {counts} {
 set kitCorners [dict keys $ember::kit::corners]
 set bitCells [dict keys $ember::bitcell::cells]
 
-test occupancy-count-1 {the whole product runs 50 to 200 occupancy samples at every corner and for both cells} -body {
+test occupancy-plan-1 {the whole product runs 50 to 200 occupancy samples at every corner and for both cells} -body {
     occupancyCountFaults [occupancyPlan [makeCommands build/bitcell/samples.tsv]] $kitCorners $bitCells
 } -result {}
 
-test occupancy-count-2 {49 and 201 samples are faults, 50 and 200 are not} -body {
+test occupancy-plan-2 {49 and 201 samples are faults, 50 and 200 are not} -body {
     set plan [occupancyPlan [plannedDecks {tt sram6t 49 tt sram8t 50 ss sram6t 200 ss sram8t 201}]]
     list $plan [occupancyCountFaults $plan {tt ss} {sram6t sram8t}]
 } -result {{{tt sram6t} 49 {tt sram8t} 50 {ss sram6t} 200 {ss sram8t} 201} {{sram6t at tt runs 49 occupancy samples} {sram8t at ss runs 201 occupancy samples}}}
 
-test occupancy-count-3 {a corner or cell that the plan leaves out is a fault, as is one the kit does not have} -body {
+test occupancy-plan-3 {a corner or cell that the plan leaves out is a fault, as is one the kit does not have} -body {
     set plan [occupancyPlan [plannedDecks {tt sram6t 50 tt sram8t 50 ss sram6t 50 nokit sram6t 50}]]
     occupancyCountFaults $plan {tt ss} {sram6t sram8t}
 } -result {{sram8t at ss has no occupancy samples} {sram6t at nokit is planned but is not a bit cell at a corner of the kit}}
 
-test occupancy-count-4 {an empty plan, a garbled sample and a gap in the samples fail} -body {
+test occupancy-plan-4 {an empty plan, a garbled sample and a gap in the samples fail} -body {
     set gap [lreplace [plannedDecks {tt sram6t 4}] 1 1]
     list [catch {occupancyPlan {}} message] $message \
         [catch {occupancyPlan {{tclsh bin/ember bitcell -corner tt -cell sram6t -set occupancy -sample 07}}} message] $message \
