@@ -175,16 +175,16 @@ tt and 1.2 V as one two-age deck and as two one-age decks, and the figures agree
 digit. A point limit of about 30,000 DC points holds per age, so a two-age deck takes about twice
 the points and time of a one-age deck.
 
-``make`` runs occupancy samples 1 to 50 at tt and 1 to 10 at the other corners, the CI sample
-(``make sample``) runs samples 1 to 3 at every corner, and ``make SAMPLES=N`` runs samples 1 to N
-at every corner. A sample number above 200 is refused. A sample whose deck fails stops make with
-the sample's run folder named, and nothing is dropped. The signoff benches run the fresh and table
-decks and the occupancy samples on signoff's netlist: ``bench NAME -samples 3`` in
-``signoff/bitcells.toml`` for CI, and the counts of ``make`` in ``signoff/bitcells-full.toml``,
-which ``make signoff-full`` runs. A bench runs its decks side by side on ``EMBER_JOBS`` decks (by
-default ``nproc``, which is 1 under signoff because it sets ``OMP_NUM_THREADS=1`` and runs several
-benches at once). Every gap of every set, sample, age and
-supply is printed, so the locked 10 mV rows hold each one.
+``make`` runs occupancy samples 1 to 50 at every corner for both cells, the CI sample (``make
+sample``) runs samples 1 to 3, and ``make SAMPLES=N`` runs samples 1 to N at every corner. A
+sample number above 200 is refused. A sample whose deck fails stops make with the sample's run
+folder named, and nothing is dropped. The signoff benches run the fresh and table decks and the
+occupancy samples on signoff's netlist: ``bench NAME -samples 3`` in ``signoff/bitcells.toml`` for
+CI, and 50 at every corner, as ``make`` runs them, in ``signoff/bitcells-full.toml``, which ``make
+signoff-full`` runs. A bench runs its decks side by side on ``EMBER_JOBS`` decks (by default
+``nproc``, which is 1 under signoff because it sets ``OMP_NUM_THREADS=1`` and runs several benches
+at once). Every gap of every set, sample, age and supply is printed, so the locked 10 mV rows hold
+each one.
 
 Figures
 -------
@@ -215,6 +215,7 @@ sram8t 0.23 (ss, 1.35) 0.23 (ss, 1.35) 0.25
 
 The WTP gap is 0.25 mV everywhere because the flip sweep reports the middle of a 0.5 mV step and
 the bisection the middle of a 0.5 mV bracket. A fresh deck holds 26,577 (ss) to 30,960 (ff) DC
-points. In the ``make`` run of commit 68af308 on 21 December 2026 (a clean clone on eight cores,
-eight decks side by side), a fresh deck took 6.0 to 7.8 s and a two-age occupancy deck 8.7 to
-16.5 s, with a median of 12.5 s over the 180 occupancy decks (``build/bitcell/decks.tsv``).
+points. In the ``make`` run of commit 8a90eb8 on 21 December 2026 (a clean clone on two cores,
+two decks side by side, with a six-core run on the other cores for its first 70 minutes), a fresh
+deck took 5.4 to 10.2 s and a two-age occupancy deck 11.7 to 24.2 s, with a median of 18.7 s over
+the 500 occupancy decks (``build/bitcell/decks.tsv``).

@@ -590,8 +590,7 @@ Bit-cell Monte Carlo
 
 Each occupancy sample is one deck that measures every metric, both methods and the three
 supplies at 1e8 s and at ten years, switching the shifts with ``alterparam``. ``make`` runs 50
-samples at tt and 10 at the other corners, the signoff benches run the same counts on signoff's
-netlist, and the report gives the mean, standard deviation and 3-sigma point of every figure with
+samples at every corner, the signoff benches run the same counts on signoff's netlist, and the report gives the mean, standard deviation and 3-sigma point of every figure with
 plots and the published trends. The rows below were found while it was built.
 
 .. list-table::
@@ -614,8 +613,8 @@ plots and the published trends. The rows below were found while it was built.
      - the ``seconds`` and ``dc_points_age`` columns of ``build/bitcell/decks.tsv``
    * - M2
      - Under signoff ``nproc`` gives 1, because signoff sets ``OMP_NUM_THREADS=1`` and runs
-       several benches at once. Each bench then runs its decks one at a time, and the two tt
-       benches of 52 decks set the wall time of the spec check.
+       several benches at once. Each bench then runs its decks one at a time, so a bench of 52
+       decks at one corner sets the wall time of the spec check.
      - low
      - none. More jobs per bench would put about 80 ngspice processes of 70 to 90 MB each on
        eight cores while the other corners run. ``EMBER_JOBS`` sets the count by hand.
@@ -640,6 +639,11 @@ plots and the published trends. The rows below were found while it was built.
      - a test runs the two-age deck and the one-age decks of both ages and requires equal
        figures
      - ``bitcell-ages-3``
+   * - M6
+     - ``make`` ran 10 occupancy samples at ss, ff, sf and fs, below the specification's 50.
+     - high
+     - 50 samples at every corner in ``make`` and ``bitcells-full``
+     - ``occupancy-plan-1`` to ``-4``
 
 Periphery characteriser
 -----------------------

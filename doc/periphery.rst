@@ -247,7 +247,7 @@ than three cell classes ("Library with only 2 cell classes cannot be used") and 
 maps every library of the sample. Corners without a library stand on the pending list. The worst
 arc error of each cell and corner and the kit median of the whole product are in
 ``reports/signoff.md``, written by ``make signoff-full``, which names its run. In the run of
-commit 68af308 every arc item passed, the worst being -2.29% (``sg13g2_nand3_1`` at ``tt_eol``,
+commit 8a90eb8 every arc item passed, the worst being -2.29% (``sg13g2_nand3_1`` at ``tt_eol``,
 a slew between grid points), and the median error against the kit's tables at tt was 4.89%.
 
 Two faults plant the shift faults of the bit cells (the NMOS and PMOS rows swapped, and the

@@ -13,10 +13,10 @@ threshold shifts from the duty-cycle table of *Aging Degradation Impact on the S
 6T-SRAM Bit-cell* (Section 4.2, Table 2), with the duty of each device taken from the net on its
 gate. The occupancy method draws oxide traps per device from a CET map fitted to the same table
 and gives each device its shift by Eq. 1 of *Bias Temperature Instability analysis of FinFET
-based SRAM cells* (Section II). Its Monte Carlo runs samples 1 to 50 at tt and 1 to 10 at the
-other corners, each sample one deck at 1e8 s and at ten years, and the report gives the mean,
-standard deviation and 3-sigma point of each figure beside the fresh and table-method figures,
-with plots and the published trends.
+based SRAM cells* (Section II). Its Monte Carlo runs samples 1 to 50 at every corner, each
+sample one deck at 1e8 s and at ten years, and the report gives the mean, standard deviation and
+3-sigma point of each figure beside the fresh and table-method figures, with plots and the
+published trends.
 
 The periphery cells are characterised with ngspice from the kit's SPICE subcircuits into our own
 Liberty: today `sg13g2_inv_4`, `sg13g2_buf_8`, `sg13g2_nand2_1` and `sg13g2_nand3_1`, fresh at tt in
@@ -38,11 +38,12 @@ make test     # unit tests, hand calculations and a docutils parse of doc/*.rst,
 ```
 
 `make` builds the whole product: the fresh and table decks of both bit cells at the five corners,
-occupancy samples 1 to 50 at tt and 1 to 10 elsewhere (200 decks in all), and every periphery
-cell at every library corner (today four cells at tt and `tt_eol`, 14 arc runs of 1,972 grid
-points). From an empty `build/` of a clean clone, `make` took 419 s on 8 cores (commit 68af308)
-and 1,347 s on 2 cores (`taskset -c 2,3`, commit 064c902, whose decks and libraries are those of
-68af308).
+occupancy samples 1 to 50 at every corner (520 decks in all), and every periphery cell at every
+library corner (today four cells at tt and `tt_eol`, 14 arc runs of 1,972 grid points). From an
+empty `build/` of a clean clone, `make` took 5,415 s on 2 cores (`taskset -c 0,1`, commit
+8a90eb8), while `make signoff-full` of the same commit ran on the other six cores for its first
+70 minutes. That `make signoff-full` took 4,186 s on six cores, 2,041 s of it the bit-cell benches
+of `bitcells-full`.
 
 `make` uses every core by default, because the Makefile adds `-j` with the core count to
 `MAKEFLAGS`. The count is what `nproc` gives with `OMP_NUM_THREADS` and `OMP_THREAD_LIMIT` left
@@ -78,7 +79,7 @@ time. The sample is one list in the Makefile (`SAMPLE_COUNT`, `SAMPLE_PAIR` and
 
 | | CI sample (`make sample`, `make signoff`) | whole product (`make`, `make signoff-full`) |
 |---|---|---|
-| bit cells | fresh, table and occupancy samples 1 to 3, both cells, every corner | occupancy samples 1 to 50 at tt and 1 to 10 elsewhere |
+| bit cells | fresh, table and occupancy samples 1 to 3, both cells, every corner | occupancy samples 1 to 50, both cells, every corner |
 | periphery | every cell at `tt` and `tt_eol`, and `sg13g2_inv_4`, `sg13g2_buf_8` and `sg13g2_nand2_1` at every other library corner | every cell at every library corner |
 | signoff configurations | `bitcells`, `periphery-tt`, `periphery-corners` | `bitcells-full`, `periphery-full` |
 
@@ -125,7 +126,7 @@ Results go to `build/bitcell/<corner>/<cell>/<set>/` (`samples.tsv`, `deck.tsv` 
 folder) for the sets `fresh` and `table`, and to `build/bitcell/<corner>/<cell>/occupancy/<K>/`
 for occupancy sample K. `make bitcells` merges them into `build/bitcell/samples.tsv` and
 `build/bitcell/decks.tsv`. `make bitcells SAMPLES=N` runs occupancy samples 1 to N at every
-corner instead of 50 at tt and 10 elsewhere (the CI sample runs 3). `make report` draws one plot per cell, corner and metric at the nominal
+corner instead of 50 (the CI sample runs 3). `make report` draws one plot per cell, corner and metric at the nominal
 supply into `build/plots/` (`tclsh bin/ember plot`, with gnuplot) and writes the report, which
 shows the six plots of tt. The columns of `samples.tsv` and the metric names are given in the
 design note *Bit-cell stability*, section *Results*, and both ageing methods in the design note
