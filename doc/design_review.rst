@@ -721,6 +721,12 @@ with the kit's own tables. The rows below were found while the fresh tt library 
      - medium
      - gnuplot runs with ``LC_ALL=C.UTF-8``, since the scripts are UTF-8
      - ``plot-12``
+   * - P9
+     - OpenSTA times a stage loaded only by kit cell inputs slower than the transistors, because
+       the pin capacitance counts Miller charge after the switch.
+     - high
+     - none yet, and the periphery note states it
+     - pending ``unbuilt:timed_paths``
 
 Periphery at end of life
 ------------------------

@@ -102,7 +102,12 @@ run again at ``reltol=1e-4`` (commit 6ba5616, the deck of a7b7726) gave transiti
 figure              definition
 =================== ==========================================================================
 pin capacitance     charge of the input source over one input edge divided by VDD, rise and
-                    fall apart, at the first grid point
+                    fall apart, at the first grid point. It counts the Miller charge that
+                    arrives after the driving cell has switched, so it is larger than the load
+                    that a switching driver sees. OpenSTA therefore times a stage loaded only by
+                    kit cell inputs slower than the transistors, by more than the
+                    specification's 10% for whole timed paths, and a hold check through such a
+                    stage is optimistic.
 leakage             supply power of every input state at a DC operating point, with ``when``,
                     and ``cell_leakage_power`` as their mean; inputs held high count with the
                     supply because their gate current flows from it
