@@ -24,30 +24,43 @@ proc makeCommands {target {scope ""}} {
     return [split [exec {*}$arguments $target 2>@1] \n]
 }
 
-proc occupancyDecks {lines} {
-    set counts {}
+# Samples per corner and cell in make's plan, which must run 1 to N
+proc occupancyPlan {lines} {
+    set found {}
     foreach line $lines {
-        if {[regexp {bitcell -corner (\S+) -cell (\S+) -set occupancy -sample (\d+)$} $line -> corner cell sample]} {
-            dict lappend counts $corner/$cell $sample
+        if {![string match "*-set occupancy*" $line]} {
+            continue
         }
+        if {![regexp {bitcell -corner (\S+) -cell (\S+) -set occupancy -sample ([1-9][0-9]*)$} $line -> corner cell sample]} {
+            error "make's plan has a garbled occupancy deck: $line"
+        }
+        dict lappend found [list $corner $cell] $sample
     }
-    return [dict map {place samples} $counts {
-        list [llength $samples] [tcl::mathfunc::min {*}$samples] [tcl::mathfunc::max {*}$samples]
+    if {![dict size $found]} {
+        error "make's plan has no occupancy decks"
+    }
+    return [dict map {place samples} $found {
+        set sorted [lsort -integer $samples]
+        set count [llength $sorted]
+        if {[lindex $sorted 0] != 1 || [lindex $sorted end] != $count || [llength [lsort -unique $sorted]] != $count} {
+            error "make's plan runs occupancy samples $sorted of [lindex $place 1] at [lindex $place 0], not 1 to $count"
+        }
+        set count
     }]
 }
 
 test sample-1 {the sample runs occupancy samples 1 to 3 at every corner, the whole product 50} -body {
-    set sample [occupancyDecks [makeCommands build/bitcell/samples.tsv sample]]
-    set full [occupancyDecks [makeCommands build/bitcell/samples.tsv]]
+    set sample [occupancyPlan [makeCommands build/bitcell/samples.tsv sample]]
+    set full [occupancyPlan [makeCommands build/bitcell/samples.tsv]]
     list [lsort -unique [dict values $sample]] [dict size $sample] \
-        [dict get $full tt/sram6t] [dict get $full tt/sram8t] [dict get $full ss/sram8t] [dict get $full fs/sram6t]
-} -result {{{3 1 3}} 10 {50 1 50} {50 1 50} {50 1 50} {50 1 50}}
+        [dict get $full {tt sram6t}] [dict get $full {tt sram8t}] [dict get $full {ss sram8t}] [dict get $full {fs sram6t}]
+} -result {3 10 50 50 50 50}
 
 test sample-2 {SAMPLES still overrides both scopes} -body {
-    list [lsort -unique [dict values [occupancyDecks [makeCommands build/bitcell/samples.tsv sample] ]]] \
+    list [lsort -unique [dict values [occupancyPlan [makeCommands build/bitcell/samples.tsv sample]]]] \
         [makeValue {$(call occupancy_count,tt) $(call occupancy_count,ss)} sample SAMPLES=7] \
         [makeValue {$(call occupancy_count,tt) $(call occupancy_count,ss)} full SAMPLES=7]
-} -result {{{3 1 3}} {7 7} {7 7}}
+} -result {3 {7 7} {7 7}}
 
 test sample-3 {the sample keeps every cell at its pair corners and the corner cells elsewhere} -body {
     list [makeValue {$(call lib_cells,tt)} sample] [makeValue {$(call lib_cells,tt_eol)} sample] \
@@ -149,7 +162,7 @@ test sample-12 {the scope comes from the command line or the goal sample, never 
     set fromEnvironment [exec env SCOPE=sample {*}$cleanMake make --no-print-directory -C $root \
         "--eval=ember-show: ; @echo \$(SCOPE) \$(call occupancy_count,tt)" ember-show]
     set fromGoal [exec {*}$cleanMake make --no-print-directory -C $root -B -n sample 2>@1]
-    list $fromEnvironment [dict size [occupancyDecks [split $fromGoal \n]]] \
+    list $fromEnvironment [dict size [occupancyPlan [split $fromGoal \n]]] \
         [catch {exec {*}$cleanMake make --no-print-directory -C $root -n SCOPE=full sample 2>@1} message] \
         [string match "*the goal sample cannot run with SCOPE=full*" $message]
 } -result {{full 50} 10 1 1}
@@ -207,32 +220,6 @@ test sample-16 {every library corner has its libraries in the periphery configur
 } -result {tt 1 1 1 0 tt_eol 1 1 1 0}
 
 # Occupancy sample counts of the whole product
-
-# Samples per corner and cell in make's plan, which must run 1 to N
-proc occupancyPlan {lines} {
-    set found {}
-    foreach line $lines {
-        if {![string match "*-set occupancy*" $line]} {
-            continue
-        }
-        if {![regexp {bitcell -corner (\S+) -cell (\S+) -set occupancy -sample ([1-9][0-9]*)$} $line -> corner cell sample]} {
-            error "make's plan has a garbled occupancy deck: $line"
-        }
-        dict lappend found [list $corner $cell] $sample
-    }
-    if {![dict size $found]} {
-        error "make's plan has no occupancy decks"
-    }
-    return [dict map {place samples} $found {
-        set count [llength $samples]
-        set expected [lmap number [lsort -integer $samples] {incr index}]
-        unset index
-        if {[lsort -integer $samples] ne $expected} {
-            error "make's plan runs occupancy samples [lsort -integer $samples] of [lindex $place 1] at [lindex $place 0], not 1 to $count"
-        }
-        set count
-    }]
-}
 
 # Places outside 50 to 200 samples, the specification's draw, or not planned
 proc occupancyCountFaults {plan corners cells} {
